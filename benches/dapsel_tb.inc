@@ -23,7 +23,8 @@ Csrc7 in7 vss 50f
 * references from the bench
 Vvcal vcal_src vss {vcal_level}
 Rvcal vcal_src vcal 1k
-Iref vss iref 10u
+Iref vss iref_meter 10u
+Viref iref_meter iref 0
 
 * clock buffer and the sequencer's preset gate
 Xclkbuf clk_src vss vss vdd vdd clk sky130_fd_sc_hd__buf_2

@@ -1,28 +1,4 @@
 * staircase: eight inputs 10 mV apart from vlow, each row highest once, trims at mid-code
-.include $ROOT/spice/wta_array.sp
-.include $ROOT/spice/dapsel_core.sp
-.include $ROOT/benches/dapsel_tb.inc
-
-Vdd vdd 0 {vdd}
-Vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 499n 1u)
-
-* frame k makes row k mod 8 the highest, the rest stepping down 10 mV below it
-Vsrc0 src0 0 PWL(0 {vlow+0.07} 1.004u {vlow+0.07} 1.005u {vlow+0.06} 2.004u {vlow+0.06} 2.005u {vlow+0.05} 3.004u {vlow+0.05} 3.005u {vlow+0.04} 4.004u {vlow+0.04} 4.005u {vlow+0.03} 5.004u {vlow+0.03} 5.005u {vlow+0.02} 6.004u {vlow+0.02} 6.005u {vlow+0.01} 7.004u {vlow+0.01} 7.005u {vlow+0.00} 8.004u {vlow+0.00} 8.005u {vlow+0.07})
-Vsrc1 src1 0 PWL(0 {vlow+0.00} 1.004u {vlow+0.00} 1.005u {vlow+0.07} 2.004u {vlow+0.07} 2.005u {vlow+0.06} 3.004u {vlow+0.06} 3.005u {vlow+0.05} 4.004u {vlow+0.05} 4.005u {vlow+0.04} 5.004u {vlow+0.04} 5.005u {vlow+0.03} 6.004u {vlow+0.03} 6.005u {vlow+0.02} 7.004u {vlow+0.02} 7.005u {vlow+0.01} 8.004u {vlow+0.01} 8.005u {vlow+0.00})
-Vsrc2 src2 0 PWL(0 {vlow+0.01} 1.004u {vlow+0.01} 1.005u {vlow+0.00} 2.004u {vlow+0.00} 2.005u {vlow+0.07} 3.004u {vlow+0.07} 3.005u {vlow+0.06} 4.004u {vlow+0.06} 4.005u {vlow+0.05} 5.004u {vlow+0.05} 5.005u {vlow+0.04} 6.004u {vlow+0.04} 6.005u {vlow+0.03} 7.004u {vlow+0.03} 7.005u {vlow+0.02} 8.004u {vlow+0.02} 8.005u {vlow+0.01})
-Vsrc3 src3 0 PWL(0 {vlow+0.02} 1.004u {vlow+0.02} 1.005u {vlow+0.01} 2.004u {vlow+0.01} 2.005u {vlow+0.00} 3.004u {vlow+0.00} 3.005u {vlow+0.07} 4.004u {vlow+0.07} 4.005u {vlow+0.06} 5.004u {vlow+0.06} 5.005u {vlow+0.05} 6.004u {vlow+0.05} 6.005u {vlow+0.04} 7.004u {vlow+0.04} 7.005u {vlow+0.03} 8.004u {vlow+0.03} 8.005u {vlow+0.02})
-Vsrc4 src4 0 PWL(0 {vlow+0.03} 1.004u {vlow+0.03} 1.005u {vlow+0.02} 2.004u {vlow+0.02} 2.005u {vlow+0.01} 3.004u {vlow+0.01} 3.005u {vlow+0.00} 4.004u {vlow+0.00} 4.005u {vlow+0.07} 5.004u {vlow+0.07} 5.005u {vlow+0.06} 6.004u {vlow+0.06} 6.005u {vlow+0.05} 7.004u {vlow+0.05} 7.005u {vlow+0.04} 8.004u {vlow+0.04} 8.005u {vlow+0.03})
-Vsrc5 src5 0 PWL(0 {vlow+0.04} 1.004u {vlow+0.04} 1.005u {vlow+0.03} 2.004u {vlow+0.03} 2.005u {vlow+0.02} 3.004u {vlow+0.02} 3.005u {vlow+0.01} 4.004u {vlow+0.01} 4.005u {vlow+0.00} 5.004u {vlow+0.00} 5.005u {vlow+0.07} 6.004u {vlow+0.07} 6.005u {vlow+0.06} 7.004u {vlow+0.06} 7.005u {vlow+0.05} 8.004u {vlow+0.05} 8.005u {vlow+0.04})
-Vsrc6 src6 0 PWL(0 {vlow+0.05} 1.004u {vlow+0.05} 1.005u {vlow+0.04} 2.004u {vlow+0.04} 2.005u {vlow+0.03} 3.004u {vlow+0.03} 3.005u {vlow+0.02} 4.004u {vlow+0.02} 4.005u {vlow+0.01} 5.004u {vlow+0.01} 5.005u {vlow+0.00} 6.004u {vlow+0.00} 6.005u {vlow+0.07} 7.004u {vlow+0.07} 7.005u {vlow+0.06} 8.004u {vlow+0.06} 8.005u {vlow+0.05})
-Vsrc7 src7 0 PWL(0 {vlow+0.06} 1.004u {vlow+0.06} 1.005u {vlow+0.05} 2.004u {vlow+0.05} 2.005u {vlow+0.04} 3.004u {vlow+0.04} 3.005u {vlow+0.03} 4.004u {vlow+0.03} 4.005u {vlow+0.02} 5.004u {vlow+0.02} 5.005u {vlow+0.01} 6.004u {vlow+0.01} 6.005u {vlow+0.00} 7.004u {vlow+0.00} 7.005u {vlow+0.07} 8.004u {vlow+0.07} 8.005u {vlow+0.06})
-
-Xtb vdd 0 src0 src1 src2 src3 src4 src5 src6 src7 clk_src win0 win1 win2 win3 win4 win5 win6 win7 dapsel_tb
-
-.save v(clk_src) v(xtb.preset_b) v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7)
-+ v(xtb.xdut.out0) v(xtb.xdut.out1) v(xtb.xdut.out2) v(xtb.xdut.out3) v(xtb.xdut.out4) v(xtb.xdut.out5) v(xtb.xdut.out6) v(xtb.xdut.out7)
-.control
-set num_threads=1
-tran 1n 9u 0 5n
-wrdata frames.txt v(clk_src) v(xtb.preset_b) v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) v(xtb.xdut.out0) v(xtb.xdut.out1) v(xtb.xdut.out2) v(xtb.xdut.out3) v(xtb.xdut.out4) v(xtb.xdut.out5) v(xtb.xdut.out6) v(xtb.xdut.out7)
-.endc
+.include $ROOT/benches/staircase_sources.inc
+.include $ROOT/benches/frame_run.inc
 .end

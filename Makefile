@@ -1,0 +1,37 @@
+# dapsel build, typical-corner results and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL_BENCHES := staircase lead decide power twospot
+
+.PHONY: all build results deps test pytest signoff clean
+
+all: results
+
+include $(wildcard mk/*.mk)
+
+build: sch cosim
+
+# whole circuit at the typical corner
+results: build
+	@for bench in $(TYPICAL_BENCHES); do \
+	    signoff sim signoff/dapsel.toml $$bench --corner tt | grep -E "^$$bench " || exit 1; \
+	done
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+# A signoff run ends SIGNOFF PASS, OPEN or PARTIAL with exit 0 and FAIL with exit 1.
+signoff: build
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: deps pytest signoff
+
+clean:
+	rm -rf build

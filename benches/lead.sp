@@ -1,0 +1,5 @@
+* lead: each row in turn 1 mV above seven inputs at vcm, trims at mid-code
+.param lead=1m
+.include $ROOT/benches/lead_sources.inc
+.include $ROOT/benches/frame_run.inc
+.end

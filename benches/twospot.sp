@@ -1,0 +1,5 @@
+* twospot: a spot across two columns, 3 mV apart near the top of the range, six dark inputs
+.param vbright=1.3 split=3m vdark=1.0
+.include $ROOT/benches/twospot_sources.inc
+.include $ROOT/benches/frame_run.inc
+.end

@@ -1,0 +1,1 @@
+"""Measurements and models for the dapsel winner-take-all."""

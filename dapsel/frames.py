@@ -1,0 +1,141 @@
+"""Frame judgement for the staircase, lead and decide benches.
+
+A frame is correct when the expected row's win is high at the sampling edge
+and no other win crosses vdd/2 anywhere in the frame. Every worst figure is
+taken over every frame's own measure, so a frame whose measure is missing
+voids that figure instead of dropping out of it.
+"""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from dapsel.waves import RecordError, crossings, read_wrdata, value_at
+
+ROWS = 8
+RECORD_NAMES = (["clk", "preset_b"] + [f"win{i}" for i in range(ROWS)]
+                + [f"out{i}" for i in range(ROWS)])
+
+
+@dataclass
+class Frame:
+    expected: int
+    correct: bool
+    decision_s: float | None
+    lowest_loser_v: float | None
+    winner_low_v: float | None
+    hold_s: float | None
+    why: str = ""
+
+
+def judge_frame(time, waves, vdd, start, end, expected):
+    half = vdd / 2
+    period = end - start
+
+    # release and sampling edge
+    releases = crossings(time, waves["preset_b"], half, +1)
+    releases = releases[(releases > start) & (releases < end)]
+    if releases.size == 0:
+        return Frame(expected, False, None, None, None, None, "preset never released")
+    release = releases[0]
+    edges = crossings(time, waves["clk"], half, +1)
+    edges = edges[(edges > end - period / 4) & (edges < end + period / 4)]
+    if edges.size == 0:
+        return Frame(expected, False, None, None, None, None, "no sampling edge")
+    sample = edges[0]
+
+    # losers
+    why = []
+    for row in range(ROWS):
+        if row == expected:
+            continue
+        win = waves[f"win{row}"]
+        rises = crossings(time, win, half, +1)
+        if np.any((rises > start) & (rises < sample)) or value_at(time, win, release) > half:
+            why.append(f"win{row} crossed")
+    losers = [row for row in range(ROWS) if row != expected]
+    inside = (time >= release) & (time <= sample)
+    lowest_loser = float(min(waves[f"out{row}"][inside].min() for row in losers))
+
+    # winner
+    win = waves[f"win{expected}"]
+    rises = crossings(time, win, half, +1)
+    rises = rises[(rises > release) & (rises < sample)]
+    ends_high = value_at(time, win, sample) > half
+    if not ends_high:
+        why.append(f"win{expected} low at the sampling edge")
+    decision = float(rises[-1] - release) if rises.size and ends_high else None
+    winner_low = value_at(time, waves[f"out{expected}"], sample) if ends_high else None
+    falls = crossings(time, win, half, -1)
+    falls = falls[(falls > sample) & (falls < sample + period / 2)]
+    hold = float(falls[0] - sample) if falls.size and ends_high else None
+
+    return Frame(expected, not why, decision, lowest_loser, winner_low, hold, ", ".join(why))
+
+
+def judge(time, waves, vdd, period, expected):
+    frames = []
+    for k, row in enumerate(expected):
+        frames.append(judge_frame(time, waves, vdd, k * period, (k + 1) * period, row))
+    return frames
+
+
+def worst(values, pick):
+    """The worst of every frame's measure, or None when any is missing."""
+    if not values or any(value is None for value in values):
+        return None
+    return pick(values)
+
+
+def figures(frames):
+    result = {"correct_fraction": sum(f.correct for f in frames) / len(frames)}
+    decision = worst([f.decision_s for f in frames], max)
+    result["decision_ns"] = None if decision is None else decision * 1e9
+    result["lowest_loser_v"] = worst([f.lowest_loser_v for f in frames], min)
+    result["winner_low_v"] = worst([f.winner_low_v for f in frames], max)
+    hold = worst([f.hold_s for f in frames], min)
+    result["hold_ns"] = None if hold is None else hold * 1e9
+    return result
+
+
+def expected_rows(text, count):
+    if text == "rotate":
+        return [k % ROWS for k in range(count)]
+    rows = [int(item) for item in text.split(",")]
+    if len(rows) != count or any(not 0 <= row < ROWS for row in rows):
+        raise RecordError(f"expected rows '{text}' do not fit {count} frames")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--frames", type=int, required=True)
+    parser.add_argument("--period", type=float, default=1e-6)
+    parser.add_argument("--expect", default="rotate")
+    parser.add_argument("--record", default="frames.txt")
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    time, waves = read_wrdata(os.path.join(folder, args.record), RECORD_NAMES)
+    if time[-1] < args.frames * args.period:
+        raise RecordError(f"record ends at {time[-1]:g} s, before frame {args.frames}")
+    frames = judge(time, waves, vdd, args.period, expected_rows(args.expect, args.frames))
+
+    for k, frame in enumerate(frames):
+        state = "ok" if frame.correct else "WRONG " + frame.why
+        decision = "none" if frame.decision_s is None else f"{frame.decision_s * 1e9:.2f} ns"
+        print(f"frame {k} row {frame.expected}: {state}, decision {decision}")
+    for name, value in figures(frames).items():
+        if value is None:
+            print(f"{name} void: a frame has no measure")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

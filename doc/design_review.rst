@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan, and each finding was then worked into the design.
+A later review of the plan added case SR1. The table gives the failing case,
+its severity, what was done about it and the test or run that covers it.
+"Pending" names the part that will bring the cover, and that part stands on
+the pending list that CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The search stops at the 64-round cap with a row that never won and
+       reports codes between 1 and 16, so every calibration row would pass.
+       The code_max row can never fail, because codes only fall from 16.
+     - Blocks a row (false pass)
+     - The calibrate bench prints 65 rounds whenever all_won is low at done.
+       code_max stays as a guard against a wrong-direction handicap.
+     - Unit test of the calibrate figure code (tests/test_rounds.py).
+       Pending: the seqbench case whose model offsets need more than 64
+       rounds, with the model and its bench.
+   * - DR2
+     - The edge out tracks carry 3 to 9 fF more than the inner ones, so the
+       edge rows lose by 1.3 to 4 mV and the 1 mV lead fails after layout.
+     - Blocks a row after layout
+     - Every out track runs between equal grounded shields with equal stubs,
+       and the extracted C of out[i] must match within 0.5 fF. The schematic
+       carries 45 fF of estimated wiring on every out.
+     - Pending: the drawn array, its per-net capacitance measure and the
+       lead bench on the extracted array.
+   * - DR3
+     - Every loser first falls to the trough v* before climbing back. A
+       slicer threshold between v* and the losers' resting level fires all
+       eight slicers during the common fall.
+     - Blocks a row
+     - v* is the lowest level a loser reaches. Loads are low-VT in weak
+       inversion, inputs regular-VT, and the slicer threshold sits in
+       V_L + 0.15 V to v* - 0.1 V (numbers in the design notes). A frame is
+       correct only if no loser's win crosses vdd/2.
+     - staircase, lead and decide count any loser crossing as a wrong frame
+       and print the lowest loser out (lowest_loser_v). One run of each at
+       ff, 85 C, 1.62 V by ``make crossings``.
+   * - DR4
+     - With 2.0 mV of offset sigma and a 0.75 mV LSB the worst of five seeds
+       misses 55 rounds one time in three.
+     - Costs margin
+     - Untrimmed offset sigma held near 1.5 mV, rounds budgeted as the
+       worst of five seeds.
+     - The trim bench prints the untrimmed offsets. Pending: the make target
+       of thousands of model calibrations, with the model.
+   * - DR5
+     - About 250 frames of about 3 s each put one trim run over 12 minutes
+       and CI past its time on 2 cores.
+     - Blocks CI time
+     - Runs are budgeted by frames. Trim uses short frames, brackets each
+       bisection from the searched code and drives static trim bits without
+       kit buffers. Faults aim at short benches.
+     - The trim bench prints its frame count and CPU time. Frames and CPU
+       time of trim and calibrate at ss_cold and of the whole run are kept
+       with each landing's closing record.
+   * - DR6
+     - The 10 kOhm source resistors use up the noise budget before the
+       block's own noise is counted.
+     - Costs margin
+     - Only the block's own noise, with the source resistors noiseless,
+       enters the detectability. The noise with the source is stated apart.
+     - The trim bench prints both .noise estimates at every corner.
+   * - DR7
+     - win is sampled at the clk edge that starts preset, so the path clk,
+       preset_b, out rising, win falling is the only hold margin, and the
+       d_cosim run cannot show it.
+     - Costs margin
+     - That delay is budgeted at 1 ns or more at ff_hot, and the flow's SDC
+       takes its minimum input delay on win from it.
+     - decide prints hold_ns at each corner. Pending: flow_hold_slack, with
+       the flow.
+   * - DR8
+     - A frame whose leader never crosses makes a failed measure that drops
+       out, so the worst is taken over the other frames.
+     - Blocks a row (false pass)
+     - Every printed worst is taken over every frame's own measure, and a
+       missing one voids the figure.
+     - tests/test_frames.py (a wrong winner voids decision_ns). The planted
+       fault row3_self_load fails staircase_tt.
+   * - SR1
+     - A spot on two columns (1.300 V and 1.297 V, six inputs at 1.0 V)
+       leaves each bright row with one active load for 60 uA, so both
+       outputs fall below v* of equal inputs and can cross the slicer
+       threshold together.
+     - Blocks the main function
+     - The two-spot trough is defined and measured. The loads (W/L 12) and
+       the slicer threshold were chosen with it in view, and the dark rows'
+       trim current pulls their outputs down far enough to turn on part of
+       the bright rows' other loads.
+     - The project row two_spot (twospot bench, five mismatch samples at
+       every corner).
