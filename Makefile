@@ -35,3 +35,18 @@ test: deps pytest signoff
 
 clean:
 	rm -rf build
+
+# Corner crossings outside CI, kept in doc/records/crossings.txt
+CROSSING_CORNERS := ff_hot_lowv ss_cold_highv
+CROSSING_BENCHES := staircase lead decide twospot
+
+.PHONY: crossings
+crossings: build
+	@mkdir -p doc/records
+	@{ echo "# Written by make crossings (sweeps/crossings.toml), schematic, nominal devices"; \
+	   for corner in $(CROSSING_CORNERS); do \
+	     for bench in $(CROSSING_BENCHES); do \
+	       signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 | grep -E "^$$bench " || echo "$$bench $$corner: no figures"; \
+	     done; \
+	   done; } > doc/records/crossings.txt
+	@cat doc/records/crossings.txt

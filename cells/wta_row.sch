@@ -21,7 +21,7 @@ C {ipin.sym} -320 260 0 0 {name=p14 lab=l6}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Min W=14 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
 T {14 um2 for about 1 mV of VT sigma. Regular
-VT keeps V_L low. W/L = 14 leaves vc at 0.23
+VT keeps V_L low. W/L = 14 leaves vc at 0.24
 V with 1.0 V in at ss, -40 C.} 150 -20 0 0 0.3 0.3 {}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=g}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=out}
@@ -69,13 +69,19 @@ C {lab_pin.sym} 1480 250 0 0 {name=l29 lab=vb}
 C {lab_pin.sym} 1520 220 0 1 {name=l30 lab=vc}
 C {lab_pin.sym} 1520 280 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1520 250 0 1 {name=l32 lab=vss}
-T {Seven mirror units, 7:4 from the 10 uA reference
-at 2.5 uA a unit. Weak inversion with L = 4 keeps
-the tail near I_B down to 0.15 V.} 1700 230 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 250 0 0 {name=Mt7 W=10 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1730 250 0 0 {name=l101 lab=vb}
+C {lab_pin.sym} 1770 220 0 1 {name=l102 lab=vc}
+C {lab_pin.sym} 1770 280 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 1770 250 0 1 {name=l104 lab=vss}
+T {Eight mirror units, 2:1 from the 10 uA reference
+at 2.5 uA a unit. 20 uA buys the decision time at
+ff, 85 C. Weak inversion with L = 4 keeps the tail
+near I_B down to 0.15 V.} 1950 230 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=Mpre W=4 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 T {Holds out within 20 mV of vdd
-against 20 uA during preset.} 150 -270 0 0 0.3 0.3 {}
+against 24 uA during preset.} 150 -270 0 0 0.3 0.3 {}
 C {lab_pin.sym} -20 -250 0 0 {name=l33 lab=preset_b}
 C {lab_pin.sym} 20 -220 0 1 {name=l34 lab=out}
 C {lab_pin.sym} 20 -280 0 1 {name=l35 lab=vdd}
