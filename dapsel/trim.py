@@ -1,0 +1,514 @@
+"""Trim bench for dapsel, run once for each corner and mismatch sample."""
+
+import math
+import os
+import statistics
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from dapsel.ngspice import Session, SimulationError
+
+ROWS = 8
+BITS = 5
+MID_CODE = 16
+ROUND_LIMIT = 64
+RESOLUTION = 0.05e-3
+VCAL = 1.15
+TRIM_VCM = (1.0, 1.29)
+SOURCE_OHMS = 10e3
+SOURCE_FARADS = 50e-15
+
+PRESET_NS = 200
+FRAME_NS = 400
+# The decision is a difference of a few mV riding on a fast common fall, and
+# ngspice's step control follows the fall, not the difference. On one mismatch
+# sample at tt a 5 ns maximum step moved a row's threshold by 0.19 mV and a
+# 10 ns step by 0.9 mV, while 2 ns stayed within 0.01 mV of a 0.2 ns run.
+FRAME_STEP_NS = 2
+TAU_STEP_NS = 0.1
+
+# Every row but the favourite needs a positive lead, the favourite's margin
+# over it, so the untrimmed bracket reaches further up than down.
+UNTRIMMED_BRACKET = (-3.2e-3, 9.6e-3)
+LSB_WIDTH = 3.2e-3
+SECOND_VCM_WIDTH = 0.4e-3
+TAU_LEAD = 1e-3
+TAU_SPLIT_TOP = 0.1
+WIDENINGS = 2
+NOISE_LOW_HZ = 1e3
+
+
+# Pure measures
+
+def check_waveform(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2:
+        raise ValueError(f"{name} has {array.size} points")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} is not finite")
+    return array
+
+
+def check_frame(wins):
+    if len(wins) != ROWS:
+        raise ValueError(f"frame has {len(wins)} win waveforms, not {ROWS}")
+    arrays = [check_waveform(win, f"win{row}") for row, win in enumerate(wins)]
+    if len({array.size for array in arrays}) != 1:
+        raise ValueError("win waveforms differ in length")
+    return arrays
+
+
+def row_wins(wins, row, vdd):
+    """True when row's win ends high and no other win reaches vdd/2 in the frame."""
+    arrays = check_frame(wins)
+    threshold = vdd / 2
+    if arrays[row][-1] <= threshold:
+        return False
+    return all(array.max() < threshold for other, array in enumerate(arrays) if other != row)
+
+
+def end_pattern(wins, vdd):
+    return [bool(array[-1] > vdd / 2) for array in check_frame(wins)]
+
+
+def least_winning_lead(wins_at, low, high, resolution=RESOLUTION, widenings=WIDENINGS):
+    """Bisection for the least lead that wins, or None when the bracket never holds it.
+
+    The ends of the first bracket are not simulated. When every trial wins (or
+    every trial loses), the search goes on from the last trial outwards over
+    twice the width, up to `widenings` times.
+    """
+    if not high - low > resolution:
+        raise ValueError("bracket is not wider than the resolution")
+    width = high - low
+    low_loses = high_wins = False
+    for attempt in range(widenings + 1):
+        while high - low > resolution * (1 + 1e-9):
+            middle = 0.5 * (low + high)
+            if wins_at(middle):
+                high, high_wins = middle, True
+            else:
+                low, low_loses = middle, True
+        if low_loses and high_wins:
+            return high
+        if attempt == widenings:
+            return None
+        width *= 2
+        if high_wins:
+            low = high - width
+        else:
+            high = low + width
+
+
+def worst(values):
+    """Largest of every row's measure, or None when any row has none."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    if any(value is None for value in values):
+        return None
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a value is not finite")
+    return max(values)
+
+
+def fit_tau(time_s, winner, others, release_s, split_top=TAU_SPLIT_TOP):
+    """Regeneration time constant and trough time, or None when the split does not grow.
+
+    The split is the mean of the losers' outs less the winner's out. The fit
+    runs from the losers' trough, where the common fall ends, to the point
+    where the split reaches split_top.
+    """
+    time_s = check_waveform(time_s, "time")
+    winner = check_waveform(winner, "winner out")
+    others = np.array([check_waveform(other, "loser out") for other in others])
+    if others.ndim != 2 or others.shape[1] != time_s.size or winner.size != time_s.size:
+        raise ValueError("waveforms differ in length")
+
+    losers = others.mean(axis=0)
+    split = losers - winner
+    after = np.flatnonzero(time_s >= release_s)
+    if after.size < 2:
+        raise ValueError("no samples after release")
+    trough = after[0] + int(np.argmin(losers[after]))
+    above = np.flatnonzero(split[trough:] >= split_top)
+    if above.size == 0:
+        return None
+    window = slice(trough, trough + int(above[0]))
+    if window.stop - window.start < 5 or np.any(split[window] <= 0):
+        return None
+
+    slope, _ = np.polyfit(time_s[window], np.log(split[window]), 1)
+    if slope <= 0:
+        return None
+    return 1 / slope, time_s[trough]
+
+
+def decision_bandwidth(fall_s, tau_s):
+    """Noise bandwidth of the decision window.
+
+    The rows integrate their input current evenly during the common fall.
+    After the trough, a later input counts less by exp(-t/tau). For white
+    noise this weighting has the bandwidth below.
+    """
+    return (fall_s + tau_s / 2) / (2 * (fall_s + tau_s) ** 2)
+
+
+def band_rms(frequency, density, low, high):
+    """RMS of a noise density (V/sqrt(Hz)) from low to high, log-log interpolated."""
+    frequency = check_waveform(frequency, "frequency")
+    density = check_waveform(density, "noise density")
+    if frequency.size != density.size or np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise ValueError("noise spectrum is garbled")
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise ValueError("band is outside the spectrum")
+    log_f = np.log(frequency)
+    log_power = np.log(density**2)
+    grid = np.linspace(math.log(low), math.log(high), 2000)
+    power = np.exp(np.interp(grid, log_f, log_power))
+    return math.sqrt(np.trapezoid(power * np.exp(grid), grid))
+
+
+def calibration_round(codes, won, pattern):
+    """The sequencer's round rule on one end-of-frame win pattern.
+
+    A single winner drops one code step (saturating at 0) and is marked as
+    having won. Any other pattern changes nothing.
+    """
+    codes, won = list(codes), list(won)
+    if sum(bool(bit) for bit in pattern) == 1:
+        row = [bool(bit) for bit in pattern].index(True)
+        codes[row] = max(codes[row] - 1, 0)
+        won[row] = True
+    return codes, won
+
+
+def calibrate(pattern_at, limit=ROUND_LIMIT):
+    """Runs rounds until every row has won; rounds is limit + 1 when the cap stopped it."""
+    codes, won = [MID_CODE] * ROWS, [False] * ROWS
+    for number in range(1, limit + 1):
+        codes, won = calibration_round(codes, won, pattern_at(codes))
+        if all(won):
+            return codes, number
+    return codes, limit + 1
+
+
+# Testbench
+
+def code_bits(code):
+    if not 0 <= code < 2**BITS:
+        raise ValueError(f"code {code} out of range")
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+def write_deck(path, header, netlist, root):
+    lines = [
+        "* dapsel trim search, one session",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/spice/wta_array.sp",
+        f".include {root}/spice/dapsel_core.sp",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* frame clock, whose DC value releases preset for the noise operating point",
+        f"Vclk clk_src 0 DC 0 PULSE({{vdd}} 0 {PRESET_NS}n 1n 1n 1 2)",
+        "Xclkbuf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2",
+        "Xpresetgate clk 0 0 vdd vdd preset_b sky130_fd_sc_hd__inv_2",
+        "",
+        "* references",
+        f"Vvcal vcal_src 0 {VCAL}",
+        "Rvcal vcal_src vcal 1k",
+        "Iref 0 iref 10u",
+        "Vcal cal 0 0",
+        "",
+        "* inputs through the column buffer impedance",
+    ]
+    for row in range(ROWS):
+        ac = " AC 1" if row == 0 else ""
+        lines += [
+            f"Vsrc{row} src{row} 0 DC {VCAL}{ac}",
+            f"Rsrc{row} src{row} in{row} {SOURCE_OHMS:g}",
+            f"Csrc{row} in{row} 0 {SOURCE_FARADS:g}",
+        ]
+    lines += ["", "* static trim bits"]
+    for row in range(ROWS):
+        for bit, value in enumerate(code_bits(MID_CODE)):
+            lines.append(f"Vtrim{BITS * row + bit} trim{BITS * row + bit} 0 {{{value}*vdd}}")
+    pins = " ".join(
+        [f"in{row}" for row in range(ROWS)]
+        + ["vcal", "iref", "preset_b", "cal"]
+        + [f"trim{bit}" for bit in range(BITS * ROWS)]
+        + [f"win{row}" for row in range(ROWS)]
+    )
+    lines += ["", f"Xdut vdd 0 {pins} dapsel_core", "", "* next stage on every win"]
+    for row in range(ROWS):
+        lines.append(f"Xwinload{row} win{row} 0 0 vdd vdd winload{row} sky130_fd_sc_hd__inv_1")
+    saves = " ".join(f"v(win{row}) v(xdut.out{row})" for row in range(ROWS))
+    lines += ["", f".save {saves} v(preset_b)", ".end", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+class Bench:
+    def __init__(self, folder, header, netlist, root, vdd):
+        self.vdd = vdd
+        self.frames = 0
+        deck = Path(folder) / "trim.sp"
+        write_deck(deck, header, netlist, root)
+        self.spice = Session(Path(folder) / "ngspice.log")
+        self.log = open(Path(folder) / "searches.log", "w")
+        for line in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
+            self.spice.command(line)
+        self.spice.command(f"source {deck}")
+        self.levels = {f"vsrc{row}": VCAL for row in range(ROWS)}
+        self.levels["vcal"] = 0.0
+        for row in range(ROWS):
+            for bit, value in enumerate(code_bits(MID_CODE)):
+                self.levels[f"vtrim{BITS * row + bit}"] = value * vdd
+
+    def set_levels(self, inputs, codes, cal):
+        if self.levels is None:
+            raise SimulationError("the session was reset to nominal devices for the noise estimate")
+        wanted = {f"vsrc{row}": level for row, level in enumerate(inputs)}
+        wanted["vcal"] = self.vdd if cal else 0.0
+        for row, code in enumerate(codes):
+            for bit, value in enumerate(code_bits(code)):
+                wanted[f"vtrim{BITS * row + bit}"] = value * self.vdd
+        for source, level in wanted.items():
+            if self.levels[source] != level:
+                self.spice.command(f"alter {source} dc = {level:.9g}")
+                self.levels[source] = level
+
+    def frame(self, inputs, codes, cal=False, step_ns=FRAME_STEP_NS):
+        self.set_levels(inputs, codes, cal)
+        self.spice.command(f"tran 1n {FRAME_NS}n 0 {step_ns}n")
+        self.frames += 1
+        time_s = check_waveform(self.spice.vector("time"), "time")
+        if abs(time_s[-1] - FRAME_NS * 1e-9) > 1e-12:
+            raise SimulationError(f"transient stopped at {time_s[-1] * 1e9:.3f} ns")
+        wins = check_frame([self.spice.vector(f"win{row}") for row in range(ROWS)])
+        outs = [check_waveform(self.spice.vector(f"xdut.out{row}"), f"out{row}") for row in range(ROWS)]
+        preset_b = check_waveform(self.spice.vector("preset_b"), "preset_b")
+        self.spice.command("destroy all")
+        return time_s, wins, outs, preset_b
+
+    def wins_with_lead(self, row, lead, vcm, codes):
+        inputs = [vcm + (lead if other == row else 0.0) for other in range(ROWS)]
+        _, wins, _, _ = self.frame(inputs, codes)
+        return row_wins(wins, row, self.vdd)
+
+    def lead_search(self, row, vcm, codes, low, high):
+        start = self.frames
+        lead = least_winning_lead(lambda lead: self.wins_with_lead(row, lead, vcm, codes), low, high)
+        found = "none" if lead is None else f"{lead * 1e3:.3f} mV"
+        self.log.write(f"row {row} at {vcm} V, codes {codes}, from {low * 1e3:.3f} to {high * 1e3:.3f} mV: "
+                       f"{found} in {self.frames - start} frames\n")
+        self.log.flush()
+        return lead
+
+    def regeneration(self, lead):
+        inputs = [VCAL + lead] + [VCAL] * (ROWS - 1)
+        time_s, wins, outs, preset_b = self.frame(inputs, [MID_CODE] * ROWS, step_ns=TAU_STEP_NS)
+        if not row_wins(wins, 0, self.vdd):
+            return None
+        release = time_s[int(np.argmax(preset_b > self.vdd / 2))]
+        fit = fit_tau(time_s, outs[0], outs[1:], release)
+        if fit is None:
+            return None
+        tau, trough = fit
+        return tau, trough - release
+
+    def calibration(self):
+        def pattern_at(codes):
+            _, wins, _, _ = self.frame([VCAL] * ROWS, codes, cal=True)
+            pattern = end_pattern(wins, self.vdd)
+            self.log.write(f"round at codes {codes}: wins {[int(bit) for bit in pattern]}\n")
+            return pattern
+
+        return calibrate(pattern_at)
+
+    def noise(self, band_high):
+        """Input-referred noise of row 0 against row 1, with and without the source resistors.
+
+        This is the last analysis of a run, because it leaves the session with
+        nominal devices and the deck's own source levels.
+        """
+        # With mismatch the released latch has no balanced DC solution, and the
+        # operating point lands on one of several partly latched states. The
+        # estimate is therefore taken at the symmetric point of nominal devices.
+        self.spice.command("alterparam mc_mm_switch=0")
+        self.spice.command("reset")
+        self.levels = None
+
+        # KLU aborts .noise in this ngspice, and the node list of .save leaves
+        # the noise analysis with nothing to write.
+        self.spice.command("option sparse")
+        self.spice.command("save all")
+
+        self.spice.command("op")
+        outs = [float(self.spice.vector(f"xdut.out{row}")[0]) for row in range(ROWS)]
+        self.spice.command("destroy all")
+        if max(outs) - min(outs) > 1e-3 or min(outs) < self.vdd / 2:
+            raise SimulationError(f"noise operating point is not balanced, outs from {min(outs):.3f} to {max(outs):.3f} V")
+
+        results = []
+        for noisy in (True, False):
+            if not noisy:
+                for row in range(ROWS):
+                    self.spice.command(f"alter rsrc{row} noisy = 0")
+            self.spice.command("noise v(xdut.out0,xdut.out1) vsrc0 dec 20 100 10g")
+            self.spice.command("setplot previous")
+            frequency = self.spice.vector("frequency")
+            density = self.spice.vector("inoise_spectrum")
+            results.append(band_rms(frequency, density, NOISE_LOW_HZ, band_high))
+            self.spice.command("destroy all")
+
+        with_source, block = results
+        if not with_source > block:
+            raise SimulationError("source resistors added no noise, so their noise was not switched off")
+        return block, with_source, outs[0]
+
+
+# Run
+
+class Report:
+    def figure(self, name, value, digits=3):
+        print(f"{name} = {value:.{digits}f}", flush=True)
+
+    def maybe(self, name, value, reason, digits=3):
+        if value is None:
+            print(f"{name} not printed: {reason}", flush=True)
+        else:
+            self.figure(name, value, digits)
+
+
+def run(bench, report):
+    mv = 1e3
+    codes_mid = [MID_CODE] * ROWS
+
+    # untrimmed offsets
+    offsets = []
+    for row in range(ROWS):
+        lead = bench.lead_search(row, VCAL, codes_mid, *UNTRIMMED_BRACKET)
+        offsets.append(lead)
+        report.maybe(f"offset_row{row}_mv", None if lead is None else lead * mv,
+                     f"row {row} did not win inside the widened bracket at codes 16")
+    offset_worst = worst(offsets)
+    report.maybe("offset_max_mv", None if offset_worst is None else offset_worst * mv,
+                 "a row has no untrimmed offset")
+    report.maybe("offset_sigma_mv", None if offset_worst is None else statistics.stdev(offsets) * mv,
+                 "a row has no untrimmed offset")
+
+    # trim step from row 0 at codes 16 and 15
+    lsb = None
+    if offsets[0] is not None:
+        codes = [MID_CODE - 1] + codes_mid[1:]
+        lead = bench.lead_search(0, VCAL, codes, offsets[0], offsets[0] + LSB_WIDTH)
+        lsb = None if lead is None else lead - offsets[0]
+    report.maybe("lsb_mv", None if lsb is None else lsb * mv, "row 0 has no lead at code 15 or 16")
+
+    # regeneration
+    regeneration = None
+    if offsets[0] is not None:
+        regeneration = bench.regeneration(offsets[0] + TAU_LEAD)
+    tau, fall = regeneration if regeneration else (None, None)
+    report.maybe("tau_ns", None if tau is None else tau * 1e9,
+                 "the split between winner and losers did not grow in the regeneration frame")
+    if fall is not None:
+        report.figure("fall_ns", fall * 1e9)
+
+    # calibration
+    codes, rounds = bench.calibration()
+    report.figure("rounds", rounds, 0)
+    report.figure("code_min", min(codes), 0)
+    report.figure("code_max", max(codes), 0)
+    for row, code in enumerate(codes):
+        report.figure(f"code_row{row}", code, 0)
+
+    # leads after trim
+    # The DAC's steps are uneven (16 to 15 is the major carry), and a lead
+    # predicted from the codes and that one step missed by up to 4 mV on five
+    # samples at tt. After the search the rows sit within about one step of
+    # each other instead, so a row's bracket is centred on the median of the
+    # rows already found.
+    worst_trimmed = []
+    step = lsb if lsb is not None and lsb > 0 else 1e-3
+    width = RESOLUTION * 2 ** round(math.log2(3 * step / RESOLUTION))
+    first = None
+    for vcm in TRIM_VCM:
+        tag = f"{vcm:.2f}".replace(".", "v")
+        leads = []
+        for row in range(ROWS):
+            # Offsets hardly move with the common mode, so the second level
+            # starts from the first one's lead in a narrow bracket.
+            if first is not None and first[row] is not None:
+                centre, span = first[row], SECOND_VCM_WIDTH
+            else:
+                found = [lead for lead in leads if lead is not None]
+                centre = statistics.median(found) if found else step / 2
+                span = width
+            lead = bench.lead_search(row, vcm, codes, centre - span / 2, centre + span / 2)
+            leads.append(lead)
+            report.maybe(f"lead_{tag}_row{row}_mv", None if lead is None else lead * mv,
+                         f"row {row} did not win inside the widened bracket at vcm {vcm} V after trim")
+        value = worst(leads)
+        worst_trimmed.append(value)
+        first = leads
+        report.maybe(f"lead_{tag}_max_mv", None if value is None else value * mv,
+                     f"a row has no lead at vcm {vcm} V after trim")
+
+    # noise estimate over the decision window
+    block = None
+    if tau is not None:
+        band = decision_bandwidth(fall, tau)
+        block, with_source, level = bench.noise(band)
+        print(f"noise is an estimate from .noise at the balanced point of nominal devices "
+              f"(outs at {level:.3f} V), row 0 against row 1, from {NOISE_LOW_HZ / 1e3:g} kHz "
+              f"to {band / 1e6:.1f} MHz", flush=True)
+        report.figure("noise_bandwidth_mhz", band / 1e6, 1)
+        report.figure("noise_block_uv", block * 1e6, 1)
+        report.figure("noise_source_uv", with_source * 1e6, 1)
+    else:
+        print("noise not estimated: no regeneration time constant for the decision window", flush=True)
+
+    # detectability
+    trimmed = worst(worst_trimmed)
+    detectability = None if trimmed is None or block is None else trimmed + 3 * block
+    report.maybe("detectability_mv", None if detectability is None else detectability * mv,
+                 "a row has no lead after trim, or the noise has no estimate")
+
+
+def main():
+    started = time.process_time()
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"trim bench needs the sign-off environment: {error}", flush=True)
+        return 2
+
+    root = Path(__file__).resolve().parents[1]
+    report = Report()
+    bench = None
+    try:
+        bench = Bench(folder, header, netlist, root, vdd)
+        run(bench, report)
+    except (SimulationError, ValueError) as error:
+        print(f"simulation failed: {error}", flush=True)
+        return 1
+    finally:
+        if bench is not None:
+            report.figure("frames", bench.frames, 0)
+            bench.spice.close()
+            bench.log.close()
+        report.figure("cpu_s", time.process_time() - started, 1)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

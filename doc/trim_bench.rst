@@ -1,0 +1,196 @@
+Trim bench
+==========
+
+The trim bench measures what calibration needs and what it leaves behind:
+each row's untrimmed offset, the size of one trim step, the regeneration time
+constant, the codes that the sequencer's round rule finds on the transistors,
+each row's least winning lead after trim, and a noise estimate. From these it
+prints the detectability that the specification holds to 3 mV.
+
+It is the command bench ``trim`` in the models configuration, run as
+``python3 -m dapsel.trim`` once for each corner and mismatch sample. Its
+``cell`` key lists the five leaf cells and the three kit cells of its own
+testbench (``sky130_fd_sc_hd__buf_2``, ``__inv_2`` and ``__inv_1``), so
+signoff puts all eight into ``$SIGNOFF_NETLIST``. The levels above them
+(``wta_array`` and ``dapsel_core``) are included from ``spice/``.
+
+One session
+-----------
+
+Every simulation of a run happens in one ngspice session, driven through
+libngspice from Python. The deck is parsed once, so the mismatch draw of the
+sample stays the same for every frame. Between frames only bench sources are
+changed with ``alter``. We checked this by repeating one row's search after 56
+other frames, which gave the same lead to the last digit.
+
+Each frame is one 400 ns transient. The clock is high for 200 ns (preset),
+then falls with a 1 ns edge and the rows have 200 ns to decide. The
+operating point at the start of every frame is taken with preset asserted,
+so every frame starts from the same state.
+
+The maximum time step is 2 ns, which is tighter than the 5 to 10 ns that the
+frame budget in dapsel architecture (Verification) assumed. The decision is a difference of a few mV on a fast
+common fall, and ngspice's step control does not see it. On one sample at tt
+a 5 ns step moved a row's threshold by 0.19 mV, a 10 ns step by 0.9 mV, and
+2 ns stayed within 0.01 mV of a 0.2 ns run. A frame costs about 0.4 s of one
+core, so the tighter step is cheap.
+
+Testbench
+---------
+
+========================  ==============================================================
+Pin of dapsel_core        Driven by
+========================  ==============================================================
+in[7:0]                   bench source through 10 kOhm, with 50 fF to ground
+vcal                      1.15 V through 1 kOhm
+iref                      10 uA into the pin
+preset_b                  clock with 1 ns edges, sky130_fd_sc_hd__buf_2, then __inv_2
+cal, trim[39:0]           bench sources directly, static within a frame
+win[7:0]                  each loaded by a sky130_fd_sc_hd__inv_1
+========================  ==============================================================
+
+A frame counts as a win for a row only when that row's win ends above
+vdd/2 and no other win reaches vdd/2 at any time in the frame.
+
+Measurements
+------------
+
+Leads are found by bisection to 0.05 mV. The reported lead is the smallest
+one that was simulated and won. The first bracket's ends are not simulated.
+When every trial in it wins, or every trial loses, the search goes on
+outwards over twice the width, at most twice. A row that still has no lead
+prints no figure, and every worst that depends on it is left out with a line
+that says why.
+
+1. Untrimmed offsets, codes at 16, seven inputs at 1.15 V and one ahead. The
+   bracket is -3.2 to 9.6 mV (8 frames a row). It reaches further up than
+   down because every row except the favourite needs a positive lead, which
+   is the favourite's margin over it.
+2. Trim step, row 0 at code 15 with the others at 16, bracketed from its
+   lead at code 16 up to 3.2 mV above it (6 frames). The difference of the
+   two leads is ``lsb_mv``.
+3. Regeneration, one frame with row 0 at 1 mV above its lead at code 16,
+   with a 0.1 ns step. The split is the mean of the other seven outs less the
+   winner's out. An exponential is fitted to it from the losers' trough to a
+   split of 100 mV. The split is not a pure exponential (on one sample at tt
+   the local time constant went from 2.7 to 4.0 ns across the window), so
+   ``tau_ns`` is an average over that window.
+4. Calibration, inputs tied to vcal by cal and every code at 16. Each round
+   is one frame. When exactly one win is high at the end of the frame, that
+   row's code drops by one (saturating at 0) and the row is marked. Any other
+   pattern changes nothing. The search stops when every row has been marked,
+   or after 64 rounds, and keeps the codes. ``rounds`` is the round in which
+   the last row was first marked, or 65 when the cap stopped it.
+5. Leads after trim, at 1.0 V and at 1.29 V, with the searched codes. At
+   1.0 V each row's bracket is about three trim steps wide (a power of two
+   times 0.05 mV) and centred on the median of the rows already found. At
+   1.29 V it is 0.4 mV wide around the same row's lead at 1.0 V, because the
+   tail current fixes the input devices' operating point and the offsets
+   hardly move with the common mode (within 0.1 mV on the ten runs below).
+6. Noise estimate, described below.
+7. ``detectability_mv`` is the largest lead after trim, over every row and
+   both common modes, plus three times ``noise_block_uv``.
+
+The DAC's steps are uneven. On one sample at tt, row 0 needed 0.9 mV more
+lead from code 17 to 16, 2.45 mV from 16 to 15, 0.85 mV from 15 to 14 and
+1.2 mV a step on average from 16 to 8. The 16 to 15 step is the major carry.
+A lead predicted from the codes and that one step missed the simulated lead
+by up to 4 mV on five samples, which is why the brackets after trim are
+centred on the other rows' leads instead.
+
+Noise estimate
+--------------
+
+ngspice's devices make no noise in a transient, so the noise is an estimate
+from ``.noise`` and is printed as one. It is the input-referred noise of row
+0 against row 1, ``v(out0, out1)`` referred to row 0's bench source, with all
+inputs at 1.15 V, codes at 16 and preset released.
+
+With mismatch the released latch has no balanced DC solution. The operating
+point lands on one of several partly latched states (on one sample at tt,
+outs from 0.39 V to 1.79 V), so the estimate is taken at the symmetric point
+of nominal devices instead. The bench switches mismatch off with
+``alterparam`` and ``reset`` for this last analysis only, after every frame,
+and checks that all eight outs agree within 1 mV. The analysis uses the
+Sparse solver because KLU aborts ``.noise`` in this ngspice.
+
+``noise_source_uv`` includes the 10 kOhm source resistors.
+``noise_block_uv`` is the same analysis with their noise switched off
+(``noisy = 0``), and only it enters the detectability. The bench fails when
+switching the resistors' noise off lowers nothing.
+
+The density is integrated from 1 kHz to the noise bandwidth of the decision
+window. The rows integrate their input current evenly during the common fall
+(``fall_ns``, from preset release to the losers' trough), and after the
+trough a later input counts less by exp(-t/tau). For white noise this
+weighting has the bandwidth
+
+    B = (T_fall + tau/2) / (2 (T_fall + tau)^2)
+
+which is about 40 MHz at tt (T_fall = 6 ns, tau = 4 ns). Noise below 1 kHz
+changes much more slowly than a frame and is counted as offset drift, not as
+noise. Both ``fall_ns`` and ``tau_ns`` come from the regeneration frame of the
+same run, with mismatch.
+
+Figures
+-------
+
+======================  =====  ====================================================
+Figure                  Unit   Meaning
+======================  =====  ====================================================
+offset_rowN_mv          mV     Row N's least winning lead, untrimmed, 1.15 V
+offset_max_mv           mV     Largest of the eight
+offset_sigma_mv         mV     Sample standard deviation of the eight
+lsb_mv                  mV     Row 0's lead at code 15 less its lead at code 16
+tau_ns                  ns     Regeneration time constant
+fall_ns                 ns     Preset release to the losers' trough
+rounds                         Rounds used, 65 when the cap stopped the search
+code_min, code_max             Lowest and highest code left
+code_rowN                      Row N's code after the search
+lead_1v00_rowN_mv       mV     Row N's least winning lead after trim, 1.0 V
+lead_1v00_max_mv        mV     Largest of the eight at 1.0 V
+lead_1v29_rowN_mv       mV     As above at 1.29 V
+lead_1v29_max_mv        mV     Largest of the eight at 1.29 V
+noise_bandwidth_mhz     MHz    Upper end of the noise band
+noise_block_uv          uV     Block's own input-referred noise (estimate)
+noise_source_uv         uV     The same with the source resistors (estimate)
+detectability_mv        mV     Largest lead after trim plus 3 times noise_block_uv
+frames                         Transient frames simulated in the run
+cpu_s                   s      CPU time of the run
+======================  =====  ====================================================
+
+The bench exits non-zero when ngspice reports an error, a transient stops
+short, or a waveform is empty or not finite. A row without a lead is not a
+failed simulation, so it only leaves its figures out. The model's agreement
+(``model_error_mv``) is not printed yet.
+
+Runs
+----
+
+These are the schematic runs of the first-cut circuit with
+``signoff sim -j 2 signoff/dapsel.toml trim --corner CORNER``, five mismatch
+samples each (seeds 1 to 5). Values are the range over the samples.
+
+=====================  ================  ================
+Figure                 tt                ss_cold
+=====================  ================  ================
+offset_sigma_mv        1.18 to 2.30      1.08 to 1.89
+offset_max_mv          2.90 to 5.25      2.75 to 4.10
+lsb_mv                 2.10 to 2.70      2.35 to 2.95
+tau_ns                 3.80 to 5.48      2.83 to 4.05
+rounds                 10 to 21          8 to 16
+code_min               12 to 14          13 to 15
+lead_1v00_max_mv       2.25 to 2.70      2.40 to 2.80
+lead_1v29_max_mv       2.25 to 2.70      2.45 to 2.80
+noise_block_uv         141 to 157        121 to 131
+noise_source_uv        176 to 195        155 to 168
+detectability_mv       2.67 to 3.17      2.79 to 3.19
+frames                 161 to 172        159 to 167
+cpu_s                  63 to 82          69 to 84
+=====================  ================  ================
+
+One of five samples at tt and three of five at ss_cold miss the 3 mV limit.
+The trim step is more than twice the 1.0 mV budgeted in dapsel architecture
+(Budgets), and the block's noise estimate is about 1.5 times its 0.10 mV
+budget there. At ss_cold the balanced outs sit at 0.98 V, below the 1.0 V
+budgeted for the trough. ff_hot has not been run.

@@ -1,0 +1,251 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dapsel import trim
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+VDD = 1.8
+
+
+# Bisection
+
+def threshold(value):
+    calls = []
+
+    def wins_at(lead):
+        calls.append(lead)
+        return lead >= value
+
+    return wins_at, calls
+
+
+@pytest.mark.parametrize("value", [1.234e-3, -2.113e-3, 0.02e-3])
+def test_bisection_finds_threshold_within_resolution(value):
+    wins_at, calls = threshold(value)
+    found = trim.least_winning_lead(wins_at, -3.2e-3, 3.2e-3)
+    assert value <= found <= value + trim.RESOLUTION
+    assert len(calls) == 7
+
+
+def test_bisection_widens_past_the_bracket():
+    wins_at, calls = threshold(7.31e-3)
+    found = trim.least_winning_lead(wins_at, -3.2e-3, 3.2e-3)
+    assert 7.31e-3 <= found <= 7.31e-3 + trim.RESOLUTION
+
+    wins_at, calls = threshold(-9.02e-3)
+    found = trim.least_winning_lead(wins_at, -3.2e-3, 3.2e-3)
+    assert -9.02e-3 <= found <= -9.02e-3 + trim.RESOLUTION
+
+
+def test_bisection_gives_none_when_row_never_wins_or_always_wins():
+    assert trim.least_winning_lead(lambda lead: False, -3.2e-3, 3.2e-3) is None
+    assert trim.least_winning_lead(lambda lead: True, -3.2e-3, 3.2e-3) is None
+
+
+def test_bisection_rejects_a_bracket_below_resolution():
+    with pytest.raises(ValueError):
+        trim.least_winning_lead(lambda lead: True, 0.0, 0.01e-3)
+
+
+# Regeneration fit
+
+def regeneration_frame(tau, start_split=1e-3):
+    time_s = np.linspace(0, 100e-9, 2001)
+    release, trough = 10e-9, 16e-9
+    common = np.where(
+        time_s < release,
+        1.78,
+        np.where(time_s < trough, 1.78 - 0.4 * (time_s - release) / (trough - release), 1.38),
+    )
+    split = np.minimum(start_split * np.exp((time_s - trough) / tau), 1.4)
+    winner = common - split * 7 / 8
+    others = [common + split / 8] * 7
+    return time_s, winner, others, release, trough
+
+
+@pytest.mark.parametrize("tau", [3e-9, 6e-9])
+def test_tau_fit_on_synthetic_exponential(tau):
+    time_s, winner, others, release, trough = regeneration_frame(tau)
+    fitted, trough_found = trim.fit_tau(time_s, winner, others, release)
+    assert fitted == pytest.approx(tau, rel=0.01)
+    assert trough_found == pytest.approx(trough, abs=0.2e-9)
+
+
+def test_tau_fit_gives_none_when_split_shrinks():
+    time_s, winner, others, release, _ = regeneration_frame(-3e-9, start_split=0.2)
+    assert trim.fit_tau(time_s, winner, others, release) is None
+
+
+def test_tau_fit_rejects_garbled_waveform():
+    time_s, winner, others, release, _ = regeneration_frame(3e-9)
+    winner[500] = np.nan
+    with pytest.raises(ValueError):
+        trim.fit_tau(time_s, winner, others, release)
+    with pytest.raises(ValueError):
+        trim.fit_tau(time_s, winner[:-5], others, release)
+
+
+# Frame judgement
+
+def frame_with_winner(row, points=200):
+    wins = [np.zeros(points) for _ in range(trim.ROWS)]
+    wins[row][points // 2:] = VDD
+    return wins
+
+
+def test_frame_counts_the_winner():
+    wins = frame_with_winner(2)
+    assert trim.row_wins(wins, 2, VDD)
+    assert not trim.row_wins(wins, 3, VDD)
+    assert trim.end_pattern(wins, VDD) == [False, False, True, False, False, False, False, False]
+
+
+def test_loser_brief_crossing_makes_frame_wrong():
+    wins = frame_with_winner(2)
+    wins[5][120] = 0.95
+    assert not trim.row_wins(wins, 2, VDD)
+    wins[5][120] = 0.85
+    assert trim.row_wins(wins, 2, VDD)
+
+
+def test_winner_that_falls_back_does_not_win():
+    wins = frame_with_winner(4)
+    wins[4][-1] = 0.3
+    assert not trim.row_wins(wins, 4, VDD)
+
+
+@pytest.mark.parametrize("garble", ["empty", "nan", "missing", "short"])
+def test_garbled_frame_fails(garble):
+    wins = frame_with_winner(1)
+    if garble == "empty":
+        wins[3] = np.array([])
+    elif garble == "nan":
+        wins[6][10] = np.nan
+    elif garble == "missing":
+        wins = wins[:-1]
+    else:
+        wins[0] = wins[0][:50]
+    with pytest.raises(ValueError):
+        trim.row_wins(wins, 1, VDD)
+    with pytest.raises(ValueError):
+        trim.end_pattern(wins, VDD)
+
+
+# Worst pick
+
+def test_worst_takes_largest_in_both_orders():
+    assert trim.worst([1.0e-3, 2.5e-3, -0.4e-3]) == 2.5e-3
+    assert trim.worst([2.5e-3, 1.0e-3, -0.4e-3]) == 2.5e-3
+    assert trim.worst([-0.4e-3, 1.0e-3, 2.5e-3]) == 2.5e-3
+
+
+def test_worst_is_void_when_a_row_has_no_measure():
+    assert trim.worst([1.0e-3, None, 0.5e-3]) is None
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf, 1.0]])
+def test_worst_rejects_garbled_values(values):
+    with pytest.raises(ValueError):
+        trim.worst(values)
+
+
+# Round rule
+
+def test_round_rule_on_recorded_sequences():
+    for case in json.loads((CASES / "round_sequences.json").read_text()):
+        codes, won = [trim.MID_CODE] * trim.ROWS, [False] * trim.ROWS
+        for pattern in case["patterns"]:
+            codes, won = trim.calibration_round(codes, won, pattern)
+        assert codes == case["codes"], case["name"]
+        assert won == case["won"], case["name"]
+
+
+def model_patterns(favour_mv, lsb_mv=1.0):
+    def pattern_at(codes):
+        levels = [favour + (code - trim.MID_CODE) * lsb_mv for favour, code in zip(favour_mv, codes)]
+        best = max(range(len(levels)), key=lambda row: levels[row])
+        return [row == best for row in range(len(levels))]
+
+    return pattern_at
+
+
+def test_calibration_stops_when_every_row_has_won():
+    codes, rounds = trim.calibrate(model_patterns([3.5, 0.1, 0.3, 0.55, 0.8, 1.05, 1.25, 1.45]))
+    assert rounds == 13
+    assert codes == [12, 15, 15, 15, 15, 15, 14, 14]
+
+
+def test_calibration_cap_reports_65():
+    calls = []
+
+    def pattern_at(codes):
+        calls.append(list(codes))
+        row = len(calls) % 7
+        return [other == row for other in range(trim.ROWS)]
+
+    codes, rounds = trim.calibrate(pattern_at)
+    assert rounds == 65
+    assert len(calls) == 64
+    assert codes[7] == trim.MID_CODE
+
+
+# Noise band
+
+def test_decision_bandwidth_limits():
+    tau = 3e-9
+    assert trim.decision_bandwidth(0.0, tau) == pytest.approx(1 / (4 * tau))
+    assert trim.decision_bandwidth(10e-9, 1e-15) == pytest.approx(1 / (2 * 10e-9), rel=1e-5)
+
+
+def test_band_rms_of_white_noise():
+    frequency = np.logspace(2, 10, 161)
+    density = np.full_like(frequency, 10e-9)
+    assert trim.band_rms(frequency, density, 1e3, 1e6) == pytest.approx(10e-9 * math.sqrt(1e6 - 1e3), rel=1e-3)
+
+
+def test_band_rms_rejects_garbled_spectrum():
+    frequency = np.logspace(2, 10, 161)
+    density = np.full_like(frequency, 10e-9)
+    density[40] = np.nan
+    with pytest.raises(ValueError):
+        trim.band_rms(frequency, density, 1e3, 1e6)
+    with pytest.raises(ValueError):
+        trim.band_rms(frequency[:0], density[:0], 1e3, 1e6)
+    with pytest.raises(ValueError):
+        trim.band_rms(frequency, np.full_like(frequency, 10e-9), 1e3, 1e11)
+
+
+# Testbench deck
+
+def test_deck_wires_core_ports_in_order(tmp_path):
+    deck = tmp_path / "trim.sp"
+    trim.write_deck(deck, "header.spice", "cells.spice", ROOT)
+    text = deck.read_text()
+
+    core = (ROOT / "spice" / "dapsel_core.sp").read_text()
+    ports = re.search(r"^\.subckt dapsel_core (.*)$", core, re.M).group(1).split()
+    instance = re.search(r"^Xdut (.*) dapsel_core$", text, re.M).group(1).split()
+    assert instance == ["vdd" if port == "vdd" else "0" if port == "vss" else port for port in ports]
+
+    assert "Vtrim4 trim4 0 {1*vdd}" in text
+    assert "Vtrim0 trim0 0 {0*vdd}" in text
+    assert text.startswith("*")
+
+
+def test_code_bits_put_lsb_first():
+    assert trim.code_bits(16) == [0, 0, 0, 0, 1]
+    assert trim.code_bits(5) == [1, 0, 1, 0, 0]
+    with pytest.raises(ValueError):
+        trim.code_bits(32)
+
+
+def test_bench_fails_without_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim.main() != 0
