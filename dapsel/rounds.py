@@ -31,6 +31,16 @@ def single_winner(word: int) -> bool:
     return word != 0 and word & (word - 1) == 0
 
 
+def apply_round(codes: list[int], won: int, word: int) -> int:
+    """One round on the win word at a sampling edge: updates codes in place, returns the won mask."""
+    word = _check_word(word)
+    if single_winner(word):
+        row = word.bit_length() - 1
+        codes[row] = max(codes[row] - 1, 0)
+        won |= word
+    return won
+
+
 def search(win_words: Iterable[int]) -> Search:
     """Replay the sequencer on the win words seen at its sampling edges, first round first."""
     codes = [MID_CODE] * ROWS
@@ -42,10 +52,7 @@ def search(win_words: Iterable[int]) -> Search:
         if done:
             continue
 
-        if single_winner(word):
-            row = word.bit_length() - 1
-            codes[row] = max(codes[row] - 1, 0)
-            won |= word
+        won = apply_round(codes, won, word)
         rounds += 1
         done = won == EVERY_ROW or rounds == ROUND_CAP
 

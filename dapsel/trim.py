@@ -9,12 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
+from dapsel import rounds as round_rule
 from dapsel.ngspice import Session, SimulationError
 
 ROWS = 8
 BITS = 5
-MID_CODE = 16
-ROUND_LIMIT = 64
+MID_CODE = round_rule.MID_CODE
+ROUND_LIMIT = round_rule.ROUND_CAP
 RESOLUTION = 0.05e-3
 VCAL = 1.15
 TRIM_VCM = (1.0, 1.29)
@@ -173,17 +174,11 @@ def band_rms(frequency, density, low, high):
 
 
 def calibration_round(codes, won, pattern):
-    """The sequencer's round rule on one end-of-frame win pattern.
-
-    A single winner drops one code step (saturating at 0) and is marked as
-    having won. Any other pattern changes nothing.
-    """
-    codes, won = list(codes), list(won)
-    if sum(bool(bit) for bit in pattern) == 1:
-        row = [bool(bit) for bit in pattern].index(True)
-        codes[row] = max(codes[row] - 1, 0)
-        won[row] = True
-    return codes, won
+    """The sequencer's round rule on one end-of-frame win pattern (row 0 first)."""
+    word = sum(1 << row for row, bit in enumerate(pattern) if bit)
+    codes = list(codes)
+    mask = round_rule.apply_round(codes, sum(1 << row for row, flag in enumerate(won) if flag), word)
+    return codes, [bool(mask >> row & 1) for row in range(ROWS)]
 
 
 def calibrate(pattern_at, limit=ROUND_LIMIT):
