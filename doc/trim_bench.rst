@@ -28,8 +28,8 @@ then falls with a 1 ns edge and the rows have 200 ns to decide. The
 operating point at the start of every frame is taken with preset asserted,
 so every frame starts from the same state.
 
-The maximum time step is 2 ns, which is tighter than the 5 to 10 ns that the
-frame budget in dapsel architecture (Verification) assumed. The decision is a difference of a few mV on a fast
+The maximum time step is 2 ns, which is tighter than the 5 to 10 ns that we first
+budgeted frames with. The decision is a difference of a few mV on a fast
 common fall, and ngspice's step control does not see it. On one sample at tt
 a 5 ns step moved a row's threshold by 0.19 mV, a 10 ns step by 0.9 mV, and
 2 ns stayed within 0.01 mV of a 0.2 ns run. A frame costs about 0.4 s of one
