@@ -91,12 +91,11 @@ that says why.
 7. ``detectability_mv`` is the largest lead after trim, over every row and
    both common modes, plus three times ``noise_block_uv``.
 
-The DAC's steps are uneven. On one sample at tt, row 0 needed 0.9 mV more
-lead from code 17 to 16, 2.45 mV from 16 to 15, 0.85 mV from 15 to 14 and
-1.2 mV a step on average from 16 to 8. The 16 to 15 step is the major carry.
-A lead predicted from the codes and that one step missed the simulated lead
-by up to 4 mV on five samples, which is why the brackets after trim are
-centred on the other rows' leads instead.
+The brackets after trim are centred on the other rows' leads rather than
+predicted from the codes and the measured step. On the first DAC, whose
+midscale step was uneven (see the failure notes), a prediction missed the
+simulated lead by up to 4 mV. With the DAC of repeated units it would do
+better, but the median bracket costs no more frames.
 
 Noise estimate
 --------------
@@ -167,30 +166,30 @@ failed simulation, so it only leaves its figures out. The model's agreement
 Runs
 ----
 
-These are the schematic runs of the first-cut circuit with
-``signoff sim -j 2 signoff/dapsel.toml trim --corner CORNER``, five mismatch
-samples each (seeds 1 to 5). Values are the range over the samples.
+These are the schematic runs of ``signoff run signoff/dapsel.toml`` of
+2026-12-23, five mismatch samples at each corner (seeds 1 to 5). Values are
+the range over the samples.
 
-=====================  ================  ================
-Figure                 tt                ss_cold
-=====================  ================  ================
-offset_sigma_mv        1.18 to 2.30      1.08 to 1.89
-offset_max_mv          2.90 to 5.25      2.75 to 4.10
-lsb_mv                 2.10 to 2.70      2.35 to 2.95
-tau_ns                 3.80 to 5.48      2.83 to 4.05
-rounds                 10 to 21          8 to 16
-code_min               12 to 14          13 to 15
-lead_1v00_max_mv       2.25 to 2.70      2.40 to 2.80
-lead_1v29_max_mv       2.25 to 2.70      2.45 to 2.80
-noise_block_uv         141 to 157        121 to 131
-noise_source_uv        176 to 195        155 to 168
-detectability_mv       2.67 to 3.17      2.79 to 3.19
-frames                 161 to 172        159 to 167
-cpu_s                  63 to 82          69 to 84
-=====================  ================  ================
+=====================  ================  ================  ================
+Figure                 tt                ss_cold           ff_hot
+=====================  ================  ================  ================
+offset_sigma_mv        1.69 to 2.48      1.44 to 2.04      1.98 to 2.99
+offset_max_mv          4.65 to 7.10      3.85 to 6.35      5.15 to 7.90
+lsb_mv                 0.65 to 1.00      0.55 to 0.90      0.75 to 1.10
+tau_ns                 2.76 to 3.76      2.20 to 2.93      4.10 to 5.58
+rounds                 17 to 42          18 to 42          17 to 42
+code_min               8 to 11           8 to 11           8 to 11
+lead_1v00_max_mv       0.75 to 1.11      0.48 to 1.15      0.93 to 1.35
+lead_1v29_max_mv       0.85 to 1.21      0.58 to 1.10      0.98 to 1.30
+noise_block_uv         154 to 172        134 to 146        152 to 172
+noise_source_uv        199 to 221        178 to 194        194 to 220
+detectability_mv       1.31 to 1.71      0.98 to 1.57      1.46 to 1.86
+frames                 160 to 185        158 to 183        160 to 185
+cpu_s                  154 to 212        169 to 188        168 to 199
+=====================  ================  ================  ================
 
-One of five samples at tt and three of five at ss_cold miss the 3 mV limit.
-The trim step is more than twice the 1.0 mV budgeted in dapsel architecture
-(Budgets), and the block's noise estimate is about 1.5 times its 0.10 mV
-budget there. At ss_cold the balanced outs sit at 0.98 V, below the 1.0 V
-budgeted for the trough. ff_hot has not been run.
+Every sample meets the 3 mV limit, and none meets the 1.5 mV stretch goal at
+ff_hot. The untrimmed offset sigma is above the 1.5 mV we budgeted, because
+the loads were made small for the decision time. That costs rounds (up to 42
+of 64) but not detectability. The block's noise estimate is 1.3 to 1.7 times
+its 0.10 mV budget.
