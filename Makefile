@@ -15,7 +15,7 @@ build: sch cosim
 # whole circuit at the typical corner
 results: build
 	@for bench in $(TYPICAL_BENCHES); do \
-	    signoff sim signoff/dapsel.toml $$bench --corner tt | grep -E "^$$bench " || exit 1; \
+	    signoff sim signoff/dapsel.toml $$bench --corner tt --samples 0 | grep -E "^$$bench " || exit 1; \
 	done
 
 deps:

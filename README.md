@@ -53,7 +53,7 @@ of the open work.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf cells, builds the sequencer for d_cosim and runs the whole circuit at the typical corner (staircase, lead, decide, power, twospot), printing each bench's figures |
+| `make` | Netlists the leaf cells, builds the sequencer for d_cosim and runs the whole circuit at the typical corner with nominal devices (staircase, lead, decide, power, twospot), printing each bench's figures |
 | `make test` | Installs the Python packages it uses, runs the unit tests and `signoff run` on every configuration in signoff/ |
 | `make crossings` | Runs the frame benches at corner crossings outside CI and keeps the result in doc/records/crossings.txt |
 

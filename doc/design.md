@@ -33,6 +33,11 @@ release (decide bench and trim bench of the sign-off run below).
 | Slicer | pull-up W = 5, L = 0.35; pull-down W = 0.42, L = 4 | Threshold between V_L + 0.15 V and v* - 0.1 V at every corner |
 | Input switches, LVT | W = 8 each half | 1.84 kOhm worst (ss, -40 C, 1.62 V, 1.0 V input), against a 2 kOhm budget |
 
+The estimated wiring is plain capacitance in wta_array and dapsel_core (45 fF
+on every out, 40 fF on vc and vbdac, a few fF on every gate). It stands for
+the routed wires and shields, not for a device, and gives way to the
+extracted capacitance once the array is drawn.
+
 The tails are the largest users of power. The first cut had 15 uA a row,
 which left the decision at ff_hot over 20 ns (see the failure notes). With
 20 uA the circuit draws 0.389 mW at tt against the specification's 0.4 mW.
