@@ -25,9 +25,11 @@ ff_hot` at vcm 1.29 V (and 1.0 V for the last two):
 | 2 | loads W = 8, L = 0.5, tails 17.5 uA (mirror 7:4) | 21.8 ns |
 | 3 | loads W = 6, L = 0.5 | 19.8 ns (1.29 V), 20.04 ns (1.0 V) |
 | 4 | slicer pull-up W = 5, L = 0.35, pull-down L = 4 | 19.9 ns (1.0 V) |
+| 5 | tails 20 uA (mirror 2:1), after the trim DAC moved to repeated units | 18.5 ns (1.0 V) |
 
-The schematic now meets the limit with little margin. The extracted array
-will add wiring beyond the 45 fF estimate only if the layout misses its
-budget, so the row stays under watch when the array is drawn. Smaller loads
+Step 5 is the figure of `signoff run signoff/dapsel.toml` of 2026-12-23. It
+costs power: 0.389 mW at tt against the specification's 0.4 mW. The
+extracted array will add wiring beyond the 45 fF estimate only if the layout
+misses its budget, so the row stays under watch when the array is drawn. Smaller loads
 raise the untrimmed offset, which costs calibration rounds but not
 detectability after trim.
