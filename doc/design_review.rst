@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan, and each finding was then worked into the design.
-A later review of the plan added case SR1. The table gives the failing case,
+A later review of the plan added case SR1, and a review of the layout,
+model and logic stages after the first whole circuit added LR1 to LR5. The table gives the failing case,
 its severity, what was done about it and the test or run that covers it.
 "Pending" names the part that will bring the cover, and that part stands on
 the pending list that CI prints.
@@ -102,3 +103,59 @@ the pending list that CI prints.
        the bright rows' other loads.
      - The project row two_spot (twospot bench, five mismatch samples at
        every corner).
+   * - LR1
+     - Straight out tracks on one metal sit in a line, so a gate stub from
+       the n-well strip to track j crosses j + 1 shields. out[7] would carry
+       1.4 to 1.7 fF more than out[0], with 0.45 to 0.65 mV of systematic
+       offset gradient across the rows.
+     - Blocks the out-capacitance rule and the array's offset row
+     - Every tap, gate or drain, runs across the whole bundle to a landing
+       beyond the far shield, so every out net has the same crossings. The
+       load order rotates with the row only to give every slice the same
+       pattern.
+     - The array bench on the extracted array prints each out[i] and g[i]
+       capacitance, with goals of 0.5 fF on each group's spread, and the
+       row lead_spread (the eight rows' least winning leads, nominal
+       devices, 0.5 mV at every corner).
+   * - LR2
+     - The trim bench included the schematic wta_array with its estimated
+       wiring, so under a layout it would print a schematic figure or see
+       two definitions. out[7:0] and vc were not labelled as ports.
+     - Blocks the extracted rows and the model row
+     - wta_array is the listed cell with its layout, and every deck and the
+       trim bench take it from the netlist that signoff supplies. All 21
+       ports are labelled on metal in the top cell.
+     - A unit test that the trim bench's deck holds no wta_array of its own
+       when a netlist is given. LVS of the array. Every trim run of the
+       sign-off run uses the extracted array.
+   * - LR3
+     - With equal offsets the model's lead is 0 and its decision time is
+       infinite. A model that always names one winner cannot give the
+       sequencer's bench its two-winner and no-winner rounds. The hold loop
+       is shorter at -40 C, the flow's fast library temperature, than at
+       85 C.
+     - Blocks the logic's bench, costs hold margin
+     - The model takes max(lead, noise sigma), the bench drives win itself
+       for the two-winner and no-winner rounds, and the model's win falls a
+       measured hold delay after preset_b. The hold loop is measured at
+       ff, -40 C, 1.98 V as well, and the lower figure sets the SDC.
+     - hold_ns of the frame benches at ff, -40 C, 1.98 V by ``make
+       crossings``. Pending: the model's cases in the sequencer's bench
+       and flow_hold_slack, with the model and the flow.
+   * - LR4
+     - Extraction and resizing re-draw the mismatch of every fixed seed. At
+       an untrimmed sigma of 2.7 trim steps the worst of five seeds misses
+       64 rounds in about 8 % of re-draws.
+     - Blocks a row at a re-draw
+     - Untrimmed offset sigma over the trim step held to 2.0 or less at
+       every corner. Decision time is not bought with load area.
+     - The trim bench's offset_sigma_mv and lsb_mv at every corner. Pending:
+       the model's calibration sweep at each corner's measured sigma and
+       step, with the model.
+   * - LR5
+     - Every model figure comes from the trim bench, so the circuit fault
+       that must move a model figure had no short row to aim at.
+     - Blocks CI or a required fault
+     - A project row on the trim bench at tt alone with nominal devices holds
+       a model figure, and that fault aims at it.
+     - Pending, with the model and its fault.
