@@ -10,7 +10,7 @@ all: results
 
 include $(wildcard mk/*.mk)
 
-build: sch cosim
+build: sch cosim layout
 
 # whole circuit at the typical corner
 results: build

@@ -1,0 +1,405 @@
+# wta_array: eight wta_row slices with a dummy slice at each end, drawn flat
+
+# device sizes (W is the total over all fingers)
+set input_w 14
+set input_l 1
+set input_nf 2
+set tail_w 80
+set tail_l 4
+set tail_nf 4
+set preset_w 4
+set preset_l 0.15
+set preset_nf 1
+set load_w 6
+set load_l 0.5
+set load_nf 2
+
+# floorplan, um
+set pitch 18.6
+set rows 8
+set track_width 0.3
+set track_space 0.9
+set column_width 0.14
+
+proc grid {value} { return [expr {round($value * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# The generators draw at the origin of the edit cell, centred on the bounding
+# box, so a device with gate contacts on one side only has its gate off the
+# origin. Each device kind gets its own cell, and place puts its gate centre
+# where asked.
+proc device_cell {name kind gate w l nf args} {
+    global gate_offset
+    load $name
+    set p [sky130::sky130_fd_pr__${kind}_defaults]
+    dict set p w [expr {double($w) / $nf}]
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    foreach {key value} $args { dict set p $key $value }
+    sky130::sky130_fd_pr__${kind}_draw $p
+    select top cell
+    select area $gate
+    set area [select bbox]
+    set gate_offset($name) [list \
+        [magic::i2u [expr {([lindex $area 0] + [lindex $area 2]) / 2}]] \
+        [magic::i2u [expr {([lindex $area 1] + [lindex $area 3]) / 2}]]]
+    select clear
+}
+
+proc place {name x y} {
+    global gate_offset
+    lassign $gate_offset($name) dx dy
+    getcell $name child 0 0 parent [grid [expr {$x - $dx}]]um [grid [expr {$y - $dy}]]um
+}
+
+# Source and drain strips of a generated device, left to right.
+proc strips {x l nf} {
+    set result {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend result [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
+    }
+    return $result
+}
+
+# vias on a 0.23 um strip or bar, with the metal grown to enclose them
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# Tap strip from diffusion to metal3, for substrate (psd) or well (nsd) ties.
+proc tap_strip {diffusion contact x1 x2 y} {
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect li [expr {$x1 + 0.1}] [expr {$y - 0.17}] [expr {$x2 - 0.1}] [expr {$y + 0.17}]
+    rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+}
+
+# devices
+device_cell wta_array_preset pfet_01v8 pfet $preset_w $preset_l $preset_nf topc 1 botc 0
+device_cell wta_array_load pfet_01v8_lvt pfetlvt $load_w $load_l $load_nf topc 0 botc 1
+device_cell wta_array_input nfet_01v8 nfet $input_w $input_l $input_nf topc 1 botc 0
+device_cell wta_array_tail nfet_01v8 nfet $tail_w $tail_l $tail_nf topc 0 botc 1
+load wta_array
+
+# finger widths
+set input_finger [expr {double($input_w) / $input_nf}]
+set tail_finger [expr {double($tail_w) / $tail_nf}]
+set preset_finger [expr {double($preset_w) / $preset_nf}]
+set load_finger [expr {double($load_w) / $load_nf}]
+
+set tail_span [expr {$tail_nf * ($tail_l + 0.29) + 0.6}]
+if {$tail_span + 0.3 > $pitch} {
+    puts stderr "tail of $tail_span um does not fit the $pitch um pitch"
+    exit 1
+}
+
+# heights, bottom up
+set vss_rail 0.5
+set tail_y [grid [expr {$tail_finger / 2 + 1.75}]]
+set vb_bottom [expr {$tail_y - $tail_finger / 2 - 0.54}]
+set vb_top [expr {$tail_y - $tail_finger / 2 - 0.16}]
+set vc_bottom [expr {$tail_y + $tail_finger / 2 + 0.3}]
+set vc_top [expr {$vc_bottom + 2.0}]
+set input_y [grid [expr {$vc_top + 0.3 + $input_finger / 2}]]
+set input_top [expr {$input_y + $input_finger / 2}]
+set g_bottom [expr {$input_top + 0.16}]
+set g_top [expr {$input_top + 0.54}]
+set substrate_tie [grid [expr {$g_top + 0.65}]]
+set landing [grid [expr {$substrate_tie + 0.9}]]
+set bundle_bottom [grid [expr {$landing + 0.6}]]
+set line_pitch [expr {$track_width + $track_space}]
+set bundle_top [expr {$bundle_bottom + 16 * $line_pitch + $track_width}]
+set pmos_top [grid [expr {$bundle_top + 0.5 + $preset_finger + 0.5 + 0.05}]]
+set load_y [expr {$pmos_top - $load_finger / 2}]
+set preset_y [expr {$pmos_top - $preset_finger / 2}]
+if {$load_y - $load_finger / 2 - 0.54 < $bundle_top + 0.45} {
+    set load_y [grid [expr {$bundle_top + 0.45 + 0.54 + $load_finger / 2}]]
+    set pmos_top [expr {$load_y + $load_finger / 2}]
+    set preset_y [expr {$pmos_top - $preset_finger / 2}]
+}
+set out_bar [grid [expr {$load_y - $load_finger / 2 + 0.8}]]
+set vdd_via [expr {$pmos_top - 0.25}]
+set preset_bus_bottom [expr {$pmos_top + 0.205}]
+set preset_bus_top [expr {$pmos_top + 0.535}]
+set well_tie [grid [expr {$preset_bus_top + 0.75}]]
+set vdd_bottom [expr {$well_tie - 0.6}]
+set vdd_top [expr {$well_tie + 0.6}]
+
+# widths: dummy slices at 0 and rows + 1, comb bars beyond them
+set array_right [expr {($rows + 2) * $pitch}]
+set comb_left -1.6
+set comb_right [expr {$array_right + 1.6}]
+set core_left $pitch
+set core_right [expr {($rows + 1) * $pitch}]
+
+# slice x offsets
+set preset_x 1.9
+set load_x0 3.95
+set load_step 2.25
+
+proc line_y {n} {
+    global bundle_bottom line_pitch
+    return [expr {$bundle_bottom + $n * $line_pitch}]
+}
+
+proc track_y {j} { return [expr {[line_y [expr {2 * $j + 1}]] + 0.2}] }
+
+# One slice at x0. Row -1 draws a dummy, with every device shorted to its own rail.
+proc slice {x0 row} {
+    global input_w input_l input_nf tail_w tail_l tail_nf preset_w preset_l preset_nf load_w load_l load_nf
+    global input_finger tail_finger preset_finger load_finger
+    global tail_y vb_bottom vb_top vc_bottom vc_top input_y input_top g_bottom g_top substrate_tie landing
+    global bundle_bottom bundle_top pmos_top load_y preset_y out_bar vdd_via preset_bus_bottom preset_bus_top
+    global well_tie vdd_bottom vss_rail pitch preset_x load_x0 load_step column_width rows
+    set dummy [expr {$row < 0}]
+
+    # preset and loads
+    set px [expr {$x0 + $preset_x}]
+    place wta_array_preset $px $preset_y
+    set preset_strips [strips $px $preset_l $preset_nf]
+    set columns [list [lindex $preset_strips 0]]
+    for {set k 0} {$k < 7} {incr k} {
+        set lx [expr {$x0 + $load_x0 + $k * $load_step}]
+        place wta_array_load $lx $load_y
+        lappend columns $lx
+    }
+
+    # preset gate on the preset_b bus
+    set pad_left [expr {[lindex $preset_strips 0] + 0.075}]
+    set pad_right [expr {[lindex $preset_strips end] - 0.075}]
+    rect m1 $pad_left $preset_bus_bottom $pad_right $preset_bus_top
+    if {$dummy} { via1 $px [expr {$preset_bus_top - 0.16}] }
+
+    # drains on the local out bar, sources up to vdd
+    set bar_left [expr {[lindex $preset_strips 0] - 0.165}]
+    set bar_right [expr {[lindex $columns end] + 0.165}]
+    rect m3 $bar_left [expr {$out_bar - 0.25}] $bar_right [expr {$out_bar + 0.25}]
+    set k 0
+    foreach sx $preset_strips {
+        if {$k % 2 == 0} {
+            stack $sx $out_bar
+        } else {
+            via1 $sx $vdd_via
+            rect m2 [expr {$sx - 0.15}] $vdd_via [expr {$sx + 0.15}] [expr {$well_tie + 0.15}]
+        }
+        incr k
+    }
+    for {set c 1} {$c < 8} {incr c} {
+        set lx [lindex $columns $c]
+        set k 0
+        foreach sx [strips $lx $load_l $load_nf] {
+            if {$k % 2 == 0} {
+                via1 $sx $vdd_via
+                rect m2 [expr {$sx - 0.15}] $vdd_via [expr {$sx + 0.15}] [expr {$well_tie + 0.15}]
+            } else {
+                stack $sx $out_bar
+            }
+            incr k
+        }
+    }
+
+    # load gates down to the columns
+    set gate_via [expr {$load_y - $load_finger / 2 - 0.37}]
+    set load_half [expr {$load_nf * ($load_l + 0.29) / 2 - 0.145}]
+    for {set c 1} {$c < 8} {incr c} {
+        set lx [lindex $columns $c]
+        rect m1 [expr {$lx - $load_half}] [expr {$gate_via - 0.165}] [expr {$lx + $load_half}] [expr {$load_y - $load_finger / 2 - 0.205}]
+        via1 $lx $gate_via
+        if {$dummy} {
+            rect m2 [expr {$lx - 0.15}] $gate_via [expr {$lx + 0.15}] $out_bar
+        }
+    }
+
+    # taps: every column crosses the bundle, gate taps end on a landing
+    set half [expr {$column_width / 2}]
+    set input_x [lindex $columns 0]
+    set drain_via [expr {$input_top - 0.3}]
+    rect m2 [expr {$input_x - $half}] $drain_via [expr {$input_x + $half}] $out_bar
+    for {set c 1} {$c < 8} {incr c} {
+        set cx [lindex $columns $c]
+        rect m2 [expr {$cx - $half}] [expr {$landing - 0.25}] [expr {$cx + $half}] $gate_via
+        rect m2 [expr {$cx - 0.25}] [expr {$landing - 0.25}] [expr {$cx + 0.25}] [expr {$landing + 0.25}]
+    }
+    if {!$dummy} {
+        for {set c 0} {$c < 8} {incr c} {
+            via2 [lindex $columns $c] [track_y [expr {($row + $c) % 8}]]
+        }
+    }
+
+    # input device
+    place wta_array_input $input_x $input_y
+    set input_strips [strips $input_x $input_l $input_nf]
+    set g_left [expr {[lindex $input_strips 0] + 0.075}]
+    set g_right [expr {[lindex $input_strips end] - 0.075}]
+    if {$dummy} {
+        set g_left [expr {[lindex $input_strips 0] - 0.115}]
+        set g_right [expr {[lindex $input_strips end] + 0.115}]
+        rect m1 $g_left $g_bottom $g_right [expr {$substrate_tie - 0.1}]
+        foreach sx $input_strips {
+            rect m1 [expr {$sx - 0.115}] [expr {$input_top - 0.1}] [expr {$sx + 0.115}] $g_bottom
+        }
+    } else {
+        rect m1 $g_left $g_bottom $g_right $g_top
+        set k 0
+        foreach sx $input_strips {
+            if {$k % 2 == 0} {
+                rect m1 [expr {$sx - 0.115}] $vc_top [expr {$sx + 0.115}] [expr {$input_y - $input_finger / 2 + 0.1}]
+            } else {
+                via1 $sx $drain_via
+            }
+            incr k
+        }
+        set odd [lrange $input_strips 1 end-1]
+        if {[llength $odd] > 1} {
+            rect m2 [expr {[lindex $odd 0] - 0.13}] [expr {$drain_via - 0.16}] [expr {[lindex $odd end] + 0.13}] [expr {$drain_via + 0.16}]
+        }
+    }
+
+    # tail: sources down to the vss plate, drains up into the vc strap
+    set tx [expr {$x0 + $pitch / 2}]
+    place wta_array_tail $tx $tail_y
+    set tail_strips [strips $tx $tail_l $tail_nf]
+    set plate_via_bottom [expr {$tail_y - $tail_finger / 2 + 0.4}]
+    set plate_via_top [expr {$tail_y - 0.4}]
+    set k 0
+    foreach sx $tail_strips {
+        if {$k % 2 == 0 || $dummy} {
+            rect m1 [expr {$sx - 0.13}] [expr {$plate_via_bottom - 0.03}] [expr {$sx + 0.13}] [expr {$plate_via_top + 0.03}]
+            rect m2 [expr {$sx - 0.14}] [expr {$plate_via_bottom - 0.045}] [expr {$sx + 0.14}] [expr {$plate_via_top + 0.045}]
+            rect via1 [expr {$sx - 0.13}] $plate_via_bottom [expr {$sx + 0.13}] $plate_via_top
+            rect via2 [expr {$sx - 0.14}] $plate_via_bottom [expr {$sx + 0.14}] $plate_via_top
+        } else {
+            rect m1 [expr {$sx - 0.115}] [expr {$tail_y + $tail_finger / 2 - 0.1}] [expr {$sx + 0.115}] $vc_bottom
+        }
+        incr k
+    }
+    if {$dummy} {
+        set tail_half [expr {$tail_nf * ($tail_l + 0.29) / 2}]
+        rect m1 [expr {$tx - $tail_half}] $vb_bottom [expr {$tx + $tail_half}] $vb_top
+        rect m1 [expr {$tx - 0.5}] [expr {$vss_rail}] [expr {$tx + 0.5}] $vb_bottom
+    }
+
+    # the dummy's own out bar and columns sit on vdd
+    if {$dummy} {
+        rect m3 [expr {$x0 + $load_x0 - 0.25}] $out_bar [expr {$x0 + $load_x0 + 0.25}] $well_tie
+    }
+}
+
+# slices
+for {set s 0} {$s < $rows + 2} {incr s} {
+    set row [expr {$s - 1}]
+    if {$s == 0 || $s == $rows + 1} { set row -1 }
+    slice [expr {$s * $pitch}] $row
+}
+
+# substrate and vss
+tap_strip psd psc $comb_left $comb_right $vss_rail
+rect m3 $comb_left 0 $comb_right $tail_y
+rect via1 [expr {$comb_left + 0.2}] [expr {$vss_rail - 0.13}] [expr {$comb_right - 0.2}] [expr {$vss_rail + 0.13}]
+rect m2 [expr {$comb_left + 0.1}] [expr {$vss_rail - 0.2}] [expr {$comb_right - 0.1}] [expr {$vss_rail + 0.2}]
+rect via2 [expr {$comb_left + 0.2}] [expr {$vss_rail - 0.14}] [expr {$comb_right - 0.2}] [expr {$vss_rail + 0.14}]
+tap_strip psd psc $comb_left $comb_right $substrate_tie
+foreach x [list $comb_left [expr {$comb_right - 0.6}]] {
+    rect m3 $x 0 [expr {$x + 0.6}] [expr {$bundle_bottom + 0.3}]
+    stack [expr {$x + 0.3}] $substrate_tie
+}
+
+# Substrate ties between the tails: a 20 um finger is too tall for the ties
+# above and below to meet the latch-up distance on its own.
+set tie_bottom [expr {$vb_top + 0.3}]
+set tie_top [expr {$tail_y + $tail_finger / 2}]
+for {set s 0} {$s <= $rows + 2} {incr s} {
+    set x [expr {$s * $pitch}]
+    rect psd [expr {$x - 0.25}] $tie_bottom [expr {$x + 0.25}] $tie_top
+    rect li [expr {$x - 0.17}] [expr {$tie_bottom + 0.1}] [expr {$x + 0.17}] [expr {$tie_top - 0.1}]
+    rect m1 [expr {$x - 0.2}] [expr {$tie_bottom + 0.1}] [expr {$x + 0.2}] [expr {$tie_top - 0.1}]
+    rect psc [expr {$x - 0.085}] [expr {$tie_bottom + 0.2}] [expr {$x + 0.085}] [expr {$tie_top - 0.2}]
+    rect mcon [expr {$x - 0.085}] [expr {$tie_bottom + 0.2}] [expr {$x + 0.085}] [expr {$tie_top - 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$tie_bottom + 0.2}] [expr {$x + 0.13}] [expr {$tail_y - 0.4}]
+    rect m2 [expr {$x - 0.14}] [expr {$tie_bottom + 0.155}] [expr {$x + 0.14}] [expr {$tail_y - 0.355}]
+    rect via2 [expr {$x - 0.14}] [expr {$tie_bottom + 0.2}] [expr {$x + 0.14}] [expr {$tail_y - 0.4}]
+}
+
+# vb bar and vc strap
+rect m1 $core_left $vb_bottom $core_right $vb_top
+rect m1 $comb_left $vc_bottom $comb_right $vc_top
+
+# Shields and tracks end 2 um beyond the outermost columns of the rows. The
+# shields close into a comb, and only the bottom shield runs on to the vss
+# bars at the array ends, so no ground bar passes near an end row's input.
+set first_column [expr {$core_left + [lindex [strips $preset_x $preset_l $preset_nf] 0]}]
+set last_column [expr {$core_right - $pitch + $load_x0 + 6 * $load_step}]
+set track_left [expr {$first_column - 2.0}]
+set track_right [expr {$last_column + 2.0}]
+for {set n 0} {$n <= 16} {incr n} {
+    set y [line_y $n]
+    if {$n == 0} {
+        rect m3 $comb_left $y $comb_right [expr {$y + $track_width}]
+    } elseif {$n % 2 == 0} {
+        rect m3 [expr {$track_left - 1.0}] $y [expr {$track_right + 1.0}] [expr {$y + $track_width}]
+    } else {
+        rect m3 $track_left $y $track_right [expr {$y + $track_width}]
+    }
+}
+rect m3 [expr {$track_left - 1.0}] $bundle_bottom [expr {$track_left - 0.4}] $bundle_top
+rect m3 [expr {$track_right + 0.4}] $bundle_bottom [expr {$track_right + 1.0}] $bundle_top
+
+# preset_b bus, well and vdd
+rect m1 $core_left $preset_bus_bottom $core_right $preset_bus_top
+rect nwell [expr {$comb_left - 0.3}] [expr {$pmos_top - $preset_finger - 0.3}] [expr {$comb_right + 0.3}] [expr {$well_tie + 0.5}]
+tap_strip nsd nsc $comb_left $comb_right $well_tie
+rect via1 [expr {$comb_left + 0.2}] [expr {$well_tie - 0.13}] [expr {$comb_right - 0.2}] [expr {$well_tie + 0.13}]
+rect m2 [expr {$comb_left + 0.1}] [expr {$well_tie - 0.2}] [expr {$comb_right - 0.1}] [expr {$well_tie + 0.2}]
+rect via2 [expr {$comb_left + 0.2}] [expr {$well_tie - 0.14}] [expr {$comb_right - 0.2}] [expr {$well_tie + 0.14}]
+rect m3 $comb_left $vdd_bottom $comb_right [expr {$well_tie + 0.6}]
+
+# port labels, in the schematic's order
+proc port_label {name layer x y index} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+    port make $index
+}
+
+set index 1
+port_label vdd metal3 [expr {$array_right / 2}] $well_tie $index
+incr index
+port_label vss metal3 [expr {$array_right / 2}] [expr {$tail_y / 2}] $index
+incr index
+for {set i 0} {$i < $rows} {incr i} {
+    port_label g$i metal1 [expr {($i + 1) * $pitch + [lindex [strips [expr {$preset_x}] $preset_l $preset_nf] 0]}] [expr {($g_bottom + $g_top) / 2}] $index
+    incr index
+}
+for {set j 0} {$j < $rows} {incr j} {
+    port_label out$j metal3 [expr {$track_left + 0.3}] [track_y $j] $index
+    incr index
+}
+port_label vc metal1 [expr {$array_right / 2}] [expr {($vc_bottom + $vc_top) / 2}] $index
+incr index
+port_label vb metal1 [expr {$array_right / 2}] [expr {($vb_bottom + $vb_top) / 2}] $index
+incr index
+port_label preset_b metal1 [expr {$array_right / 2}] [expr {($preset_bus_bottom + $preset_bus_top) / 2}] $index
+
+# write out
+select top cell
+writeall force
+gds write wta_array.gds
+quit -noprompt
