@@ -34,6 +34,13 @@ proc rect {layer x1 y1 x2 y2} {
 # where asked.
 proc device_cell {name kind gate w l nf args} {
     global gate_offset
+    # Below L = 0.26 the generator puts the gate contacts of a multi-finger
+    # device alternately at top and bottom, which the wiring below does not
+    # reach.
+    if {$nf > 1 && $l < 0.26} {
+        puts stderr "$name: nf = $nf needs L of 0.26 um or more"
+        exit 1
+    }
     load $name
     set p [sky130::sky130_fd_pr__${kind}_defaults]
     dict set p w [expr {double($w) / $nf}]
@@ -127,15 +134,10 @@ set substrate_tie [grid [expr {$g_top + 0.65}]]
 set landing [grid [expr {$substrate_tie + 0.9}]]
 set bundle_bottom [grid [expr {$landing + 0.6}]]
 set line_pitch [expr {$track_width + $track_space}]
-set bundle_top [expr {$bundle_bottom + 16 * $line_pitch + $track_width}]
-set pmos_top [grid [expr {$bundle_top + 0.5 + $preset_finger + 0.5 + 0.05}]]
+set bundle_top [expr {$bundle_bottom + 2 * $rows * $line_pitch + $track_width}]
+set pmos_top [grid [expr {$bundle_top + 1.05 + max($preset_finger, $load_finger)}]]
 set load_y [expr {$pmos_top - $load_finger / 2}]
 set preset_y [expr {$pmos_top - $preset_finger / 2}]
-if {$load_y - $load_finger / 2 - 0.54 < $bundle_top + 0.45} {
-    set load_y [grid [expr {$bundle_top + 0.45 + 0.54 + $load_finger / 2}]]
-    set pmos_top [expr {$load_y + $load_finger / 2}]
-    set preset_y [expr {$pmos_top - $preset_finger / 2}]
-}
 set out_bar [grid [expr {$load_y - $load_finger / 2 + 0.8}]]
 set vdd_via [expr {$pmos_top - 0.25}]
 set preset_bus_bottom [expr {$pmos_top + 0.205}]
@@ -161,7 +163,10 @@ proc line_y {n} {
     return [expr {$bundle_bottom + $n * $line_pitch}]
 }
 
-proc track_y {j} { return [expr {[line_y [expr {2 * $j + 1}]] + 0.2}] }
+proc track_y {j} {
+    global track_width
+    return [expr {[line_y [expr {2 * $j + 1}]] + $track_width / 2}]
+}
 
 # One slice at x0. Row -1 draws a dummy, with every device shorted to its own rail.
 proc slice {x0 row} {
@@ -177,7 +182,7 @@ proc slice {x0 row} {
     place wta_array_preset $px $preset_y
     set preset_strips [strips $px $preset_l $preset_nf]
     set columns [list [lindex $preset_strips 0]]
-    for {set k 0} {$k < 7} {incr k} {
+    for {set k 0} {$k < $rows - 1} {incr k} {
         set lx [expr {$x0 + $load_x0 + $k * $load_step}]
         place wta_array_load $lx $load_y
         lappend columns $lx
@@ -203,7 +208,7 @@ proc slice {x0 row} {
         }
         incr k
     }
-    for {set c 1} {$c < 8} {incr c} {
+    for {set c 1} {$c < $rows} {incr c} {
         set lx [lindex $columns $c]
         set k 0
         foreach sx [strips $lx $load_l $load_nf] {
@@ -220,7 +225,7 @@ proc slice {x0 row} {
     # load gates down to the columns
     set gate_via [expr {$load_y - $load_finger / 2 - 0.37}]
     set load_half [expr {$load_nf * ($load_l + 0.29) / 2 - 0.145}]
-    for {set c 1} {$c < 8} {incr c} {
+    for {set c 1} {$c < $rows} {incr c} {
         set lx [lindex $columns $c]
         rect m1 [expr {$lx - $load_half}] [expr {$gate_via - 0.165}] [expr {$lx + $load_half}] [expr {$load_y - $load_finger / 2 - 0.205}]
         via1 $lx $gate_via
@@ -234,14 +239,14 @@ proc slice {x0 row} {
     set input_x [lindex $columns 0]
     set drain_via [expr {$input_top - 0.3}]
     rect m2 [expr {$input_x - $half}] $drain_via [expr {$input_x + $half}] $out_bar
-    for {set c 1} {$c < 8} {incr c} {
+    for {set c 1} {$c < $rows} {incr c} {
         set cx [lindex $columns $c]
         rect m2 [expr {$cx - $half}] [expr {$landing - 0.25}] [expr {$cx + $half}] $gate_via
         rect m2 [expr {$cx - 0.25}] [expr {$landing - 0.25}] [expr {$cx + 0.25}] [expr {$landing + 0.25}]
     }
     if {!$dummy} {
-        for {set c 0} {$c < 8} {incr c} {
-            via2 [lindex $columns $c] [track_y [expr {($row + $c) % 8}]]
+        for {set c 0} {$c < $rows} {incr c} {
+            via2 [lindex $columns $c] [track_y [expr {($row + $c) % $rows}]]
         }
     }
 
@@ -347,10 +352,10 @@ rect m1 $comb_left $vc_bottom $comb_right $vc_top
 # shields close into a comb, and only the bottom shield runs on to the vss
 # bars at the array ends, so no ground bar passes near an end row's input.
 set first_column [expr {$core_left + [lindex [strips $preset_x $preset_l $preset_nf] 0]}]
-set last_column [expr {$core_right - $pitch + $load_x0 + 6 * $load_step}]
+set last_column [expr {$core_right - $pitch + $load_x0 + ($rows - 2) * $load_step}]
 set track_left [expr {$first_column - 2.0}]
 set track_right [expr {$last_column + 2.0}]
-for {set n 0} {$n <= 16} {incr n} {
+for {set n 0} {$n <= 2 * $rows} {incr n} {
     set y [line_y $n]
     if {$n == 0} {
         rect m3 $comb_left $y $comb_right [expr {$y + $track_width}]
@@ -365,12 +370,12 @@ rect m3 [expr {$track_right + 0.4}] $bundle_bottom [expr {$track_right + 1.0}] $
 
 # preset_b bus, well and vdd
 rect m1 $core_left $preset_bus_bottom $core_right $preset_bus_top
-rect nwell [expr {$comb_left - 0.3}] [expr {$pmos_top - $preset_finger - 0.3}] [expr {$comb_right + 0.3}] [expr {$well_tie + 0.5}]
+rect nwell [expr {$comb_left - 0.3}] [expr {$pmos_top - max($preset_finger, $load_finger) - 0.7}] [expr {$comb_right + 0.3}] [expr {$well_tie + 0.5}]
 tap_strip nsd nsc $comb_left $comb_right $well_tie
 rect via1 [expr {$comb_left + 0.2}] [expr {$well_tie - 0.13}] [expr {$comb_right - 0.2}] [expr {$well_tie + 0.13}]
 rect m2 [expr {$comb_left + 0.1}] [expr {$well_tie - 0.2}] [expr {$comb_right - 0.1}] [expr {$well_tie + 0.2}]
 rect via2 [expr {$comb_left + 0.2}] [expr {$well_tie - 0.14}] [expr {$comb_right - 0.2}] [expr {$well_tie + 0.14}]
-rect m3 $comb_left $vdd_bottom $comb_right [expr {$well_tie + 0.6}]
+rect m3 $comb_left $vdd_bottom $comb_right $vdd_top
 
 # port labels, in the schematic's order
 proc port_label {name layer x y index} {
@@ -385,7 +390,7 @@ incr index
 port_label vss metal3 [expr {$array_right / 2}] [expr {$tail_y / 2}] $index
 incr index
 for {set i 0} {$i < $rows} {incr i} {
-    port_label g$i metal1 [expr {($i + 1) * $pitch + [lindex [strips [expr {$preset_x}] $preset_l $preset_nf] 0]}] [expr {($g_bottom + $g_top) / 2}] $index
+    port_label g$i metal1 [expr {($i + 1) * $pitch + [lindex [strips $preset_x $preset_l $preset_nf] 0]}] [expr {($g_bottom + $g_top) / 2}] $index
     incr index
 }
 for {set j 0} {$j < $rows} {incr j} {
