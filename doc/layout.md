@@ -92,7 +92,7 @@ their outer shields differs (the landings below out0, the PMOS row above out7),
 which is the likely cause. Of the 59.4 fF on
 out3, 29.2 fF is to vss (mainly the shields), 11.2 fF to vdd, 16.6 fF to the
 seven other outputs and 2.4 fF to g3, vc and preset_b. The total is 14 fF above
-the 45 fF estimate of the plan, and the coupling to the other outputs acts
+the 45 fF estimate in the architecture's budget (dapsel architecture, Budgets), and the coupling to the other outputs acts
 twice over while the winner and the losers move apart. With this netlist in
 place of the schematic, the decide bench at ff_hot gave 20.27 ns at vcm = 1.0 V
 and 19.99 ns at 1.29 V (`signoff sim` of decide at ff_hot, no mismatch, with

@@ -11,4 +11,5 @@ the tails and above the inputs.
 ## Fix
 A p+ tie column stands between every pair of neighbouring tails and at both
 ends, tied through stacked vias to the vss plate. That needed the pitch to
-grow from 18.4 to 18.6 um, which is still under the 19 um limit of the plan.
+grow from 18.4 to 18.6 um, which is still under the 19 um limit in the Layout section of the dapsel
+architecture.

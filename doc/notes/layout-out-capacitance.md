@@ -2,7 +2,7 @@
 
 ## Failure
 The first extraction put 80.4 to 80.8 fF of wiring on every out net, against
-the 45 fF estimate in the plan's budget, with a spread of 0.35 fF.
+the 45 fF estimate in the budget of the dapsel architecture, with a spread of 0.35 fF.
 
 ## Cause
 Every tap crosses the whole bundle, so each out net has 8 columns crossing 16
