@@ -1,5 +1,4 @@
 * calibrate: the sequencer's RTL in the loop on the whole circuit, inputs tied to vcal, until done
-.include $ROOT/spice/wta_array.sp
 .include $ROOT/spice/dapsel_core.sp
 
 * supply and references

@@ -1,5 +1,4 @@
 * nine 1 us frames of the whole circuit, recorded for the frame judgement
-.include $ROOT/spice/wta_array.sp
 .include $ROOT/spice/dapsel_core.sp
 .include $ROOT/benches/dapsel_tb.inc
 

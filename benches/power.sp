@@ -1,7 +1,6 @@
 * power: staircase frames at mid-code, average supply power with the reference current
 .param vlow=1.15
 .include $ROOT/benches/staircase_sources.inc
-.include $ROOT/spice/wta_array.sp
 .include $ROOT/spice/dapsel_core.sp
 .include $ROOT/benches/dapsel_tb.inc
 

@@ -199,12 +199,11 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(BITS)]
 
 
-def write_deck(path, header, netlist, root):
+def write_deck(path, header, netlists, root):
     lines = [
         "* dapsel trim search, one session",
         f".include {header}",
-        f".include {netlist}",
-        f".include {root}/spice/wta_array.sp",
+        *[f".include {netlist}" for netlist in netlists],
         f".include {root}/spice/dapsel_core.sp",
         "",
         "Vdd vdd 0 {vdd}",
@@ -248,11 +247,11 @@ def write_deck(path, header, netlist, root):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, root, vdd):
+    def __init__(self, folder, header, netlists, root, vdd):
         self.vdd = vdd
         self.frames = 0
         deck = Path(folder) / "trim.sp"
-        write_deck(deck, header, netlist, root)
+        write_deck(deck, header, netlists, root)
         self.spice = Session(Path(folder) / "ngspice.log")
         self.log = open(Path(folder) / "searches.log", "w")
         for line in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
@@ -491,7 +490,7 @@ def main():
     report = Report()
     bench = None
     try:
-        bench = Bench(folder, header, netlist, root, vdd)
+        bench = Bench(folder, header, [netlist], root, vdd)
         run(bench, report)
     except (SimulationError, ValueError) as error:
         print(f"simulation failed: {error}", flush=True)

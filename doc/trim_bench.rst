@@ -9,10 +9,13 @@ prints the detectability that the specification holds to 3 mV.
 
 It is the command bench ``trim`` in the models configuration, run as
 ``python3 -m dapsel.trim`` once for each corner and mismatch sample. Its
-``cell`` key lists the five leaf cells and the three kit cells of its own
-testbench (``sky130_fd_sc_hd__buf_2``, ``__inv_2`` and ``__inv_1``), so
-signoff puts all eight into ``$SIGNOFF_NETLIST``. The levels above them
-(``wta_array`` and ``dapsel_core``) are included from ``spice/``.
+``cell`` key lists ``wta_array``, the five leaf cells and the three kit cells
+of its own testbench (``sky130_fd_sc_hd__buf_2``, ``__inv_2`` and
+``__inv_1``), so signoff puts all of them into ``$SIGNOFF_NETLIST``. The deck
+takes ``wta_array`` from that netlist alone, which makes it the extracted
+array once the array has a layout. Only ``dapsel_core`` is included from
+``spice/``. A unit test checks that the deck defines no ``wta_array`` of its
+own.
 
 One session
 -----------

@@ -225,7 +225,7 @@ def test_band_rms_rejects_garbled_spectrum():
 
 def test_deck_wires_core_ports_in_order(tmp_path):
     deck = tmp_path / "trim.sp"
-    trim.write_deck(deck, "header.spice", "cells.spice", ROOT)
+    trim.write_deck(deck, "header.spice", ["cells.spice"], ROOT)
     text = deck.read_text()
 
     core = (ROOT / "spice" / "dapsel_core.sp").read_text()
@@ -236,6 +236,36 @@ def test_deck_wires_core_ports_in_order(tmp_path):
     assert "Vtrim4 trim4 0 {1*vdd}" in text
     assert "Vtrim0 trim0 0 {0*vdd}" in text
     assert text.startswith("*")
+
+
+def expand_includes(path, skip):
+    text = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".include":
+            if Path(fields[1]) not in skip:
+                text += expand_includes(fields[1], skip)
+        else:
+            text.append(line)
+    return text
+
+
+def test_deck_takes_wta_array_from_the_netlist_alone(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt wta_array vdd vss\n.ends wta_array\n")
+    deck = tmp_path / "trim.sp"
+    trim.write_deck(deck, header, [netlist], ROOT)
+
+    text = deck.read_text()
+    assert f".include {netlist}" in text.splitlines()
+    assert "spice/wta_array" not in text
+
+    # every level that the deck includes itself, without the supplied netlist
+    own = expand_includes(deck, {netlist, header})
+    assert any(line.startswith(".subckt dapsel_core") for line in own)
+    assert not [line for line in own if re.match(r"\s*\.subckt\s+wta_array\b", line, re.I)]
 
 
 def test_code_bits_put_lsb_first():
