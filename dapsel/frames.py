@@ -1,4 +1,4 @@
-"""Frame judgement for the staircase, lead and decide benches.
+"""Frame judgement for the frame benches and the trim bench.
 
 A frame is correct when the expected row's win is high at the sampling edge
 and no other win crosses vdd/2 anywhere in the frame. Every worst figure is
@@ -31,7 +31,30 @@ class Frame:
     why: str = ""
 
 
-def judge_frame(time, waves, vdd, start, end, expected):
+def check_waves(time, waves, names):
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise RecordError("frame time is garbled")
+    for name in names:
+        if name not in waves:
+            raise RecordError(f"frame has no {name}")
+        values = np.asarray(waves[name])
+        if values.shape != time.shape:
+            raise RecordError(f"{name} has {values.size} points, time has {time.size}")
+        if not np.all(np.isfinite(values)):
+            raise RecordError(f"{name} is not finite")
+
+
+def judge_frame(time, waves, vdd, start, end, expected, sample=None):
+    """Judges one frame from start to end.
+
+    The sampling moment is the clk edge at the frame's end, or `sample` for
+    benches whose frame ends before the next edge.
+    """
+    time = np.asarray(time, dtype=float)
+    names = ["preset_b"] + [f"win{row}" for row in range(ROWS)] + [f"out{row}" for row in range(ROWS)]
+    check_waves(time, waves, names + (["clk"] if sample is None else []))
+    if not 0 <= expected < ROWS:
+        raise RecordError(f"no row {expected}")
     half = vdd / 2
     period = end - start
 
@@ -41,11 +64,14 @@ def judge_frame(time, waves, vdd, start, end, expected):
     if releases.size == 0:
         return Frame(expected, False, None, None, None, None, "preset never released")
     release = releases[0]
-    edges = crossings(time, waves["clk"], half, +1)
-    edges = edges[(edges > end - period / 4) & (edges < end + period / 4)]
-    if edges.size == 0:
-        return Frame(expected, False, None, None, None, None, "no sampling edge")
-    sample = edges[0]
+    if sample is None:
+        edges = crossings(time, waves["clk"], half, +1)
+        edges = edges[(edges > end - period / 4) & (edges < end + period / 4)]
+        if edges.size == 0:
+            return Frame(expected, False, None, None, None, None, "no sampling edge")
+        sample = edges[0]
+    elif not release < sample <= time[-1]:
+        raise RecordError(f"sampling moment {sample:g} s is not between release and the record's end")
 
     # losers
     why = []

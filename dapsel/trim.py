@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from dapsel import rounds as round_rule
+from dapsel.frames import judge_frame
 from dapsel.ngspice import Session, SimulationError
 
 ROWS = 8
@@ -60,15 +61,6 @@ def check_frame(wins):
     if len({array.size for array in arrays}) != 1:
         raise ValueError("win waveforms differ in length")
     return arrays
-
-
-def row_wins(wins, row, vdd):
-    """True when row's win ends high and no other win reaches vdd/2 in the frame."""
-    arrays = check_frame(wins)
-    threshold = vdd / 2
-    if arrays[row][-1] <= threshold:
-        return False
-    return all(array.max() < threshold for other, array in enumerate(arrays) if other != row)
 
 
 def end_pattern(wins, vdd):
@@ -283,16 +275,20 @@ class Bench:
         time_s = check_waveform(self.spice.vector("time"), "time")
         if abs(time_s[-1] - FRAME_NS * 1e-9) > 1e-12:
             raise SimulationError(f"transient stopped at {time_s[-1] * 1e9:.3f} ns")
-        wins = check_frame([self.spice.vector(f"win{row}") for row in range(ROWS)])
-        outs = [check_waveform(self.spice.vector(f"xdut.out{row}"), f"out{row}") for row in range(ROWS)]
-        preset_b = check_waveform(self.spice.vector("preset_b"), "preset_b")
+        waves = {"preset_b": self.spice.vector("preset_b")}
+        for row in range(ROWS):
+            waves[f"win{row}"] = self.spice.vector(f"win{row}")
+            waves[f"out{row}"] = self.spice.vector(f"xdut.out{row}")
         self.spice.command("destroy all")
-        return time_s, wins, outs, preset_b
+        return time_s, waves
+
+    def judge(self, time_s, waves, row):
+        """The frame benches' judgement, sampled at the end of the frame."""
+        return judge_frame(time_s, waves, self.vdd, time_s[0], time_s[-1], row, sample=time_s[-1])
 
     def wins_with_lead(self, row, lead, vcm, codes):
         inputs = [vcm + (lead if other == row else 0.0) for other in range(ROWS)]
-        _, wins, _, _ = self.frame(inputs, codes)
-        return row_wins(wins, row, self.vdd)
+        return self.judge(*self.frame(inputs, codes), row).correct
 
     def lead_search(self, row, vcm, codes, low, high):
         start = self.frames
@@ -305,10 +301,11 @@ class Bench:
 
     def regeneration(self, lead):
         inputs = [VCAL + lead] + [VCAL] * (ROWS - 1)
-        time_s, wins, outs, preset_b = self.frame(inputs, [MID_CODE] * ROWS, step_ns=TAU_STEP_NS)
-        if not row_wins(wins, 0, self.vdd):
+        time_s, waves = self.frame(inputs, [MID_CODE] * ROWS, step_ns=TAU_STEP_NS)
+        if not self.judge(time_s, waves, 0).correct:
             return None
-        release = time_s[int(np.argmax(preset_b > self.vdd / 2))]
+        release = time_s[int(np.argmax(waves["preset_b"] > self.vdd / 2))]
+        outs = [waves[f"out{row}"] for row in range(ROWS)]
         fit = fit_tau(time_s, outs[0], outs[1:], release)
         if fit is None:
             return None
@@ -317,8 +314,8 @@ class Bench:
 
     def calibration(self):
         def pattern_at(codes):
-            _, wins, _, _ = self.frame([VCAL] * ROWS, codes, cal=True)
-            pattern = end_pattern(wins, self.vdd)
+            _, waves = self.frame([VCAL] * ROWS, codes, cal=True)
+            pattern = end_pattern([waves[f"win{row}"] for row in range(ROWS)], self.vdd)
             self.log.write(f"round at codes {codes}: wins {[int(bit) for bit in pattern]}\n")
             return pattern
 

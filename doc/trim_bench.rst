@@ -52,8 +52,10 @@ cal, trim[39:0]           bench sources directly, static within a frame
 win[7:0]                  each loaded by a sky130_fd_sc_hd__inv_1
 ========================  ==============================================================
 
-A frame counts as a win for a row only when that row's win ends above
-vdd/2 and no other win reaches vdd/2 at any time in the frame.
+Frames are judged by the same function as in the frame benches, with the
+end of the frame as the sampling moment. A frame counts as a win for a row
+only when that row's win ends above vdd/2 and no other win crosses vdd/2 at
+any time in the frame.
 
 Measurements
 ------------

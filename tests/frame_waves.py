@@ -42,3 +42,17 @@ def frames(winners, decision=(20e-9,), glitch=None, dip=1.2):
         waves[f"win{row}"] = win
         waves[f"out{row}"] = out
     return time, waves
+
+
+def short_frame(winner, points=401):
+    """A trim-bench frame of 400 ns, released at 200 ns, whose winner's win rises at 250 ns."""
+    time = np.linspace(0, 400e-9, points)
+    waves = {"preset_b": ramp(time, 200e-9, 1e-9, 0, VDD)}
+    for row in range(ROWS):
+        if row == winner:
+            waves[f"win{row}"] = ramp(time, 250e-9, 1e-9, 0, VDD)
+            waves[f"out{row}"] = VDD - ramp(time, 200e-9, 50e-9, 0, VDD - 0.3)
+        else:
+            waves[f"win{row}"] = np.zeros_like(time)
+            waves[f"out{row}"] = VDD - ramp(time, 200e-9, 5e-9, 0, VDD - 1.2) + ramp(time, 230e-9, 10e-9, 0, VDD - 1.2)
+    return time, waves

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from dapsel.frames import RECORD_NAMES, figures, judge, expected_rows, main
+from dapsel.frames import RECORD_NAMES, expected_rows, figures, judge, judge_frame, main
 from dapsel.waves import RecordError, crossings, read_wrdata
-from tests.frame_waves import PERIOD, VDD, frames
+from tests.frame_waves import PERIOD, VDD, frames, short_frame
 
 
 def test_crossings_known_times():
@@ -106,3 +106,66 @@ def test_garbled_record_fails(tmp_path, text):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(RecordError):
         read_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+# Frames sampled at their end (trim bench)
+
+def judge_short(time, waves, row):
+    return judge_frame(time, waves, VDD, time[0], time[-1], row, sample=time[-1])
+
+
+def test_short_frame_counts_the_winner():
+    time, waves = short_frame(2)
+    frame = judge_short(time, waves, 2)
+    assert frame.correct
+    assert frame.decision_s == pytest.approx(50e-9, abs=1e-9)
+    assert frame.lowest_loser_v == pytest.approx(1.2, abs=1e-3)
+    assert frame.hold_s is None
+    assert not judge_short(time, waves, 3).correct
+
+
+def test_short_frame_loser_brief_crossing_makes_frame_wrong():
+    time, waves = short_frame(2)
+    waves["win5"][300] = 0.95
+    assert not judge_short(time, waves, 2).correct
+    waves["win5"][300] = 0.85
+    assert judge_short(time, waves, 2).correct
+
+
+def test_short_frame_winner_that_falls_back_does_not_win():
+    time, waves = short_frame(4)
+    waves["win4"][-1] = 0.3
+    frame = judge_short(time, waves, 4)
+    assert not frame.correct
+    assert frame.decision_s is None
+
+
+def test_short_frame_without_release_is_wrong():
+    time, waves = short_frame(1)
+    waves["preset_b"][:] = 0.0
+    frame = judge_short(time, waves, 1)
+    assert not frame.correct
+    assert "preset" in frame.why
+
+
+@pytest.mark.parametrize("garble", ["empty", "nan", "missing", "short"])
+def test_garbled_short_frame_fails(garble):
+    time, waves = short_frame(1)
+    if garble == "empty":
+        waves["win3"] = np.array([])
+    elif garble == "nan":
+        waves["out6"][10] = np.nan
+    elif garble == "missing":
+        del waves["win7"]
+    else:
+        waves["win0"] = waves["win0"][:50]
+    with pytest.raises(RecordError):
+        judge_short(time, waves, 1)
+
+
+def test_sampling_moment_outside_the_frame_fails():
+    time, waves = short_frame(1)
+    with pytest.raises(RecordError):
+        judge_frame(time, waves, VDD, time[0], time[-1], 1, sample=time[-1] + 1e-9)
+    with pytest.raises(RecordError):
+        judge_frame(time, waves, VDD, time[0], time[-1], 1, sample=100e-9)

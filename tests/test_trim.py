@@ -91,7 +91,7 @@ def test_tau_fit_rejects_garbled_waveform():
         trim.fit_tau(time_s, winner[:-5], others, release)
 
 
-# Frame judgement
+# Calibration round pattern
 
 def frame_with_winner(row, points=200):
     wins = [np.zeros(points) for _ in range(trim.ROWS)]
@@ -99,29 +99,15 @@ def frame_with_winner(row, points=200):
     return wins
 
 
-def test_frame_counts_the_winner():
+def test_end_pattern_reads_every_win_at_the_end():
     wins = frame_with_winner(2)
-    assert trim.row_wins(wins, 2, VDD)
-    assert not trim.row_wins(wins, 3, VDD)
     assert trim.end_pattern(wins, VDD) == [False, False, True, False, False, False, False, False]
-
-
-def test_loser_brief_crossing_makes_frame_wrong():
-    wins = frame_with_winner(2)
-    wins[5][120] = 0.95
-    assert not trim.row_wins(wins, 2, VDD)
-    wins[5][120] = 0.85
-    assert trim.row_wins(wins, 2, VDD)
-
-
-def test_winner_that_falls_back_does_not_win():
-    wins = frame_with_winner(4)
-    wins[4][-1] = 0.3
-    assert not trim.row_wins(wins, 4, VDD)
+    wins[6][-1] = 1.0
+    assert trim.end_pattern(wins, VDD) == [False, False, True, False, False, False, True, False]
 
 
 @pytest.mark.parametrize("garble", ["empty", "nan", "missing", "short"])
-def test_garbled_frame_fails(garble):
+def test_garbled_pattern_fails(garble):
     wins = frame_with_winner(1)
     if garble == "empty":
         wins[3] = np.array([])
@@ -131,8 +117,6 @@ def test_garbled_frame_fails(garble):
         wins = wins[:-1]
     else:
         wins[0] = wins[0][:50]
-    with pytest.raises(ValueError):
-        trim.row_wins(wins, 1, VDD)
     with pytest.raises(ValueError):
         trim.end_pattern(wins, VDD)
 
