@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from dapsel import rounds as round_rule
-from dapsel.frames import judge_frame
+from dapsel.frames import figures as frame_figures, judge_frame
 from dapsel.ngspice import Session, SimulationError
 
 ROWS = 8
@@ -41,6 +41,10 @@ TAU_LEAD = 1e-3
 TAU_SPLIT_TOP = 0.1
 WIDENINGS = 2
 NOISE_LOW_HZ = 1e3
+
+SPOT_BRIGHT = 1.300
+SPOT_SPLIT = 3e-3
+SPOT_DARK = 1.0
 
 
 # Pure measures
@@ -163,6 +167,23 @@ def band_rms(frequency, density, low, high):
     grid = np.linspace(math.log(low), math.log(high), 2000)
     power = np.exp(np.interp(grid, log_f, log_power))
     return math.sqrt(np.trapezoid(power * np.exp(grid), grid))
+
+
+def two_spot_frames():
+    """(brighter, dimmer) rows of a spot on each pair of neighbouring columns, in both orders."""
+    pairs = []
+    for row in range(ROWS - 1):
+        pairs += [(row, row + 1), (row + 1, row)]
+    return pairs
+
+
+def two_spot_inputs(bright, dim):
+    if bright == dim or not (0 <= bright < ROWS and 0 <= dim < ROWS):
+        raise ValueError(f"rows {bright} and {dim} make no spot")
+    inputs = [SPOT_DARK] * ROWS
+    inputs[bright] = SPOT_BRIGHT
+    inputs[dim] = SPOT_BRIGHT - SPOT_SPLIT
+    return inputs
 
 
 def calibration_round(codes, won, pattern):
@@ -298,6 +319,17 @@ class Bench:
                        f"{found} in {self.frames - start} frames\n")
         self.log.flush()
         return lead
+
+    def two_spot(self, codes):
+        judged = []
+        for bright, dim in two_spot_frames():
+            frame = self.judge(*self.frame(two_spot_inputs(bright, dim), codes), bright)
+            state = "ok" if frame.correct else "WRONG " + frame.why
+            self.log.write(f"two spot, row {bright} above row {dim}, codes {codes}: {state}, "
+                           f"lowest loser out {frame.lowest_loser_v} V\n")
+            judged.append(frame)
+        self.log.flush()
+        return judged
 
     def regeneration(self, lead):
         inputs = [VCAL + lead] + [VCAL] * (ROWS - 1)
@@ -450,6 +482,11 @@ def run(bench, report):
         first = leads
         report.maybe(f"lead_{tag}_max_mv", None if value is None else value * mv,
                      f"a row has no lead at vcm {vcm} V after trim")
+
+    # two spots after trim
+    spots = frame_figures(bench.two_spot(codes))
+    report.figure("two_spot_fraction", spots["correct_fraction"])
+    report.maybe("two_spot_trough_v", spots["lowest_loser_v"], "a two-spot frame has no release")
 
     # noise estimate over the decision window
     block = None

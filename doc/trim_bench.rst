@@ -92,8 +92,15 @@ that says why.
    1.29 V it is 0.4 mV wide around the same row's lead at 1.0 V, because the
    tail current fixes the input devices' operating point and the offsets
    hardly move with the common mode (within 0.1 mV on the ten runs below).
-6. Noise estimate, described below.
-7. ``detectability_mv`` is the largest lead after trim, over every row and
+6. Two spots after trim, with the searched codes. A spot across two
+   neighbouring columns puts one row at 1.300 V and its neighbour at
+   1.297 V, with the six other rows at 1.0 V. Every pair of neighbours (rows
+   0 and 1 up to rows 6 and 7) is run in both orders, 14 frames in all, and
+   a frame is correct when the brighter row wins. ``two_spot_fraction`` is
+   the share of correct frames, and ``two_spot_trough_v`` the lowest out of
+   any loser over the 14 frames, which is the dimmer bright row's dip.
+7. Noise estimate, described below.
+8. ``detectability_mv`` is the largest lead after trim, over every row and
    both common modes, plus three times ``noise_block_uv``.
 
 The brackets after trim are centred on the other rows' leads rather than
@@ -155,6 +162,8 @@ lead_1v00_rowN_mv       mV     Row N's least winning lead after trim, 1.0 V
 lead_1v00_max_mv        mV     Largest of the eight at 1.0 V
 lead_1v29_rowN_mv       mV     As above at 1.29 V
 lead_1v29_max_mv        mV     Largest of the eight at 1.29 V
+two_spot_fraction              Share of the 14 two-spot frames that the brighter row won
+two_spot_trough_v       V      Lowest loser out in the two-spot frames
 noise_bandwidth_mhz     MHz    Upper end of the noise band
 noise_block_uv          uV     Block's own input-referred noise (estimate)
 noise_source_uv         uV     The same with the source resistors (estimate)

@@ -263,3 +263,26 @@ def test_bench_fails_without_signoff_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert trim.main() != 0
+
+
+# Two spots
+
+def test_two_spot_frames_cover_every_neighbouring_pair_in_both_orders():
+    pairs = trim.two_spot_frames()
+    assert len(pairs) == 14
+    assert len(set(pairs)) == 14
+    for bright, dim in pairs:
+        assert abs(bright - dim) == 1
+        assert (dim, bright) in pairs
+
+
+def test_two_spot_inputs():
+    inputs = trim.two_spot_inputs(3, 2)
+    assert inputs[3] == pytest.approx(1.300)
+    assert inputs[2] == pytest.approx(1.297)
+    assert inputs[3] - inputs[2] == pytest.approx(3e-3)
+    assert [level for row, level in enumerate(inputs) if row not in (2, 3)] == [1.0] * 6
+    with pytest.raises(ValueError):
+        trim.two_spot_inputs(4, 4)
+    with pytest.raises(ValueError):
+        trim.two_spot_inputs(7, 8)
