@@ -1,37 +1,12 @@
 * calibrate: the sequencer's RTL in the loop on the whole circuit, inputs tied to vcal, until done
 .include $ROOT/spice/dapsel_core.sp
+.include $ROOT/benches/dapsel_tb.inc
 
-* supply and references
+* supply
 Vdd vdd 0 {vdd}
-Vvcal vcal_src 0 1.15
-Rvcal vcal_src vcal 1k
-Iref vdd iref 10u
 
 * column buffers, all at the calibration level
-Vsrc0 src0 0 1.15
-Rsrc0 src0 in0 10k
-Csrc0 in0 0 50f
-Vsrc1 src1 0 1.15
-Rsrc1 src1 in1 10k
-Csrc1 in1 0 50f
-Vsrc2 src2 0 1.15
-Rsrc2 src2 in2 10k
-Csrc2 in2 0 50f
-Vsrc3 src3 0 1.15
-Rsrc3 src3 in3 10k
-Csrc3 in3 0 50f
-Vsrc4 src4 0 1.15
-Rsrc4 src4 in4 10k
-Csrc4 in4 0 50f
-Vsrc5 src5 0 1.15
-Rsrc5 src5 in5 10k
-Csrc5 in5 0 50f
-Vsrc6 src6 0 1.15
-Rsrc6 src6 in6 10k
-Csrc6 in6 0 50f
-Vsrc7 src7 0 1.15
-Rsrc7 src7 in7 10k
-Csrc7 in7 0 50f
+Vsrc src 0 1.15
 
 * frame clock, reset and start
 Vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 499n 1u)
@@ -94,25 +69,15 @@ Xtrimbuf37 trim37_drive 0 0 vdd vdd trim37 sky130_fd_sc_hd__buf_1
 Xtrimbuf38 trim38_drive 0 0 vdd vdd trim38 sky130_fd_sc_hd__buf_1
 Xtrimbuf39 trim39_drive 0 0 vdd vdd trim39 sky130_fd_sc_hd__buf_1
 
-* whole circuit
-Xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 vcal iref preset_b cal
+* whole circuit with the bench's column buffers, references and win loads
+Xfix vdd 0 src src src src src src src src preset_b cal
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39
-+ win0 win1 win2 win3 win4 win5 win6 win7 dapsel_core
-
-* next stage on every win
-Xwinload0 win0 0 0 vdd vdd winload0 sky130_fd_sc_hd__inv_1
-Xwinload1 win1 0 0 vdd vdd winload1 sky130_fd_sc_hd__inv_1
-Xwinload2 win2 0 0 vdd vdd winload2 sky130_fd_sc_hd__inv_1
-Xwinload3 win3 0 0 vdd vdd winload3 sky130_fd_sc_hd__inv_1
-Xwinload4 win4 0 0 vdd vdd winload4 sky130_fd_sc_hd__inv_1
-Xwinload5 win5 0 0 vdd vdd winload5 sky130_fd_sc_hd__inv_1
-Xwinload6 win6 0 0 vdd vdd winload6 sky130_fd_sc_hd__inv_1
-Xwinload7 win7 0 0 vdd vdd winload7 sky130_fd_sc_hd__inv_1
++ win0 win1 win2 win3 win4 win5 win6 win7 dapsel_fixture
 
 .save v(vdd) v(clk) v(cal) v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19)
 + v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31) v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39)
-+ v(rounds0) v(rounds1) v(rounds2) v(rounds3) v(rounds4) v(rounds5) v(rounds6) v(all_won) v(done) v(xdut.vc)
++ v(rounds0) v(rounds1) v(rounds2) v(rounds3) v(rounds4) v(rounds5) v(rounds6) v(all_won) v(done) v(xfix.xdut.vc)
 
 .control
 set num_threads=1
@@ -131,6 +96,6 @@ let code7 = (v(trim35) + 2*v(trim36) + 4*v(trim37) + 8*v(trim38) + 16*v(trim39))
 let rounds_code = (v(rounds0) + 2*v(rounds1) + 4*v(rounds2) + 8*v(rounds3) + 16*v(rounds4) + 32*v(rounds5) + 64*v(rounds6)) / v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata calibrate.txt v(vdd) v(clk) v(cal) v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) code0 code1 code2 code3 code4 code5 code6 code7 rounds_code v(all_won) v(done) v(xdut.vc)
+wrdata calibrate.txt v(vdd) v(clk) v(cal) v(win0) v(win1) v(win2) v(win3) v(win4) v(win5) v(win6) v(win7) code0 code1 code2 code3 code4 code5 code6 code7 rounds_code v(all_won) v(done) v(xfix.xdut.vc)
 .endc
 .end

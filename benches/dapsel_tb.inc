@@ -2,30 +2,6 @@
 .subckt dapsel_tb vdd vss src0 src1 src2 src3 src4 src5 src6 src7 clk_src win0 win1 win2 win3 win4 win5 win6 win7
 + code0=16 code1=16 code2=16 code3=16 code4=16 code5=16 code6=16 code7=16 calset=0 vcal_level=1.15
 
-* column buffer output impedance
-Rsrc0 src0 in0 10k
-Csrc0 in0 vss 50f
-Rsrc1 src1 in1 10k
-Csrc1 in1 vss 50f
-Rsrc2 src2 in2 10k
-Csrc2 in2 vss 50f
-Rsrc3 src3 in3 10k
-Csrc3 in3 vss 50f
-Rsrc4 src4 in4 10k
-Csrc4 in4 vss 50f
-Rsrc5 src5 in5 10k
-Csrc5 in5 vss 50f
-Rsrc6 src6 in6 10k
-Csrc6 in6 vss 50f
-Rsrc7 src7 in7 10k
-Csrc7 in7 vss 50f
-
-* references from the bench
-Vvcal vcal_src vss {vcal_level}
-Rvcal vcal_src vcal 1k
-Iref vss iref_meter 10u
-Viref iref_meter iref 0
-
 * clock buffer and the sequencer's preset gate
 Xclkbuf clk_src vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 Xpresetgate clk vss vss vdd vdd preset_b sky130_fd_sc_hd__inv_2
@@ -116,6 +92,41 @@ Xtrimbuf38 trimset38 vss vss vdd vdd trim38 sky130_fd_sc_hd__buf_1
 Vtrim39 trimset39 vss {vdd*(floor(code7/16)-2*floor(code7/32))}
 Xtrimbuf39 trimset39 vss vss vdd vdd trim39 sky130_fd_sc_hd__buf_1
 
+Xfix vdd vss src0 src1 src2 src3 src4 src5 src6 src7 preset_b cal
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39
++ win0 win1 win2 win3 win4 win5 win6 win7 dapsel_fixture vcal_level={vcal_level}
+.ends dapsel_tb
+
+* dapsel_fixture: column buffers, references and win loads around dapsel_core
+.subckt dapsel_fixture vdd vss src0 src1 src2 src3 src4 src5 src6 src7 preset_b cal
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39
++ win0 win1 win2 win3 win4 win5 win6 win7 vcal_level=1.15
+
+* column buffer output impedance
+Rsrc0 src0 in0 10k
+Csrc0 in0 vss 50f
+Rsrc1 src1 in1 10k
+Csrc1 in1 vss 50f
+Rsrc2 src2 in2 10k
+Csrc2 in2 vss 50f
+Rsrc3 src3 in3 10k
+Csrc3 in3 vss 50f
+Rsrc4 src4 in4 10k
+Csrc4 in4 vss 50f
+Rsrc5 src5 in5 10k
+Csrc5 in5 vss 50f
+Rsrc6 src6 in6 10k
+Csrc6 in6 vss 50f
+Rsrc7 src7 in7 10k
+Csrc7 in7 vss 50f
+
+* references from the bench
+Vvcal vcal_src vss {vcal_level}
+Rvcal vcal_src vcal 1k
+Iref vss iref_meter 10u
+Viref iref_meter iref 0
+
+* whole circuit
 Xdut vdd vss in0 in1 in2 in3 in4 in5 in6 in7 vcal iref preset_b cal
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39
 + win0 win1 win2 win3 win4 win5 win6 win7 dapsel_core
@@ -129,4 +140,4 @@ Xwinload4 win4 vss vss vdd vdd winload4 sky130_fd_sc_hd__inv_1
 Xwinload5 win5 vss vss vdd vdd winload5 sky130_fd_sc_hd__inv_1
 Xwinload6 win6 vss vss vdd vdd winload6 sky130_fd_sc_hd__inv_1
 Xwinload7 win7 vss vss vdd vdd winload7 sky130_fd_sc_hd__inv_1
-.ends dapsel_tb
+.ends dapsel_fixture

@@ -11,7 +11,7 @@ from dapsel import rounds
 TRACE = "calibrate.txt"
 WINS = tuple(f"v(win{row})" for row in range(rounds.ROWS))
 CODES = tuple(f"code{row}" for row in range(rounds.ROWS))
-COLUMNS = ("time", "v(vdd)", "v(clk)", "v(cal)", *WINS, *CODES, "rounds_code", "v(all_won)", "v(done)", "v(xdut.vc)")
+COLUMNS = ("time", "v(vdd)", "v(clk)", "v(cal)", *WINS, *CODES, "rounds_code", "v(all_won)", "v(done)", "v(xfix.xdut.vc)")
 
 # win and cal are read this long before each rising clk edge, and the codes this long after it
 BEFORE_EDGE = 50e-9
@@ -121,7 +121,7 @@ def analyse(trace: dict[str, np.ndarray]) -> dict[str, float]:
         raise ValueError(f"the sequencer ended at {recorded}, the round rule on its win words gives {replay}")
 
     figures: dict[str, float] = dict(rounds.calibrate_figures(codes, counted, all_won, done))
-    figures["vc_mv"] = 1e3 * at("v(xdut.vc)", round_edges[-1] - BEFORE_EDGE)
+    figures["vc_mv"] = 1e3 * at("v(xfix.xdut.vc)", round_edges[-1] - BEFORE_EDGE)
     figures["end_us"] = end * 1e6
     return figures
 
