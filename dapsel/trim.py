@@ -214,7 +214,7 @@ def code_bits(code):
 
 def write_deck(path, header, netlists, root):
     lines = [
-        "* dapsel trim search, one session",
+        "* dapsel core between bench sources, one ngspice session",
         f".include {header}",
         *[f".include {netlist}" for netlist in netlists],
         f".include {root}/spice/dapsel_core.sp",
@@ -260,10 +260,10 @@ def write_deck(path, header, netlists, root):
 
 
 class Bench:
-    def __init__(self, folder, header, netlists, root, vdd):
+    def __init__(self, folder, header, netlists, root, vdd, name="trim"):
         self.vdd = vdd
         self.frames = 0
-        deck = Path(folder) / "trim.sp"
+        deck = Path(folder) / f"{name}.sp"
         write_deck(deck, header, netlists, root)
         self.spice = Session(Path(folder) / "ngspice.log")
         self.log = open(Path(folder) / "searches.log", "w")
@@ -275,6 +275,10 @@ class Bench:
         for row in range(ROWS):
             for bit, value in enumerate(code_bits(MID_CODE)):
                 self.levels[f"vtrim{BITS * row + bit}"] = value * vdd
+
+    def close(self):
+        self.spice.close()
+        self.log.close()
 
     def set_levels(self, inputs, codes, cal):
         if self.levels is None:
@@ -325,8 +329,8 @@ class Bench:
         for bright, dim in two_spot_frames():
             frame = self.judge(*self.frame(two_spot_inputs(bright, dim), codes), bright)
             state = "ok" if frame.correct else "WRONG " + frame.why
-            self.log.write(f"two spot, row {bright} above row {dim}, codes {codes}: {state}, "
-                           f"lowest loser out {frame.lowest_loser_v} V\n")
+            trough = "none" if frame.lowest_loser_v is None else f"{frame.lowest_loser_v:.3f} V"
+            self.log.write(f"two spot, row {bright} above row {dim}, codes {codes}: {state}, lowest loser out {trough}\n")
             judged.append(frame)
         self.log.flush()
         return judged
@@ -532,8 +536,7 @@ def main():
     finally:
         if bench is not None:
             report.figure("frames", bench.frames, 0)
-            bench.spice.close()
-            bench.log.close()
+            bench.close()
         report.figure("cpu_s", time.process_time() - started, 1)
     return 0
 
