@@ -12,10 +12,13 @@ include $(wildcard mk/*.mk)
 
 build: sch cosim
 
-# whole circuit at the typical corner
+# whole circuit at the typical corner, one run a core
+JOBS ?= $(shell nproc)
 results: build
+	@signoff sim signoff/dapsel.toml $(TYPICAL_BENCHES) --corner tt --samples 0 -j $(JOBS) \
+	    --out build/signoff/results > build/results.log 2>&1 || { cat build/results.log; exit 1; }
 	@for bench in $(TYPICAL_BENCHES); do \
-	    signoff sim signoff/dapsel.toml $$bench --corner tt --samples 0 | grep -E "^$$bench " || exit 1; \
+	    grep -E "^$$bench " build/results.log || { cat build/results.log; exit 1; }; \
 	done
 
 deps:

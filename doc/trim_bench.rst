@@ -207,3 +207,54 @@ ff_hot. The untrimmed offset sigma is above the 1.5 mV we budgeted, because
 the loads were made small for the decision time. That costs rounds (up to 42
 of 64) but not detectability. The block's noise estimate is 1.3 to 1.7 times
 its 0.10 mV budget.
+
+The two-spot frames came after that run. With nominal devices at tt
+(``signoff sim signoff/dapsel.toml trim --corner tt --samples 0``) all 14
+were won by the brighter row, with the dimmer bright row dipping to 1.000 V,
+in 165 frames and 139 s of CPU. Every other figure of that run equals the
+same run before the frames were added, to the last printed digit.
+
+Array bench
+-----------
+
+The array bench checks the drawn array on its own. It is the command bench
+``array`` of the wta_array configuration (``python3 -m dapsel.array``) and
+runs once for each corner with nominal devices. It uses the trim bench's
+deck and session. ``$SIGNOFF_NETLIST`` holds ``wta_array`` (the extraction,
+once the array has a layout) and the kit cells of the testbench, and the
+other leaf cells of ``dapsel_core`` come from their schematic netlists in
+``build/sch``.
+
+With every code at 16 and seven inputs at 1.15 V, each row's least winning
+lead is found by the same bisection to 0.05 mV, from a bracket of -1.6 to
+1.6 mV (6 frames a row). With nominal devices the rows differ only by what
+the drawn array does to each of them, so the spread of the eight leads is
+the array's systematic offset.
+
+The bench also reads the capacitance of out[7:0] and g[7:0] from the
+netlist. A net's figure is the sum of every capacitor of the ``wta_array``
+subcircuit that touches the net, whatever its other end. A net with no
+capacitor reads 0 fF. A net that appears nowhere in the subcircuit, or a
+capacitor line that cannot be read, fails the run, because a renamed port
+would otherwise pass with 0 fF. The configuration holds both spreads to
+0.5 fF with goals.
+
+======================  =====  ====================================================
+Figure                  Unit   Meaning
+======================  =====  ====================================================
+lead_rowN_mv            mV     Row N's least winning lead, codes at 16, 1.15 V
+lead_spread_mv          mV     Largest less smallest of the eight
+outN_cap_ff             fF     Capacitance on out[N]
+out_cap_spread_ff       fF     Largest less smallest of the eight
+gN_cap_ff               fF     Capacitance on g[N]
+g_cap_spread_ff         fF     Largest less smallest of the eight
+frames                         Transient frames simulated in the run
+cpu_s                   s      CPU time of the run
+======================  =====  ====================================================
+
+On the schematic (``signoff sim signoff/wta_array.toml array --corner
+tt``) the leads were 0 mV for row 1 and 0.05 mV for the others, so the
+spread is one step of the bisection. Every out read 45 fF and every g 5 fF,
+which are the wiring estimates of the schematic. The run took 48 frames and
+37 s of CPU. ``signoff run signoff/wta_array.toml --only spec,goals`` gave a
+spread of 0 to 0.05 mV over tt, ss_cold and ff_hot.
