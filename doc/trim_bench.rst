@@ -212,7 +212,12 @@ The two-spot frames came after that run. With nominal devices at tt
 (``signoff sim signoff/dapsel.toml trim --corner tt --samples 0``) all 14
 were won by the brighter row, with the dimmer bright row dipping to 1.000 V,
 in 165 frames and 139 s of CPU. Every other figure of that run equals the
-same run before the frames were added, to the last printed digit.
+same run before the frames were added, to the last printed digit. With
+mismatch at tt (``signoff sim signoff/dapsel.toml trim --corner tt --samples
+2``, seeds 1 and 2) the brighter row won all 14 frames on both samples, and
+the lowest loser out was 0.914 V and 0.954 V. Seed 2 is the sample on which
+the untrimmed twospot bench lost a frame. Detectability came out at 1.711 and
+1.365 mV, inside the tt range of the table above.
 
 Array bench
 -----------
