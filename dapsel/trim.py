@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from dapsel import rounds as round_rule
+from dapsel.frames import figures as frame_figures, judge_frame
 from dapsel.ngspice import Session, SimulationError
 
 ROWS = 8
@@ -41,6 +42,10 @@ TAU_SPLIT_TOP = 0.1
 WIDENINGS = 2
 NOISE_LOW_HZ = 1e3
 
+SPOT_BRIGHT = 1.300
+SPOT_SPLIT = 3e-3
+SPOT_DARK = 1.0
+
 
 # Pure measures
 
@@ -60,15 +65,6 @@ def check_frame(wins):
     if len({array.size for array in arrays}) != 1:
         raise ValueError("win waveforms differ in length")
     return arrays
-
-
-def row_wins(wins, row, vdd):
-    """True when row's win ends high and no other win reaches vdd/2 in the frame."""
-    arrays = check_frame(wins)
-    threshold = vdd / 2
-    if arrays[row][-1] <= threshold:
-        return False
-    return all(array.max() < threshold for other, array in enumerate(arrays) if other != row)
 
 
 def end_pattern(wins, vdd):
@@ -173,6 +169,23 @@ def band_rms(frequency, density, low, high):
     return math.sqrt(np.trapezoid(power * np.exp(grid), grid))
 
 
+def two_spot_frames():
+    """(brighter, dimmer) rows of a spot on each pair of neighbouring columns, in both orders."""
+    pairs = []
+    for row in range(ROWS - 1):
+        pairs += [(row, row + 1), (row + 1, row)]
+    return pairs
+
+
+def two_spot_inputs(bright, dim):
+    if bright == dim or not (0 <= bright < ROWS and 0 <= dim < ROWS):
+        raise ValueError(f"rows {bright} and {dim} make no spot")
+    inputs = [SPOT_DARK] * ROWS
+    inputs[bright] = SPOT_BRIGHT
+    inputs[dim] = SPOT_BRIGHT - SPOT_SPLIT
+    return inputs
+
+
 def calibration_round(codes, won, pattern):
     """The sequencer's round rule on one end-of-frame win pattern (row 0 first)."""
     word = sum(1 << row for row, bit in enumerate(pattern) if bit)
@@ -199,12 +212,11 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(BITS)]
 
 
-def write_deck(path, header, netlist, root):
+def write_deck(path, header, netlists, root):
     lines = [
-        "* dapsel trim search, one session",
+        "* dapsel core between bench sources, one ngspice session",
         f".include {header}",
-        f".include {netlist}",
-        f".include {root}/spice/wta_array.sp",
+        *[f".include {netlist}" for netlist in netlists],
         f".include {root}/spice/dapsel_core.sp",
         "",
         "Vdd vdd 0 {vdd}",
@@ -248,11 +260,11 @@ def write_deck(path, header, netlist, root):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, root, vdd):
+    def __init__(self, folder, header, netlists, root, vdd, name="trim"):
         self.vdd = vdd
         self.frames = 0
-        deck = Path(folder) / "trim.sp"
-        write_deck(deck, header, netlist, root)
+        deck = Path(folder) / f"{name}.sp"
+        write_deck(deck, header, netlists, root)
         self.spice = Session(Path(folder) / "ngspice.log")
         self.log = open(Path(folder) / "searches.log", "w")
         for line in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
@@ -263,6 +275,10 @@ class Bench:
         for row in range(ROWS):
             for bit, value in enumerate(code_bits(MID_CODE)):
                 self.levels[f"vtrim{BITS * row + bit}"] = value * vdd
+
+    def close(self):
+        self.spice.close()
+        self.log.close()
 
     def set_levels(self, inputs, codes, cal):
         if self.levels is None:
@@ -284,16 +300,20 @@ class Bench:
         time_s = check_waveform(self.spice.vector("time"), "time")
         if abs(time_s[-1] - FRAME_NS * 1e-9) > 1e-12:
             raise SimulationError(f"transient stopped at {time_s[-1] * 1e9:.3f} ns")
-        wins = check_frame([self.spice.vector(f"win{row}") for row in range(ROWS)])
-        outs = [check_waveform(self.spice.vector(f"xdut.out{row}"), f"out{row}") for row in range(ROWS)]
-        preset_b = check_waveform(self.spice.vector("preset_b"), "preset_b")
+        waves = {"preset_b": self.spice.vector("preset_b")}
+        for row in range(ROWS):
+            waves[f"win{row}"] = self.spice.vector(f"win{row}")
+            waves[f"out{row}"] = self.spice.vector(f"xdut.out{row}")
         self.spice.command("destroy all")
-        return time_s, wins, outs, preset_b
+        return time_s, waves
+
+    def judge(self, time_s, waves, row):
+        """The frame benches' judgement, sampled at the end of the frame."""
+        return judge_frame(time_s, waves, self.vdd, time_s[0], time_s[-1], row, sample=time_s[-1])
 
     def wins_with_lead(self, row, lead, vcm, codes):
         inputs = [vcm + (lead if other == row else 0.0) for other in range(ROWS)]
-        _, wins, _, _ = self.frame(inputs, codes)
-        return row_wins(wins, row, self.vdd)
+        return self.judge(*self.frame(inputs, codes), row).correct
 
     def lead_search(self, row, vcm, codes, low, high):
         start = self.frames
@@ -304,12 +324,24 @@ class Bench:
         self.log.flush()
         return lead
 
+    def two_spot(self, codes):
+        judged = []
+        for bright, dim in two_spot_frames():
+            frame = self.judge(*self.frame(two_spot_inputs(bright, dim), codes), bright)
+            state = "ok" if frame.correct else "WRONG " + frame.why
+            trough = "none" if frame.lowest_loser_v is None else f"{frame.lowest_loser_v:.3f} V"
+            self.log.write(f"two spot, row {bright} above row {dim}, codes {codes}: {state}, lowest loser out {trough}\n")
+            judged.append(frame)
+        self.log.flush()
+        return judged
+
     def regeneration(self, lead):
         inputs = [VCAL + lead] + [VCAL] * (ROWS - 1)
-        time_s, wins, outs, preset_b = self.frame(inputs, [MID_CODE] * ROWS, step_ns=TAU_STEP_NS)
-        if not row_wins(wins, 0, self.vdd):
+        time_s, waves = self.frame(inputs, [MID_CODE] * ROWS, step_ns=TAU_STEP_NS)
+        if not self.judge(time_s, waves, 0).correct:
             return None
-        release = time_s[int(np.argmax(preset_b > self.vdd / 2))]
+        release = time_s[int(np.argmax(waves["preset_b"] > self.vdd / 2))]
+        outs = [waves[f"out{row}"] for row in range(ROWS)]
         fit = fit_tau(time_s, outs[0], outs[1:], release)
         if fit is None:
             return None
@@ -318,8 +350,8 @@ class Bench:
 
     def calibration(self):
         def pattern_at(codes):
-            _, wins, _, _ = self.frame([VCAL] * ROWS, codes, cal=True)
-            pattern = end_pattern(wins, self.vdd)
+            _, waves = self.frame([VCAL] * ROWS, codes, cal=True)
+            pattern = end_pattern([waves[f"win{row}"] for row in range(ROWS)], self.vdd)
             self.log.write(f"round at codes {codes}: wins {[int(bit) for bit in pattern]}\n")
             return pattern
 
@@ -455,6 +487,11 @@ def run(bench, report):
         report.maybe(f"lead_{tag}_max_mv", None if value is None else value * mv,
                      f"a row has no lead at vcm {vcm} V after trim")
 
+    # two spots after trim
+    spots = frame_figures(bench.two_spot(codes))
+    report.figure("two_spot_fraction", spots["correct_fraction"])
+    report.maybe("two_spot_trough_v", spots["lowest_loser_v"], "a two-spot frame has no release")
+
     # noise estimate over the decision window
     block = None
     if tau is not None:
@@ -491,7 +528,7 @@ def main():
     report = Report()
     bench = None
     try:
-        bench = Bench(folder, header, netlist, root, vdd)
+        bench = Bench(folder, header, [netlist], root, vdd)
         run(bench, report)
     except (SimulationError, ValueError) as error:
         print(f"simulation failed: {error}", flush=True)
@@ -499,8 +536,7 @@ def main():
     finally:
         if bench is not None:
             report.figure("frames", bench.frames, 0)
-            bench.spice.close()
-            bench.log.close()
+            bench.close()
         report.figure("cpu_s", time.process_time() - started, 1)
     return 0
 

@@ -9,10 +9,13 @@ prints the detectability that the specification holds to 3 mV.
 
 It is the command bench ``trim`` in the models configuration, run as
 ``python3 -m dapsel.trim`` once for each corner and mismatch sample. Its
-``cell`` key lists the five leaf cells and the three kit cells of its own
-testbench (``sky130_fd_sc_hd__buf_2``, ``__inv_2`` and ``__inv_1``), so
-signoff puts all eight into ``$SIGNOFF_NETLIST``. The levels above them
-(``wta_array`` and ``dapsel_core``) are included from ``spice/``.
+``cell`` key lists ``wta_array``, the five leaf cells and the three kit cells
+of its own testbench (``sky130_fd_sc_hd__buf_2``, ``__inv_2`` and
+``__inv_1``), so signoff puts all of them into ``$SIGNOFF_NETLIST``. The deck
+takes ``wta_array`` from that netlist alone, which makes it the extracted
+array once the array has a layout. Only ``dapsel_core`` is included from
+``spice/``. A unit test checks that the deck defines no ``wta_array`` of its
+own.
 
 One session
 -----------
@@ -49,8 +52,10 @@ cal, trim[39:0]           bench sources directly, static within a frame
 win[7:0]                  each loaded by a sky130_fd_sc_hd__inv_1
 ========================  ==============================================================
 
-A frame counts as a win for a row only when that row's win ends above
-vdd/2 and no other win reaches vdd/2 at any time in the frame.
+Frames are judged by the same function as in the frame benches, with the
+end of the frame as the sampling moment. A frame counts as a win for a row
+only when that row's win ends above vdd/2 and no other win crosses vdd/2 at
+any time in the frame.
 
 Measurements
 ------------
@@ -87,8 +92,15 @@ that says why.
    1.29 V it is 0.4 mV wide around the same row's lead at 1.0 V, because the
    tail current fixes the input devices' operating point and the offsets
    hardly move with the common mode (within 0.1 mV on the ten runs below).
-6. Noise estimate, described below.
-7. ``detectability_mv`` is the largest lead after trim, over every row and
+6. Two spots after trim, with the searched codes. A spot across two
+   neighbouring columns puts one row at 1.300 V and its neighbour at
+   1.297 V, with the six other rows at 1.0 V. Every pair of neighbours (rows
+   0 and 1 up to rows 6 and 7) is run in both orders, 14 frames in all, and
+   a frame is correct when the brighter row wins. ``two_spot_fraction`` is
+   the share of correct frames, and ``two_spot_trough_v`` the lowest out of
+   any loser over the 14 frames, which is the dimmer bright row's dip.
+7. Noise estimate, described below.
+8. ``detectability_mv`` is the largest lead after trim, over every row and
    both common modes, plus three times ``noise_block_uv``.
 
 The brackets after trim are centred on the other rows' leads rather than
@@ -150,6 +162,8 @@ lead_1v00_rowN_mv       mV     Row N's least winning lead after trim, 1.0 V
 lead_1v00_max_mv        mV     Largest of the eight at 1.0 V
 lead_1v29_rowN_mv       mV     As above at 1.29 V
 lead_1v29_max_mv        mV     Largest of the eight at 1.29 V
+two_spot_fraction              Share of the 14 two-spot frames that the brighter row won
+two_spot_trough_v       V      Lowest loser out in the two-spot frames
 noise_bandwidth_mhz     MHz    Upper end of the noise band
 noise_block_uv          uV     Block's own input-referred noise (estimate)
 noise_source_uv         uV     The same with the source resistors (estimate)
@@ -193,3 +207,59 @@ ff_hot. The untrimmed offset sigma is above the 1.5 mV we budgeted, because
 the loads were made small for the decision time. That costs rounds (up to 42
 of 64) but not detectability. The block's noise estimate is 1.3 to 1.7 times
 its 0.10 mV budget.
+
+The two-spot frames came after that run. With nominal devices at tt
+(``signoff sim signoff/dapsel.toml trim --corner tt --samples 0``) all 14
+were won by the brighter row, with the dimmer bright row dipping to 1.000 V,
+in 165 frames and 139 s of CPU. Every other figure of that run equals the
+same run before the frames were added, to the last printed digit. With
+mismatch at tt (``signoff sim signoff/dapsel.toml trim --corner tt --samples
+2``, seeds 1 and 2) the brighter row won all 14 frames on both samples, and
+the lowest loser out was 0.914 V and 0.954 V. Seed 2 is the sample on which
+the untrimmed twospot bench lost a frame. Detectability came out at 1.711 and
+1.365 mV, inside the tt range of the table above.
+
+Array bench
+-----------
+
+The array bench checks the drawn array on its own. It is the command bench
+``array`` of the wta_array configuration (``python3 -m dapsel.array``) and
+runs once for each corner with nominal devices. It uses the trim bench's
+deck and session. ``$SIGNOFF_NETLIST`` holds ``wta_array`` (the extraction,
+once the array has a layout) and the kit cells of the testbench, and the
+other leaf cells of ``dapsel_core`` come from their schematic netlists in
+``build/sch``.
+
+With every code at 16 and seven inputs at 1.15 V, each row's least winning
+lead is found by the same bisection to 0.05 mV, from a bracket of -1.6 to
+1.6 mV (6 frames a row). With nominal devices the rows differ only by what
+the drawn array does to each of them, so the spread of the eight leads is
+the array's systematic offset.
+
+The bench also reads the capacitance of out[7:0] and g[7:0] from the
+netlist. A net's figure is the sum of every capacitor of the ``wta_array``
+subcircuit that touches the net, whatever its other end. A net with no
+capacitor reads 0 fF. A net that appears nowhere in the subcircuit, or a
+capacitor line that cannot be read, fails the run, because a renamed port
+would otherwise pass with 0 fF. The configuration holds both spreads to
+0.5 fF with goals.
+
+======================  =====  ====================================================
+Figure                  Unit   Meaning
+======================  =====  ====================================================
+lead_rowN_mv            mV     Row N's least winning lead, codes at 16, 1.15 V
+lead_spread_mv          mV     Largest less smallest of the eight
+outN_cap_ff             fF     Capacitance on out[N]
+out_cap_spread_ff       fF     Largest less smallest of the eight
+gN_cap_ff               fF     Capacitance on g[N]
+g_cap_spread_ff         fF     Largest less smallest of the eight
+frames                         Transient frames simulated in the run
+cpu_s                   s      CPU time of the run
+======================  =====  ====================================================
+
+On the schematic (``signoff sim signoff/wta_array.toml array --corner
+tt``) the leads were 0 mV for row 1 and 0.05 mV for the others, so the
+spread is one step of the bisection. Every out read 45 fF and every g 5 fF,
+which are the wiring estimates of the schematic. The run took 48 frames and
+37 s of CPU. ``signoff run signoff/wta_array.toml --only spec,goals`` gave a
+spread of 0 to 0.05 mV over tt, ss_cold and ff_hot.

@@ -91,7 +91,7 @@ def test_tau_fit_rejects_garbled_waveform():
         trim.fit_tau(time_s, winner[:-5], others, release)
 
 
-# Frame judgement
+# Calibration round pattern
 
 def frame_with_winner(row, points=200):
     wins = [np.zeros(points) for _ in range(trim.ROWS)]
@@ -99,29 +99,15 @@ def frame_with_winner(row, points=200):
     return wins
 
 
-def test_frame_counts_the_winner():
+def test_end_pattern_reads_every_win_at_the_end():
     wins = frame_with_winner(2)
-    assert trim.row_wins(wins, 2, VDD)
-    assert not trim.row_wins(wins, 3, VDD)
     assert trim.end_pattern(wins, VDD) == [False, False, True, False, False, False, False, False]
-
-
-def test_loser_brief_crossing_makes_frame_wrong():
-    wins = frame_with_winner(2)
-    wins[5][120] = 0.95
-    assert not trim.row_wins(wins, 2, VDD)
-    wins[5][120] = 0.85
-    assert trim.row_wins(wins, 2, VDD)
-
-
-def test_winner_that_falls_back_does_not_win():
-    wins = frame_with_winner(4)
-    wins[4][-1] = 0.3
-    assert not trim.row_wins(wins, 4, VDD)
+    wins[6][-1] = 1.0
+    assert trim.end_pattern(wins, VDD) == [False, False, True, False, False, False, True, False]
 
 
 @pytest.mark.parametrize("garble", ["empty", "nan", "missing", "short"])
-def test_garbled_frame_fails(garble):
+def test_garbled_pattern_fails(garble):
     wins = frame_with_winner(1)
     if garble == "empty":
         wins[3] = np.array([])
@@ -131,8 +117,6 @@ def test_garbled_frame_fails(garble):
         wins = wins[:-1]
     else:
         wins[0] = wins[0][:50]
-    with pytest.raises(ValueError):
-        trim.row_wins(wins, 1, VDD)
     with pytest.raises(ValueError):
         trim.end_pattern(wins, VDD)
 
@@ -225,7 +209,7 @@ def test_band_rms_rejects_garbled_spectrum():
 
 def test_deck_wires_core_ports_in_order(tmp_path):
     deck = tmp_path / "trim.sp"
-    trim.write_deck(deck, "header.spice", "cells.spice", ROOT)
+    trim.write_deck(deck, "header.spice", ["cells.spice"], ROOT)
     text = deck.read_text()
 
     core = (ROOT / "spice" / "dapsel_core.sp").read_text()
@@ -236,6 +220,36 @@ def test_deck_wires_core_ports_in_order(tmp_path):
     assert "Vtrim4 trim4 0 {1*vdd}" in text
     assert "Vtrim0 trim0 0 {0*vdd}" in text
     assert text.startswith("*")
+
+
+def expand_includes(path, skip):
+    text = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".include":
+            if Path(fields[1]) not in skip:
+                text += expand_includes(fields[1], skip)
+        else:
+            text.append(line)
+    return text
+
+
+def test_deck_takes_wta_array_from_the_netlist_alone(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt wta_array vdd vss\n.ends wta_array\n")
+    deck = tmp_path / "trim.sp"
+    trim.write_deck(deck, header, [netlist], ROOT)
+
+    text = deck.read_text()
+    assert f".include {netlist}" in text.splitlines()
+    assert "spice/wta_array" not in text
+
+    # every level that the deck includes itself, without the supplied netlist
+    own = expand_includes(deck, {netlist, header})
+    assert any(line.startswith(".subckt dapsel_core") for line in own)
+    assert not [line for line in own if re.match(r"\s*\.subckt\s+wta_array\b", line, re.I)]
 
 
 def test_code_bits_put_lsb_first():
@@ -249,3 +263,26 @@ def test_bench_fails_without_signoff_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert trim.main() != 0
+
+
+# Two spots
+
+def test_two_spot_frames_cover_every_neighbouring_pair_in_both_orders():
+    pairs = trim.two_spot_frames()
+    assert len(pairs) == 14
+    assert len(set(pairs)) == 14
+    for bright, dim in pairs:
+        assert abs(bright - dim) == 1
+        assert (dim, bright) in pairs
+
+
+def test_two_spot_inputs():
+    inputs = trim.two_spot_inputs(3, 2)
+    assert inputs[3] == pytest.approx(1.300)
+    assert inputs[2] == pytest.approx(1.297)
+    assert inputs[3] - inputs[2] == pytest.approx(3e-3)
+    assert [level for row, level in enumerate(inputs) if row not in (2, 3)] == [1.0] * 6
+    with pytest.raises(ValueError):
+        trim.two_spot_inputs(4, 4)
+    with pytest.raises(ValueError):
+        trim.two_spot_inputs(7, 8)
