@@ -39,17 +39,27 @@ test: deps pytest signoff
 clean:
 	rm -rf build
 
-# Corner crossings outside CI, kept in doc/records/crossings.txt
-CROSSING_CORNERS := ff_hot_lowv ss_cold_highv
-CROSSING_BENCHES := staircase lead decide twospot
+# Corner crossings outside CI, kept in doc/records/crossings.txt. The frame
+# benches run with nominal devices; trim and calibrate take two mismatch
+# samples, the fewest that signoff sim draws.
+CROSSING_CORNERS := ss_cold ff_hot_lowv ff_cold_highv ss_passives_low ff_passives_high
+CROSSING_BENCHES := staircase lead decide twospot power
+CROSSING_SAMPLED := trim calibrate
 
 .PHONY: crossings
 crossings: build
-	@mkdir -p doc/records
-	@{ echo "# Written by make crossings (sweeps/crossings.toml), schematic, nominal devices"; \
+	@mkdir -p doc/records build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	    signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	        --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	    signoff sim sweeps/crossings.toml $(CROSSING_SAMPLED) --corner $$corner --samples 2 -j $(JOBS) \
+	        --out build/crossings/$$corner-sampled > build/crossings/$$corner-sampled.log 2>&1; \
+	done
+	@{ echo "# Written by make crossings (sweeps/crossings.toml) with the netlists that signoff/dapsel.toml simulates"; \
 	   for corner in $(CROSSING_CORNERS); do \
-	     for bench in $(CROSSING_BENCHES); do \
-	       signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 | grep -E "^$$bench " || echo "$$bench $$corner: no figures"; \
+	     for bench in $(CROSSING_BENCHES) $(CROSSING_SAMPLED); do \
+	       grep -hE "^$$bench " build/crossings/$$corner.log build/crossings/$$corner-sampled.log \
+	           || echo "$$bench $$corner: no figures"; \
 	     done; \
 	   done; } > doc/records/crossings.txt
 	@cat doc/records/crossings.txt
