@@ -83,12 +83,12 @@ C {lab_pin.sym} 1920 -120 0 1 {name=l42 lab=preset_n}
 C {lab_pin.sym} 1920 -180 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1920 -150 0 1 {name=l44 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2150 150 0 0 {name=Mkn1 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 150 0 0 {name=Mkn1 W=3 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2130 150 0 0 {name=l45 lab=preset_n}
 C {lab_pin.sym} 2170 120 0 1 {name=l46 lab=kick}
 C {lab_pin.sym} 2170 180 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2170 150 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2150 -150 0 0 {name=Mkp1 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2150 -150 0 0 {name=Mkp1 W=6 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2130 -150 0 0 {name=l49 lab=preset_n}
 C {lab_pin.sym} 2170 -120 0 1 {name=l50 lab=kick}
 C {lab_pin.sym} 2170 -180 0 1 {name=l51 lab=vdd}
@@ -96,10 +96,19 @@ C {lab_pin.sym} 2170 -150 0 1 {name=l52 lab=vdd}
 T {Buffer of preset_b for the
 cancelling capacitor.} 1880 230 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 0 0 0 {name=Ckick model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 0 0 0 {name=Ckick model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2450 -30 0 1 {name=l53 lab=kick}
 C {lab_pin.sym} 2450 30 0 1 {name=l54 lab=vbdac}
 T {At release the DAC units' channels refill through
 their gates and pull vbdac down, and at preset they
 push it up. kick rises and falls with preset_b, so
 this capacitor returns about the same charge.} 2430 80 0 0 0.3 0.3 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=Mdecap[3:0] W=25 L=8 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 0 0 0 {name=l55 lab=vbdac}
+C {lab_pin.sym} 2820 -30 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 2820 30 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 2820 0 0 1 {name=l58 lab=vdd}
+T {Gate capacitance on vbdac, in strong
+inversion against vdd, so the charge
+left over at each edge moves it little.} 2780 80 0 0 0.3 0.3 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+C {iopin.sym} -320 -180 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -320 -140 0 0 {name=p1 lab=vss}
 C {iopin.sym} -320 -100 0 0 {name=p2 lab=out}
 C {ipin.sym} -300 -60 0 0 {name=p3 lab=vbdac}
@@ -89,3 +90,13 @@ T {Turns the sinks off while preset holds out, so they
 draw current only in the decision half. 4 um keeps its
 drop near 1 mV at mid-code. bias_mirror cancels the
 kick that the units' channels give vbdac at release.} 1480 180 0 0 0.3 0.3 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=Mtie W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 -100 0 0 {name=l45 lab=preset_b}
+C {lab_pin.sym} 1520 -70 0 1 {name=l46 lab=ns}
+C {lab_pin.sym} 1520 -130 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1520 -100 0 1 {name=l48 lab=vdd}
+T {Lifts the units' sources to vdd during preset, so every
+release starts from the same state (also after an
+operating point with preset asserted), and the units'
+gate charge moves by the same amount at both edges.} 1480 -250 0 0 0.3 0.3 {}
