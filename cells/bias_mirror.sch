@@ -96,7 +96,7 @@ C {lab_pin.sym} 2170 -150 0 1 {name=l52 lab=vdd}
 T {Buffer of preset_b for the
 cancelling capacitor.} 1880 230 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 0 0 0 {name=Ckick model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 0 0 0 {name=Ckick model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2450 -30 0 1 {name=l53 lab=kick}
 C {lab_pin.sym} 2450 30 0 1 {name=l54 lab=vbdac}
 T {At release the DAC units' channels refill through

@@ -9,7 +9,7 @@ C {iopin.sym} -300 -20 0 0 {name=p2 lab=vss}
 C {ipin.sym} -280 20 0 0 {name=p3 lab=out}
 C {opin.sym} -300 60 0 0 {name=p4 lab=win}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mp W=5 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mp W=0.42 L=0.18 nf=1 model=pfet_01v8 spiceprefix=X}
 T {Strong pull-up against the
 long pull-down puts the
 threshold above V_L at 1.3 V
@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -70 0 1 {name=l2 lab=win}
 C {lab_pin.sym} 20 -130 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mn W=0.42 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=Mn W=0.42 L=3 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 T {Weak and long, so it limits
 the winner's current while its
 input rests at V_L.} 150 80 0 0 0.3 0.3 {}

@@ -1,4 +1,4 @@
-# Trim sinks switched at their sources
+# Trim sinks switched off during preset
 
 ## Failure
 To save the sinks' current during preset, the first cut put one NMOS on
@@ -8,17 +8,24 @@ at tt fell from 0.389 to 0.342 mW, but the decide bench at ff_hot went from
 --corner ff_hot --samples 0`).
 
 ## Cause
-With the switch open the units' common source floats up (0.22 V at ff_hot),
-so their channels empty. At release the switch pulls it back to vss, and the
-charge that refills the 248 channels comes through their gates from vbdac. A
-transient of the first decide frame showed vbdac falling from 0.604 to
-0.470 V at release and taking about 300 ns to recover through the 5 uA
-diode, so the trim current was mostly missing during the decision.
+With the switch open the units' common source floats up (0.22 V at ff_hot
+after 500 ns), so their channels empty. At release the switch pulls it back
+to vss, and the charge that refills the 248 channels comes through their
+gates from vbdac. A transient of the first decide frame showed vbdac falling
+from 0.604 to 0.470 V at release and taking about 300 ns to recover through
+the 5 uA diode, so the trim current was mostly missing during the decision.
+
+## Attempts
+
+| Step | Change | Result |
+|---|---|---|
+| 1 | Source switch only | vbdac 0.604 to 0.470 V at release, decide 20.79 ns at ff_hot |
+| 2 | Switch on the drain side, between out and the bit switches | vbdac undisturbed, decide 17.08 ns, but the bit nodes charge from out at release. The trim bench at ff_hot (two samples) gave a step of 2.5 to 2.65 mV and a detectability of 3.7 to 4.3 mV, over the specification's 3 mV |
+| 3 | Source switch, and a 0.5 pF capacitor driven from preset_b that returns the charge to vbdac | Frame benches fine (18.25 ns), but the common source floats, so after an operating point with preset asserted it starts higher. The trim bench, whose frames start from such a point, gave a step of 0.2 to 0.3 mV |
+| 4 | Common source driven to vdd during preset by a small PMOS, so ns is the output of an inverter on preset_b; capacitor 18 um square | Same state at every release. vbdac within 20 mV during the decision at ff_hot and back within 0.1 V 5 ns after release at ss_cold |
+| 5 | As 4, with 800 um2 of PMOS gate capacitance from vbdac to vdd | vbdac at ff_hot between 0.600 and 0.631 V around 0.622 V, decide 18.60 ns |
 
 ## Fix
-The switch moved to the drain side, between out and the bit switches. The
-units keep their channels during preset (their drains sit at vss), so
-vbdac stays put. At release the bit switches' nodes charge from out, which
-kicks every out down by an amount that grows with its code, so it acts as a
-small addition to the trim step. The same bench then gave 17.08 ns and
-0.356 mW at tt.
+Step 5. Note that vbdac is a slow node (tens of pF behind a 5 uA diode), so
+any change of the units' size or count needs the cancelling capacitor
+checked again with a transient of vbdac at tt, ss_cold and ff_hot.
