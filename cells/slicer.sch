@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -70 0 1 {name=l2 lab=win}
 C {lab_pin.sym} 20 -130 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=Mn W=0.42 L=3 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=Mn W=0.42 L=3.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 T {Low V_T and long, so the
 threshold stays under the
 two-spot trough at ss, -40 C,
