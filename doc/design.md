@@ -17,9 +17,26 @@ Network", section II), so the decision holds until the next preset. A static
 inverter on every out gives win[i].
 
 For example, at tt with inputs at 1.0 V and one row 5 mV ahead, the outputs
-fall from 1.8 V to about 1.35 V in about 4 ns, the split grows with a time
-constant of about 3 ns, and the winner's win crosses 0.9 V 13.0 ns after
-release (decide bench and trim bench of the sign-off run below).
+fall from 1.8 V towards v* = 1.34 V, the split grows with a time constant of
+about 3 ns, and the winner's win crosses 0.9 V 11.2 ns after release
+(`signoff sim signoff/dapsel.toml decide --corner tt --samples 0`, schematic,
+after the margin work below).
+
+The trim sinks draw current only in the decision half. A switch on preset_b
+in each trim_dac drives the units' common source to vss when preset lets go
+and to vdd while preset holds out, so during preset the sinks neither burn
+current nor fight the preset PMOS. Their gates sit on vbdac, which is slow
+(about 9 pF of unit gates behind a 5 uA diode), and every switching edge
+moves the units' channel charge through those gates. A capacitor driven by a
+buffered copy of preset_b returns about the same charge at both edges, and a
+PMOS gate capacitor from vbdac to vdd takes up what is left. In a 1.1 us
+transient of the decide deck with vbdac saved (first release, vcm 1.0 V),
+vbdac stays within about 10 mV of its 0.622 V during the decision at
+ff_hot. At ss_cold it dips by 0.1 V for 1 ns and then overshoots its
+0.724 V by 40 to 65 mV for about 50 ns, so there the sinks carry more than
+their DC current during the decision, which shows up as a larger trim step
+in the trim bench. Any change to the
+units' size or count needs that transient checked again at every corner.
 
 ## Sizes
 
@@ -28,9 +45,11 @@ release (decide bench and trim bench of the sign-off run below).
 | Input NMOS, nfet_01v8 | W = 14, L = 1, nf = 2 | 14 um2 for about 1 mV of V_T sigma. Regular V_T keeps V_L low for the slicer, and W/L = 14 leaves vc at 0.24 V with 1.0 V inputs at ss, -40 C |
 | Tail, nfet_01v8 | 8 units of W = 10, L = 4 | 20 uA a row, 2:1 from the 10 uA reference. Weak inversion and L = 4 keep the tail saturated down to 0.15 V |
 | Loads, pfet_01v8_lvt | W = 6, L = 0.5, nf = 2 | Low V_T keeps v* near 1.0 V at ss, -40 C, 1.62 V. The small area keeps the gate load on the other rows' outputs down, which sets the decision time at ff, 85 C |
-| Preset, pfet_01v8 | W = 4, L = 0.15 | Holds out within 20 mV of vdd against 24 uA |
-| Trim unit, nfet_01v8 | W = 1, L = 4, repeated | 0.31 uA a unit, about 1 mV input-referred. Each bit is made of the same unit so that every step is equal |
-| Slicer | pull-up W = 5, L = 0.35; pull-down W = 0.42, L = 4 | Threshold between V_L + 0.15 V and v* - 0.1 V at every corner |
+| Preset, pfet_01v8 | W = 2, L = 0.15 | Holds out within 50 mV of vdd against the row's 20 uA at ss, -40 C (the sinks are off during preset). Small for out capacitance and for the hold loop |
+| Trim unit, nfet_01v8 | W = 1, L = 4, repeated | 0.42 uA a unit from a diode of 12 units. Each bit is made of the same unit so that every step is equal |
+| Trim source switch | nfet W = 4, L = 0.15 to vss, pfet W = 0.42, L = 0.15 to vdd, both on preset_b | Sinks on only in the decision half. The wide NMOS drops about 1 mV at mid-code |
+| vbdac charge return | MIM capacitor 21 by 21 um from a preset_b buffer, 4 pfet of W = 25, L = 8 from vbdac to vdd | Cancels the units' channel charge at both preset edges |
+| Slicer | pull-up pfet_01v8 W = 0.42, L = 0.18; pull-down nfet_01v8_lvt W = 0.42, L = 3.5 | Threshold inside the window and under the two-spot trough at tt and ff_hot. 0.5 um2 of gate on out. The long pull-down sets the hold loop at ff, -40 C |
 | Input switches, LVT | W = 8 each half | 1.84 kOhm worst (ss, -40 C, 1.62 V, 1.0 V input), against a 2 kOhm budget |
 
 The estimated wiring is plain capacitance in wta_array and dapsel_core (45 fF
@@ -40,7 +59,9 @@ extracted capacitance once the array is drawn.
 
 The tails are the largest users of power. The first cut had 15 uA a row,
 which left the decision at ff_hot over 20 ns (see the failure notes). With
-20 uA the circuit draws 0.389 mW at tt against the specification's 0.4 mW.
+20 uA the first whole circuit drew 0.389 mW at tt. Switching the trim sinks
+off during preset brought it to 0.374 mW with the larger trim step
+(`signoff sim signoff/dapsel.toml power --corner tt --samples 0`).
 
 ## Slicer window
 
@@ -56,24 +77,32 @@ deeper than v*. The dark rows' trim current pulls their outputs down part of
 the way during the fall, which turns on some of the bright rows' other
 loads and keeps v*_2 from falling as far as one load alone would set it.
 
-The figures are from `signoff run signoff/dapsel.toml` of 2026-12-23
-(schematic, nominal devices, lead and twospot benches), from `make crossings`
-for ff, 85 C, 1.62 V, and, for V_M, from a DC
-sweep of the slicer cell at each corner.
+The figures below are schematic runs with nominal devices after the margin
+work: `signoff sim signoff/dapsel.toml lead --corner C --samples 0` and the
+same for twospot, `signoff sim sweeps/crossings.toml lead --corner
+ff_hot_lowv --samples 0`, and V_M from the slicer bench (`signoff sim
+signoff/dapsel.toml slicer --corner C --samples 0`, a DC sweep of one slicer
+loaded by a kit inverter, which prints vm_v). The lead and twospot runs were
+made with the slicer's pull-down at L = 3 um, one step before its final 3.5 um,
+which changes only the slicer's own gate load on out.
 
 | Corner | V_M | V_L at 1.0 V | V_L at 1.29 V | v* | Window | Two-spot trough |
 |---|---|---|---|---|---|---|
-| tt | 0.88 V | 0.27 V | 0.51 V | 1.34 V | 0.66 to 1.24 V | 1.00 V |
-| ss_cold | 0.68 V | 0.21 V | 0.45 V | 0.95 V | 0.60 to 0.85 V | 0.68 V |
-| ff_hot | 1.12 V | 0.34 V | 0.58 V | 1.70 V | 0.73 to 1.60 V | 1.30 V |
-| ff, 85 C, 1.62 V | 0.84 V | 0.31 V | 0.55 V | 1.34 V | 0.70 to 1.24 V | 0.94 V |
+| tt | 0.89 V | 0.25 V | 0.49 V | 1.32 V | 0.64 to 1.22 V | 1.00 V |
+| ss_cold | 0.68 V | 0.21 V | 0.45 V | 0.93 V | 0.60 to 0.83 V | 0.69 V |
+| ff_hot | 1.12 V | 0.29 V | 0.53 V | 1.69 V | 0.68 to 1.59 V | 1.31 V |
+| ff, 85 C, 1.62 V | 0.88 V | 0.29 V | 0.53 V | 1.34 V | 0.68 to 1.24 V | not run |
 
-V_M lies inside the window at every corner. v* at ss_cold is 0.95 V, a little
-under the 1.0 V we budgeted, which still leaves 0.17 V above V_M. The
-two-spot trough is the weak point: at ss_cold the losing bright row dips to
-0.68 V, level with V_M. Its win did not reach vdd/2 in any frame, because
-the dip is short, but there is no margin, and this stands on the pending
-list.
+V_M lies inside the window at every corner and at both ends of the input
+range. At ff, -40 C, 1.98 V the slicer bench gives 0.95 V, and the decide
+bench there puts V_L + 0.15 V at 0.63 V and its lowest loser at 1.48 V.
+
+The two-spot trough must sit 0.1 V above V_M. It does at tt (0.11 V) and
+ff_hot (0.19 V) but not at ss_cold, where the losing bright row dips to
+0.69 V against V_M = 0.68 V. Its win did not reach vdd/2 in any frame,
+because the dip is short, but the margin is missing. V_M cannot go lower
+there because V_L + 0.15 V is already 0.60 V. The failure notes keep the
+attempts, and the case stands on the pending list.
 
 ## Things that do not apply
 

@@ -23,9 +23,14 @@ the 5 uA diode, so the trim current was mostly missing during the decision.
 | 2 | Switch on the drain side, between out and the bit switches | vbdac undisturbed, decide 17.08 ns, but the bit nodes charge from out at release. The trim bench at ff_hot (two samples) gave a step of 2.5 to 2.65 mV and a detectability of 3.7 to 4.3 mV, over the specification's 3 mV |
 | 3 | Source switch, and a 0.5 pF capacitor driven from preset_b that returns the charge to vbdac | Frame benches fine (18.25 ns), but the common source floats, so after an operating point with preset asserted it starts higher. The trim bench, whose frames start from such a point, gave a step of 0.2 to 0.3 mV |
 | 4 | Common source driven to vdd during preset by a small PMOS, so ns is the output of an inverter on preset_b; capacitor 18 um square | Same state at every release. vbdac within 20 mV during the decision at ff_hot and back within 0.1 V 5 ns after release at ss_cold |
-| 5 | As 4, with 800 um2 of PMOS gate capacitance from vbdac to vdd | vbdac at ff_hot between 0.600 and 0.631 V around 0.622 V, decide 18.60 ns |
+| 5 | As 4, with 800 um2 of PMOS gate capacitance from vbdac to vdd | vbdac at ff_hot between 0.600 and 0.631 V around 0.622 V, decide 18.60 ns. vbdac still sags by about 20 mV during the decision, and the units' current is steep in it: the trim bench at ff_hot (two samples) gave a step of only 0.45 to 0.75 mV |
+| 6 | As 5, capacitor 21 um square | vbdac 0 to 12 mV above 0.622 V during the decision at ff_hot, 40 to 65 mV above 0.724 V for about 50 ns at ss_cold. Trim bench at ff_hot (two samples): step 0.70 to 1.20 mV |
+
+The vbdac figures come from a 1.1 us transient of the decide deck with vbdac
+saved, the steps from `signoff sim signoff/dapsel.toml trim --corner ff_hot
+--samples 2`.
 
 ## Fix
-Step 5. Note that vbdac is a slow node (tens of pF behind a 5 uA diode), so
+Step 6. Note that vbdac is a slow node (tens of pF behind a 5 uA diode), so
 any change of the units' size or count needs the cancelling capacitor
 checked again with a transient of vbdac at tt, ss_cold and ff_hot.
