@@ -45,7 +45,7 @@ units' size or count needs that transient checked again at every corner.
 | Input NMOS, nfet_01v8 | W = 14, L = 1, nf = 2 | 14 um2 for about 1 mV of V_T sigma. Regular V_T keeps V_L low for the slicer, and W/L = 14 leaves vc at 0.24 V with 1.0 V inputs at ss, -40 C |
 | Tail, nfet_01v8 | 8 units of W = 10, L = 4 | 20 uA a row, 2:1 from the 10 uA reference. Weak inversion and L = 4 keep the tail saturated down to 0.15 V |
 | Loads, pfet_01v8_lvt | W = 6, L = 0.5, nf = 2 | Low V_T keeps v* near 1.0 V at ss, -40 C, 1.62 V. The small area keeps the gate load on the other rows' outputs down, which sets the decision time at ff, 85 C |
-| Preset, pfet_01v8 | W = 2, L = 0.15 | Holds out within 50 mV of vdd against the row's 20 uA at ss, -40 C (the sinks are off during preset). Small for out capacitance and for the hold loop |
+| Preset, pfet_01v8 | W = 2, L = 0.15 | Holds out 49 to 53 mV under vdd against the row's 20 uA at ss, -40 C (the sinks are off during preset), at the edge of the 50 mV budget. Small for out capacitance and for the hold loop |
 | Trim unit, nfet_01v8 | W = 1, L = 4, repeated | 0.42 uA a unit from a diode of 12 units. Each bit is made of the same unit so that every step is equal |
 | Trim source switch | nfet W = 4, L = 0.15 to vss, pfet W = 0.42, L = 0.15 to vdd, both on preset_b | Sinks on only in the decision half. The wide NMOS drops about 1 mV at mid-code |
 | vbdac charge return | MIM capacitor 21 by 21 um from a preset_b buffer, 4 pfet of W = 25, L = 8 from vbdac to vdd | Cancels the units' channel charge at both preset edges |
@@ -103,6 +103,70 @@ ff_hot (0.19 V) but not at ss_cold, where the losing bright row dips to
 because the dip is short, but the margin is missing. V_M cannot go lower
 there because V_L + 0.15 V is already 0.60 V. The failure notes keep the
 attempts, and the case stands on the pending list.
+
+## Margins before layout
+
+Before the array is drawn the schematic has to leave room for the extracted
+wiring. The targets, each at tt, ss_cold and ff_hot, are a decision time of
+16 ns or less (also at ff, 85 C, 1.62 V), 0.38 mW or less at tt, an
+untrimmed offset sigma of at most 2.0 trim steps, a two-spot trough 0.1 V
+above V_M, a hold loop of 1 ns or more at ff_hot and at ff, -40 C, 1.98 V
+(the corner ff_cold_highv of the crossings), and a detectability no worse
+than the first whole circuit's 1.86 mV.
+
+These pull against each other. Speed wants little capacitance on out and
+more current in the decision half. The rounds want a larger trim step
+against the loads' mismatch, while the detectability wants a small one. The
+hold loop wants a weak preset and a slow slicer pull-down, and the preset
+must still hold out within 50 mV of vdd. We took these steps:
+
+- The trim sinks are switched off during preset, which saves their current
+  for half of every frame and pays for a trim unit of 0.42 uA instead of
+  0.31 uA (a diode of 12 units).
+- The slicer's input went from 3.4 to 0.5 um2 of gate. A short pull-up and
+  a long low-VT pull-down keep V_M in the window and under the two-spot
+  trough at tt and ff_hot.
+- The preset PMOS went from W = 4 to 2 um. Now that it carries only the
+  row's 20 uA it holds out 49 to 53 mV under vdd at the end of preset at
+  ss_cold (the leading row the most), level with the 50 mV rule, so it
+  cannot shrink further.
+
+| Target | Now | Where | Status |
+|---|---|---|---|
+| Decision time, 5 mV lead, 16 ns or less | 16.57 ns | ff_hot, vcm 1.0 V | missed by 0.6 ns |
+| The same at ff, 85 C, 1.62 V | 16.08 ns | vcm 1.0 V | missed by 0.1 ns |
+| Power at tt, 0.38 mW or less | 0.374 mW | tt | met |
+| offset_sigma_mv / lsb_mv, 2.0 or less | up to 5.1 | ss_cold sample 5 | missed |
+| Two-spot trough 0.1 V above V_M | 0.015 V | ss_cold | missed |
+| Hold loop, 1 ns or more | 1.04 ns | ff_cold_highv, vcm 1.29 V | met |
+| Detectability, 1.86 mV or less | 1.81 mV | ff_hot sample 2 | met where printed |
+| Slicer window | inside | every corner | met |
+
+Decision times and hold come from `signoff sim signoff/dapsel.toml decide
+--corner C --samples 0` and `signoff sim sweeps/crossings.toml decide
+--corner C --samples 0`, with tt at 11.24 ns and ss_cold at 8.86 ns, and the
+hold loop 1.17 ns at ff_hot. Power is the power bench at tt. The offset,
+step and detectability figures are from `signoff sim signoff/dapsel.toml
+trim --corner tt,ss_cold,ff_hot`, five samples each:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| offset_sigma_mv | 1.59 to 2.25 | 1.33 to 1.94 | 1.96 to 2.78 |
+| lsb_mv | 0.50 to 0.95 | 0.35 to 0.85 | 0.65 to 1.20 |
+| offset_sigma_mv / lsb_mv | 1.81 to 4.08 | 1.75 to 5.09 | 1.75 to 3.97 |
+| rounds | 22 to 50 | 26 to 52 | 20 to 44 |
+| detectability_mv | 1.11 to 1.63 | 0.85 to 1.32, none on sample 5 | 1.30 to 1.81 |
+
+The trim step did not grow with the unit current. The units follow vbdac
+steeply, and the charge that the preset edges move through their gates is
+cancelled only to 10 to 60 mV, so the current they carry in the decision
+half differs from the DC one. On ss_cold sample 5 the trim bench's
+regeneration frame found no growing split to fit (no tau_ns), so that
+sample prints no noise estimate and no detectability, and the
+specification's detectability row reads as not measured there. That must be
+cleared before this design replaces the first whole circuit. The step from 16 to
+15 is also one carry of one row, so lsb_mv moves by a factor of two between
+samples. The failure notes keep the attempts on each missed target.
 
 ## Things that do not apply
 

@@ -35,7 +35,9 @@ off during preset and the 12-unit DAC diode.
 
 Step 3 meets both, but a transient at ss_cold showed out 67 to 74 mV under
 vdd at the end of preset, over the 50 mV that keeps every row starting
-level, so it was not kept. Step 5 is the design.
+level, so it was not kept. Step 5 is the design. Its preset leaves out 49 to
+53 mV under vdd at ss_cold (1.1 us transient of the decide deck, vcm 1.0 V,
+the leading row lowest), which is already at that budget.
 
 ## Status
 The hold loop is met. The decision time at ff_hot misses 16 ns by about
