@@ -8,7 +8,6 @@ C {iopin.sym} -300 -60 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -20 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 20 0 0 {name=p3 lab=vb}
 C {opin.sym} -300 60 0 0 {name=p4 lab=vbdac}
-C {ipin.sym} -280 100 0 0 {name=p5 lab=preset_b}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=Md0 W=10 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l1 lab=vb}
@@ -62,53 +61,11 @@ C {lab_pin.sym} 1620 -180 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1620 -150 0 1 {name=l32 lab=vdd}
 T {1:2 PMOS mirror, 5 uA into the DAC diode, long for matching.} 1030 -250 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=Mdac[11:0] W=1 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
-T {Diode of 12 DAC units,
-0.42 uA per unit. The larger
-step keeps the untrimmed
-offset within 2 steps.} 1580 230 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=Mdac[15:0] W=1 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+T {Diode of 16 DAC units,
+0.31 uA per unit for about
+1 mV input-referred LSB.} 1580 230 0 0 0.3 0.3 {}
 C {lab_pin.sym} 1580 150 0 0 {name=l33 lab=vbdac}
 C {lab_pin.sym} 1620 120 0 1 {name=l34 lab=vbdac}
 C {lab_pin.sym} 1620 180 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1620 150 0 1 {name=l36 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 1900 150 0 0 {name=Mkn0 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1880 150 0 0 {name=l37 lab=preset_b}
-C {lab_pin.sym} 1920 120 0 1 {name=l38 lab=preset_n}
-C {lab_pin.sym} 1920 180 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1920 150 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -150 0 0 {name=Mkp0 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1880 -150 0 0 {name=l41 lab=preset_b}
-C {lab_pin.sym} 1920 -120 0 1 {name=l42 lab=preset_n}
-C {lab_pin.sym} 1920 -180 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 1920 -150 0 1 {name=l44 lab=vdd}
-
-C {sky130_fd_pr/nfet_01v8.sym} 2150 150 0 0 {name=Mkn1 W=3 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2130 150 0 0 {name=l45 lab=preset_n}
-C {lab_pin.sym} 2170 120 0 1 {name=l46 lab=kick}
-C {lab_pin.sym} 2170 180 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 2170 150 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2150 -150 0 0 {name=Mkp1 W=6 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2130 -150 0 0 {name=l49 lab=preset_n}
-C {lab_pin.sym} 2170 -120 0 1 {name=l50 lab=kick}
-C {lab_pin.sym} 2170 -180 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 2170 -150 0 1 {name=l52 lab=vdd}
-T {Buffer of preset_b for the
-cancelling capacitor.} 1880 230 0 0 0.3 0.3 {}
-
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 0 0 0 {name=Ckick model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2450 -30 0 1 {name=l53 lab=kick}
-C {lab_pin.sym} 2450 30 0 1 {name=l54 lab=vbdac}
-T {At release the DAC units' channels refill through
-their gates and pull vbdac down, and at preset they
-push it up. kick rises and falls with preset_b, so
-this capacitor returns about the same charge.} 2430 80 0 0 0.3 0.3 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=Mdecap[3:0] W=25 L=8 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2780 0 0 0 {name=l55 lab=vbdac}
-C {lab_pin.sym} 2820 -30 0 1 {name=l56 lab=vdd}
-C {lab_pin.sym} 2820 30 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 2820 0 0 1 {name=l58 lab=vdd}
-T {Gate capacitance on vbdac, in strong
-inversion against vdd, so the charge
-left over at each edge moves it little.} 2780 80 0 0 0.3 0.3 {}

@@ -79,10 +79,9 @@ at 2.5 uA a unit. 20 uA buys the decision time at
 ff, 85 C. Weak inversion with L = 4 keeps the tail
 near I_B down to 0.15 V.} 1950 230 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=Mpre W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-T {Holds out about 50 mV under vdd at ss, -40 C
-against the row's 20 uA (sinks off in preset).
-Small for out capacitance and hold time.} 150 -270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=Mpre W=4 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+T {Holds out within 20 mV of vdd
+against 24 uA during preset.} 150 -270 0 0 0.3 0.3 {}
 C {lab_pin.sym} -20 -250 0 0 {name=l33 lab=preset_b}
 C {lab_pin.sym} 20 -220 0 1 {name=l34 lab=out}
 C {lab_pin.sym} 20 -280 0 1 {name=l35 lab=vdd}

@@ -7,7 +7,7 @@ set input_nf 2
 set tail_w 80
 set tail_l 4
 set tail_nf 4
-set preset_w 2
+set preset_w 4
 set preset_l 0.15
 set preset_nf 1
 set load_w 6

@@ -15,17 +15,17 @@ Xcal7 vdd vss in7 vcal cal g7 cal_switch
 Xarray vdd vss g0 g1 g2 g3 g4 g5 g6 g7 out0 out1 out2 out3 out4 out5 out6 out7 vc iref preset_b wta_array
 
 * bias
-Xbias vdd vss iref vbdac preset_b bias_mirror
+Xbias vdd vss iref vbdac bias_mirror
 
 * trim sinks, code of row i on trim[5i+4:5i]
-Xdac0 vdd vss out0 vbdac trim0 trim1 trim2 trim3 trim4 preset_b trim_dac
-Xdac1 vdd vss out1 vbdac trim5 trim6 trim7 trim8 trim9 preset_b trim_dac
-Xdac2 vdd vss out2 vbdac trim10 trim11 trim12 trim13 trim14 preset_b trim_dac
-Xdac3 vdd vss out3 vbdac trim15 trim16 trim17 trim18 trim19 preset_b trim_dac
-Xdac4 vdd vss out4 vbdac trim20 trim21 trim22 trim23 trim24 preset_b trim_dac
-Xdac5 vdd vss out5 vbdac trim25 trim26 trim27 trim28 trim29 preset_b trim_dac
-Xdac6 vdd vss out6 vbdac trim30 trim31 trim32 trim33 trim34 preset_b trim_dac
-Xdac7 vdd vss out7 vbdac trim35 trim36 trim37 trim38 trim39 preset_b trim_dac
+Xdac0 vss out0 vbdac trim0 trim1 trim2 trim3 trim4 trim_dac
+Xdac1 vss out1 vbdac trim5 trim6 trim7 trim8 trim9 trim_dac
+Xdac2 vss out2 vbdac trim10 trim11 trim12 trim13 trim14 trim_dac
+Xdac3 vss out3 vbdac trim15 trim16 trim17 trim18 trim19 trim_dac
+Xdac4 vss out4 vbdac trim20 trim21 trim22 trim23 trim24 trim_dac
+Xdac5 vss out5 vbdac trim25 trim26 trim27 trim28 trim29 trim_dac
+Xdac6 vss out6 vbdac trim30 trim31 trim32 trim33 trim34 trim_dac
+Xdac7 vss out7 vbdac trim35 trim36 trim37 trim38 trim39 trim_dac
 
 * slicers
 Xslicer0 vdd vss out0 win0 slicer

@@ -26,7 +26,7 @@ Each slice holds one row, bottom to top in these bands.
 | Substrate tie | Second p+ tie strip above the inputs |
 | Landings | Metal 2 pads where the gate taps end, 0.6 um below the bottom shield |
 | Bundle | Eight out tracks and nine shields on metal 3 |
-| PMOS | The preset (pfet_01v8, W = 2, L = 0.15) at the left, then the seven loads (pfet_01v8_lvt, W = 6, L = 0.5, nf = 2) at a 2.25 um step, all in one n-well strip that runs the whole length of the array. Drains join on a short metal 3 bar inside the slice |
+| PMOS | The preset (pfet_01v8, W = 4, L = 0.15) at the left, then the seven loads (pfet_01v8_lvt, W = 6, L = 0.5, nf = 2) at a 2.25 um step, all in one n-well strip that runs the whole length of the array. Drains join on a short metal 3 bar inside the slice |
 | preset_b, vdd | preset_b bus on metal 1 over the preset gates, n+ well tie and the metal 3 vdd rail |
 
 Substrate ties also stand between neighbouring tails, because a 20 um finger
