@@ -41,25 +41,36 @@ clean:
 
 # Corner crossings outside CI, kept in doc/records/crossings.txt. The frame
 # benches run with nominal devices; trim and calibrate take two mismatch
-# samples, the fewest that signoff sim draws.
+# samples, the fewest that signoff sim draws. signoff sim exits non-zero when
+# a row misses at a crossing, so the record is written first and any bench
+# that printed nothing fails the target.
+comma := ,
+empty :=
+space := $(empty) $(empty)
 CROSSING_CORNERS := ss_cold ff_hot_lowv ff_cold_highv ss_passives_low ff_passives_high
-CROSSING_BENCHES := staircase lead decide twospot power
+CROSSING_BENCHES := staircase lead decide twospot power slicer
 CROSSING_SAMPLED := trim calibrate
 
-.PHONY: crossings
+.PHONY: crossings crossings-record
 crossings: build
-	@mkdir -p doc/records build/crossings
-	@for corner in $(CROSSING_CORNERS); do \
-	    signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
-	        --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
-	    signoff sim sweeps/crossings.toml $(CROSSING_SAMPLED) --corner $$corner --samples 2 -j $(JOBS) \
-	        --out build/crossings/$$corner-sampled > build/crossings/$$corner-sampled.log 2>&1; \
-	done
-	@{ echo "# Written by make crossings (sweeps/crossings.toml) with the netlists that signoff/dapsel.toml simulates"; \
+	@mkdir -p build/crossings
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
+	    --samples 0 -j $(JOBS) --out build/crossings/frames > build/crossings/frames.log 2>&1 || true
+	signoff sim sweeps/crossings.toml $(CROSSING_SAMPLED) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
+	    --samples 2 -j $(JOBS) --out build/crossings/sampled > build/crossings/sampled.log 2>&1 || true
+	$(MAKE) crossings-record
+
+# The record is written from the logs of the last crossings run.
+crossings-record:
+	@mkdir -p doc/records
+	@{ echo "# Written by make crossings (sweeps/crossings.toml) with the netlists of signoff/dapsel.toml, wta_array extracted."; \
+	   echo "# Frame benches with nominal devices; trim and calibrate on two mismatch samples, then every row over all crossings."; \
 	   for corner in $(CROSSING_CORNERS); do \
 	     for bench in $(CROSSING_BENCHES) $(CROSSING_SAMPLED); do \
-	       grep -hE "^$$bench " build/crossings/$$corner.log build/crossings/$$corner-sampled.log \
+	       grep -hE "^$$bench $$corner[ :]" build/crossings/frames.log build/crossings/sampled.log \
 	           || echo "$$bench $$corner: no figures"; \
 	     done; \
-	   done; } > doc/records/crossings.txt
+	   done; \
+	   grep -hE "^row " build/crossings/frames.log build/crossings/sampled.log || echo "rows: no figures"; } > doc/records/crossings.txt
 	@cat doc/records/crossings.txt
+	@! grep -q "no figures" doc/records/crossings.txt

@@ -35,8 +35,9 @@ the pending list that CI prints.
      - Every out track runs between equal grounded shields with equal stubs,
        and the extracted C of out[i] must match within 0.5 fF. The schematic
        carries 45 fF of estimated wiring on every out.
-     - Pending: the drawn array, its per-net capacitance measure and the
-       lead bench on the extracted array.
+     - The array bench on the extracted array (per-net capacitance of
+       out[7:0] and g[7:0] with goals of 0.5 fF, and the row
+       row_offset_spread), and the lead bench on the extracted array.
    * - DR3
      - Every loser first falls to the trough v* before climbing back. A
        slicer threshold between v* and the losers' resting level fires all
@@ -101,8 +102,11 @@ the pending list that CI prints.
        the slicer threshold were chosen with it in view, and the dark rows'
        trim current pulls their outputs down far enough to turn on part of
        the bright rows' other loads.
-     - The project row two_spot (twospot bench, five mismatch samples at
-       every corner).
+     - The project rows two_spot (twospot bench, nominal devices, every
+       corner), two_spot_mismatch (untrimmed, five samples, a listed miss)
+       and two_spot_trimmed (the same case after the trim bench's search,
+       five samples at every corner). The 0.1 V margin of the trough over
+       the slicer threshold at ss_cold is missed (two_spot_margin).
    * - LR1
      - Straight out tracks on one metal sit in a line, so a gate stub from
        the n-well strip to track j crosses j + 1 shields. out[7] would carry
@@ -114,9 +118,9 @@ the pending list that CI prints.
        load order rotates with the row only to give every slice the same
        pattern.
      - The array bench on the extracted array prints each out[i] and g[i]
-       capacitance, with goals of 0.5 fF on each group's spread, and the
-       row lead_spread (the eight rows' least winning leads, nominal
-       devices, 0.5 mV at every corner).
+       capacitance, with goals of 0.5 fF on each group's spread (tests in
+       tests/test_array.py), and the row row_offset_spread (the eight rows'
+       least winning leads, nominal devices, 0.5 mV at every corner).
    * - LR2
      - The trim bench included the schematic wta_array with its estimated
        wiring, so under a layout it would print a schematic figure or see
@@ -126,7 +130,7 @@ the pending list that CI prints.
        trim bench take it from the netlist that signoff supplies. All 21
        ports are labelled on metal in the top cell.
      - A unit test that the trim bench's deck holds no wta_array of its own
-       when a netlist is given. LVS of the array. Every trim run of the
+       when a netlist is given (tests/test_trim.py). LVS of the array. Every trim run of the
        sign-off run uses the extracted array.
    * - LR3
      - With equal offsets the model's lead is 0 and its decision time is
@@ -140,8 +144,9 @@ the pending list that CI prints.
        measured hold delay after preset_b. The hold loop is measured at
        ff, -40 C, 1.98 V as well, and the lower figure sets the SDC.
      - hold_ns of the frame benches at ff, -40 C, 1.98 V by ``make
-       crossings``. Pending: the model's cases in the sequencer's bench
-       and flow_hold_slack, with the model and the flow.
+       crossings``. The 1 ns budget is missed (margin_hold on the pending
+       list). Pending: the model's cases in the sequencer's bench and
+       flow_hold_slack, with the model and the flow.
    * - LR4
      - Extraction and resizing re-draw the mismatch of every fixed seed. At
        an untrimmed sigma of 2.7 trim steps the worst of five seeds misses
@@ -149,9 +154,10 @@ the pending list that CI prints.
      - Blocks a row at a re-draw
      - Untrimmed offset sigma over the trim step held to 2.0 or less at
        every corner. Decision time is not bought with load area.
-     - The trim bench's offset_sigma_mv and lsb_mv at every corner. Pending:
-       the model's calibration sweep at each corner's measured sigma and
-       step, with the model.
+     - The trim bench's offset_sigma_mv and lsb_mv at every corner. The
+       2.0 target is missed on some samples (margin_offset_step on the
+       pending list). Pending: the model's calibration sweep at each
+       corner's measured sigma and step, with the model.
    * - LR5
      - Every model figure comes from the trim bench, so the circuit fault
        that must move a model figure had no short row to aim at.

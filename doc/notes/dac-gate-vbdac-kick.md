@@ -31,6 +31,18 @@ saved, the steps from `signoff sim signoff/dapsel.toml trim --corner ff_hot
 --samples 2`.
 
 ## Fix
-Step 6. Note that vbdac is a slow node (tens of pF behind a 5 uA diode), so
-any change of the units' size or count needs the cancelling capacitor
-checked again with a transient of vbdac at tt, ss_cold and ff_hot.
+Withdrawn. Step 6 kept vbdac close in the frame benches, but the trim bench
+then gave an untrimmed offset of up to 5.1 trim steps (against 2.0), a trim
+step that no longer followed the unit current, and on ss_cold sample 5 a
+regeneration frame with no growing split, so that sample printed no
+detectability (see the note on the offset against the trim step). The
+sinks are on through the whole frame again, as in the first whole circuit,
+with the 16-unit diode and no charge-return capacitor. Power at tt stays
+under the specification's 0.4 mW (0.391 mW on the extracted array,
+`signoff sim signoff/dapsel.toml power --corner tt --samples 0`), and the
+0.38 mW target stands as a missed margin on the pending list.
+
+Note that vbdac is a slow node (tens of pF behind a 5 uA diode). A later
+attempt at switching the sinks needs units that are insensitive to vbdac,
+for example in strong inversion or cascoded, and a transient of vbdac at
+tt, ss_cold and ff_hot.

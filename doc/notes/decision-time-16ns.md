@@ -39,10 +39,26 @@ level, so it was not kept. Step 5 is the design. Its preset leaves out 49 to
 53 mV under vdd at ss_cold (1.1 us transient of the decide deck, vcm 1.0 V,
 the leading row lowest), which is already at that budget.
 
+After the trim sinks went back to running through the whole frame (see the
+note on switching them off during preset), the preset PMOS returned to
+W = 4, because with the sinks on it carries about 25 uA during preset and
+W = 2 would leave out more than 50 mV under vdd at ss_cold. The drawn array
+was laid out for W = 4 as well. One more step was run on the extracted
+array with `signoff sim signoff/dapsel.toml decide twospot slicer --corner
+ss_cold,ff_hot --samples 0`:
+
+| Step | Slicer pull-up, pull-down | Preset W | Decision at ff_hot | Hold at ff_hot | V_M at ss_cold | Two-spot trough at ss_cold |
+|---|---|---|---|---|---|---|
+| 6 | as 5 | 4 | 19.19 ns | 0.75 ns | 0.675 V | 0.679 V |
+| 7 | as 5, pull-down L = 5 | 4 | 19.28 ns | 0.93 ns | 0.686 V | 0.678 V |
+
+Step 7 buys 0.18 ns of hold but puts V_M above the two-spot trough at
+ss_cold, so step 6 is the design.
+
 ## Status
-The hold loop is met. The decision time at ff_hot misses 16 ns by about
-0.6 ns and stands as pending with that best figure. The next step would need
-more current in the decision half or less out capacitance than the preset
-and the slicer can give, for example a fixed sink beside the trim DAC
-switched like it, paid for with the power margin that remains (0.374 mW at
-tt against the 0.38 mW target).
+Open, on the pending list. On the extracted array the decision time at
+ff_hot is 19.19 ns against the specification's 20 ns, and the hold loop is
+0.75 ns at ff_hot against the 1 ns budget. The next step needs more current
+in the decision half or less out capacitance than the preset and the slicer
+can give, which brings back the switched trim sinks with units that do not
+follow vbdac.
