@@ -1,14 +1,12 @@
 """Array bench for wta_array: systematic row offsets and the capacitance of its nets."""
 
 import math
-import os
 import re
 import sys
 import time
 from pathlib import Path
 
 from dapsel import trim
-from dapsel.ngspice import SimulationError
 
 ROWS = trim.ROWS
 LEAD_VCM = trim.VCAL
@@ -137,10 +135,7 @@ def run(bench, report):
 def main():
     started = time.process_time()
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = trim.signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"array bench needs the sign-off environment: {error}", flush=True)
         return 2
@@ -160,20 +155,7 @@ def main():
         print(f"schematic netlists missing (make sch): {' '.join(missing)}", flush=True)
         return 1
 
-    bench = None
-    try:
-        bench = trim.Bench(folder, header, [netlist, *cells], root, vdd, name="array")
-        run(bench, report)
-    except (SimulationError, ValueError) as error:
-        print(f"simulation failed: {error}", flush=True)
-        return 1
-    finally:
-        if bench is not None:
-            report.figure("frames", bench.frames, 0)
-            bench.close()
-        report.figure("cpu_s", time.process_time() - started, 1)
-    return 0
-
+    return trim.run_session(folder, header, [netlist, *cells], root, vdd, report, run, started, name="array")
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -513,23 +513,29 @@ def run(bench, report):
                  "a row has no lead after trim, or the noise has no estimate")
 
 
+def signoff_environment():
+    return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]))
+
+
 def main():
     started = time.process_time()
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"trim bench needs the sign-off environment: {error}", flush=True)
         return 2
 
     root = Path(__file__).resolve().parents[1]
-    report = Report()
+    return run_session(folder, header, [netlist], root, vdd, Report(), run, started)
+
+
+def run_session(folder, header, netlists, root, vdd, report, measure, started, **options):
+    """measure(bench, report) in one ngspice session: 0, or 1 when a simulation fails."""
     bench = None
     try:
-        bench = Bench(folder, header, [netlist], root, vdd)
-        run(bench, report)
+        bench = Bench(folder, header, netlists, root, vdd, **options)
+        measure(bench, report)
     except (SimulationError, ValueError) as error:
         print(f"simulation failed: {error}", flush=True)
         return 1
