@@ -19,35 +19,51 @@ sequencer at start-up, takes out the rows' offsets.
 
 ## Results
 
-The figures below are from `signoff run signoff/dapsel.toml` of 2026-12-23,
-which ended SIGNOFF OPEN. Every row ran on the schematic netlists with
-estimated wiring, because the array is not drawn yet. Rows marked "not
-measured" belong to parts that are not built (the model, the sequencer's
-bench, reset test and flow), and they stand on signoff/pending with the rest
-of the open work.
+The figures below come from `signoff run signoff/dapsel.toml` and `signoff run
+signoff/wta_array.toml` inside `.ci/run` on a clean clone of 2026-12-24.
+wta_array is drawn (layout/wta_array.tcl, doc/layout.md), and every bench
+simulates its extraction (capacitance only). The other four blocks
+(bias_mirror, trim_dac, cal_switch, slicer) stay schematic with estimated
+wiring, which is why signoff labels every row "on the schematic". The last
+column says which netlist each figure comes from. Rows marked "not measured"
+belong to parts that are not built (the model, the sequencer's bench, reset
+test and flow), and they stand on signoff/pending with the rest of the open
+work.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | Limit | Worst | Unit | Where | Range | Status | Netlist |
 |---|---|---|---|---|---|---|---|
-| Eight inputs in a 10 mV staircase from vlow, trims at mid-code: share of frames with exactly one winner, the highest (typical) | at least 1 | 1 |  | tt vlow=1.0 | 1 | 1 | met on the schematic |
-| Eight inputs in a 10 mV staircase from vlow, trims at mid-code: share of frames with exactly one winner, the highest | at least 1 | 1 |  | tt vlow=1.0 | 1 | 1 | met on the schematic |
-| Trims at mid-code, one input 1 mV above seven at vcm: share of frames with exactly one winner, the leader | at least 1 | 1 |  | tt vcm=1.0 | 1 | 1 | met on the schematic |
-| Trims at mid-code, one input 1 mV ahead: preset release to the leader's slicer output crossing mid-supply | at most 100 | 31.376 | ns | ff_hot vcm=1.0 | 16.198 | 31.376 | met on the schematic |
-| Rounds until every row has won, inputs tied to vcal, sequencer in the loop | at most 64 | 30 |  | ff_hot sample 1 | 15 | 30 | met on the schematic |
-| Lowest trim code that calibration leaves | at least 1 | 9 |  | ss_cold sample 1 | 9 | 12 | met on the schematic |
-| Highest trim code that calibration leaves | at most 30 | 15 |  | tt sample 1 | 15 | 15 | met on the schematic |
-| Least lead over seven equal inputs that wins for every row after trim, plus 3 sigma of the block's own estimated noise | at most 3 | 1.855 | mV | ff_hot sample 3 | 0.976 | 1.855 | met on the schematic |
-| Detectability after trim, stretch goal | at most 1.5 | 1.855 | mV | ff_hot sample 3 | 0.976 | 1.855 | missed on the schematic (stretch) |
-| Model detectability after trim against the transistors, same corner and sample | at most 1 |  | mV |  |  |  | not measured |
-| 5 mV lead: preset release to the winner's slicer output crossing mid-supply | at most 20 | 18.46 | ns | ff_hot vcm=1.0 | 10.723 | 18.46 | met on the schematic |
-| Decision time with a 5 mV lead, stretch goal | at most 10 | 18.46 | ns | ff_hot vcm=1.0 | 10.723 | 18.46 | missed on the schematic (stretch) |
-| Supply power with the reference current, 1 MHz frames | at most 0.4 | 0.38862 | mW | tt | 0.38862 | 0.38862 | met on the schematic |
-| Self-checking bench of the sequencer around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Stock OpenROAD flow on sky130_fd_sc_hd: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Two inputs 3 mV apart at 1.3 V, six at 1.0 V, nominal devices: share of frames with exactly one winner, the brighter | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Two inputs 3 mV apart at 1.3 V, six at 1.0 V, untrimmed mismatch: share of frames with exactly one winner, the brighter | at least 1 | 0.88889 |  | tt sample 2 | 0.88889 | 1 | missed on the schematic |
+| Staircase of 10 mV from vlow, share of correct frames (typical) | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
+| The same at every corner | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
+| One input 1 mV ahead, share of correct frames | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
+| One input 1 mV ahead, decision time | at most 100 | 33.34 | ns | ff_hot vcm=1.0 | 16.69 to 33.34 | met | extracted array |
+| Calibration rounds, sequencer in the loop | at most 64 | 32 | | ss_cold sample 5 | 15 to 32 | met | extracted array |
+| Lowest code left | at least 1 | 9 | | tt sample 5 | 9 to 13 | met | extracted array |
+| Highest code left | at most 30 | 15 | | tt sample 1 | 15 to 15 | met | extracted array |
+| Detectability after trim (least winning lead plus 3 sigma of the .noise estimate) | at most 3 | 1.82 | mV | ff_hot sample 2 | 1.13 to 1.82 | met | extracted array |
+| Detectability, stretch | at most 1.5 | 1.82 | mV | ff_hot sample 2 | 1.13 to 1.82 | missed (stretch) | extracted array |
+| Model detectability against the transistors | at most 1 | | mV | | | not measured | |
+| Decision time, 5 mV lead | at most 20 | 19.19 | ns | ff_hot vcm=1.0 | 10.50 to 19.19 | met | extracted array |
+| Decision time, stretch | at most 10 | 19.19 | ns | ff_hot vcm=1.0 | 10.50 to 19.19 | missed (stretch) | extracted array |
+| Power with the reference current, 1 MHz | at most 0.4 | 0.391 | mW | tt | | met | extracted array |
+| Sequencer bench, failed checks | at most 0 | | | | | not measured | |
+| Reset test, unknown outputs | at most 0 | | | | | not measured | |
+| Flow violations | at most 0 | | | | | not measured | |
+| Flow setup slack | at least 0 | | ns | | | not measured | |
+| Flow hold slack | at least 0 | | ns | | | not measured | |
+| Two-spot, nominal devices (project row) | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
+| Two-spot, untrimmed mismatch (project row) | at least 1 | 0.889 | | tt sample 1 | 0.889 to 1 | missed, listed | extracted array |
+| Two-spot after trim (project row) | at least 1 | 0.929 | | tt sample 4 | 0.929 to 1 | missed, listed | extracted array |
+| wta_array: spread of the eight rows' least winning leads, nominal devices | at most 0.5 | 0.15 | mV | ss_cold | 0.05 to 0.15 | met | extracted array |
+| wta_array: spread of the extracted out[7:0] capacitance (goal) | at most 0.5 | 0.173 | fF | | | met | extracted array |
+| wta_array: spread of the extracted g[7:0] capacitance (goal) | at most 0.5 | 0.001 | fF | | | met | extracted array |
+
+signoff/wta_array.toml ends SIGNOFF PASS: zero DRC errors (KLayout deck and
+Magic's full rules), LVS match (136 devices, 21 ports), and both planted
+faults caught by LVS. The trim bench prints every row's offset before trim
+(offset_rowN_mv) and its least winning lead after trim at 1.0 V and 1.29 V
+(lead_1v00_rowN_mv, lead_1v29_rowN_mv). `make crossings` ran every bench at
+the corner crossings the specification's ranges allow, and every
+specification row held there (doc/records/crossings.txt).
 
 ## Use
 
@@ -55,11 +71,14 @@ of the open work.
 |---|---|
 | `make` | Netlists the leaf cells, builds the sequencer for d_cosim and runs the whole circuit at the typical corner with nominal devices (staircase, lead, decide, power, twospot), printing each bench's figures |
 | `make test` | Installs the Python packages it uses, runs the unit tests and `signoff run` on every configuration in signoff/ |
-| `make crossings` | Runs the frame benches at corner crossings outside CI and keeps the result in doc/records/crossings.txt |
+| `make layout` | Draws wta_array with Magic into build/layout/wta_array.gds |
+| `make layout-png` | Remakes doc/wta_array.png from that GDS |
+| `make crossings` | Runs every bench at the corner crossings outside CI (trim and calibrate on two mismatch samples) and keeps the result in doc/records/crossings.txt |
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
-ngspice 45 with XSPICE d_cosim, xschem, Verilator, Icarus Verilog and the SKY130
-PDK under `$PDK_ROOT`. Python packages (numpy, scipy, pytest) come from
+ngspice 45 with XSPICE d_cosim, xschem, Magic, netgen, KLayout (with its Python
+module in `$PYTHON_EXE`), Verilator, Icarus Verilog and the SKY130 PDK under
+`$PDK_ROOT`. Python packages (numpy, scipy, pytest) come from
 requirements.txt. `signoff run` ends with its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything failing stands on
 signoff/pending, which every run prints.
@@ -70,6 +89,7 @@ signoff/pending, which every run prints.
 |---|---|
 | cells/ | xschem leaf cells: wta_row, bias_mirror, trim_dac, cal_switch, slicer |
 | spice/ | wta_array and dapsel_core, hand-written SPICE |
+| layout/ | Magic Tcl script of wta_array and the script that draws its picture |
 | rtl/ | dapsel_sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks and the bench fixture |
 | dapsel/ | Python measurements and the trim bench |
