@@ -180,26 +180,27 @@ failed simulation, so it only leaves its figures out. The model's agreement
 Runs
 ----
 
-These are the schematic runs of ``signoff run signoff/dapsel.toml`` of
-2026-12-23, five mismatch samples at each corner (seeds 1 to 5). Values are
-the range over the samples.
+These are the runs of ``signoff run signoff/dapsel.toml`` in ``.ci/run`` of
+2026-12-24, on the extracted array, five mismatch samples at each corner
+(seeds 1 to 5). Values are the range over the samples.
 
 =====================  ================  ================  ================
 Figure                 tt                ss_cold           ff_hot
 =====================  ================  ================  ================
-offset_sigma_mv        1.69 to 2.48      1.44 to 2.04      1.98 to 2.99
-offset_max_mv          4.65 to 7.10      3.85 to 6.35      5.15 to 7.90
-lsb_mv                 0.65 to 1.00      0.55 to 0.90      0.75 to 1.10
-tau_ns                 2.76 to 3.76      2.20 to 2.93      4.10 to 5.58
-rounds                 17 to 42          18 to 42          17 to 42
-code_min               8 to 11           8 to 11           8 to 11
-lead_1v00_max_mv       0.75 to 1.11      0.48 to 1.15      0.93 to 1.35
-lead_1v29_max_mv       0.85 to 1.21      0.58 to 1.10      0.98 to 1.30
-noise_block_uv         154 to 172        134 to 146        152 to 172
-noise_source_uv        199 to 221        178 to 194        194 to 220
-detectability_mv       1.31 to 1.71      0.98 to 1.57      1.46 to 1.86
-frames                 160 to 185        158 to 183        160 to 185
-cpu_s                  154 to 212        169 to 188        168 to 199
+offset_sigma_mv        1.16 to 2.50      0.89 to 2.14      1.54 to 2.91
+offset_max_mv          3.60 to 7.40      2.70 to 6.25      4.10 to 8.65
+lsb_mv                 0.85 to 1.00      0.75 to 0.85      0.95 to 1.15
+tau_ns                 2.73 to 4.07      2.16 to 3.18      4.02 to 6.12
+rounds                 18 to 46          20 to 47          18 to 45
+code_min               7 to 12           7 to 12           7 to 12
+lead_1v00_max_mv       0.65 to 1.35      0.70 to 1.18      0.95 to 1.32
+lead_1v29_max_mv       0.78 to 1.35      0.70 to 1.27      0.95 to 1.38
+noise_block_uv         150 to 174        131 to 148        147 to 174
+noise_source_uv        195 to 224        174 to 196        189 to 223
+detectability_mv       1.23 to 1.80      1.13 to 1.69      1.44 to 1.82
+two_spot_fraction      0.929 to 1        1 to 1            0.929 to 1
+frames                 175 to 203        175 to 204        175 to 202
+cpu_s                  281 to 354        237 to 333        242 to 303
 =====================  ================  ================  ================
 
 Every sample meets the 3 mV limit, and none meets the 1.5 mV stretch goal at
@@ -257,9 +258,7 @@ frames                         Transient frames simulated in the run
 cpu_s                   s      CPU time of the run
 ======================  =====  ====================================================
 
-On the schematic (``signoff sim signoff/wta_array.toml array --corner
-tt``) the leads were 0 mV for row 1 and 0.05 mV for the others, so the
-spread is one step of the bisection. Every out read 45 fF and every g 5 fF,
-which are the wiring estimates of the schematic. The run took 48 frames and
-37 s of CPU. ``signoff run signoff/wta_array.toml --only spec,goals`` gave a
-spread of 0 to 0.05 mV over tt, ss_cold and ff_hot.
+On the extracted array (``signoff run signoff/wta_array.toml`` in ``.ci/run``
+of 2026-12-24) the spread of the least winning leads was 0.05 to 0.15 mV over
+tt, ss_cold and ff_hot. The out nets read 59.35 to 59.52 fF (spread 0.173
+fF) and every g 2.58 fF (spread 0.001 fF).

@@ -52,7 +52,7 @@ work.
 | Flow hold slack | at least 0 | | ns | | | not measured | |
 | Two-spot, nominal devices (project row) | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
 | Two-spot, untrimmed mismatch (project row) | at least 1 | 0.889 | | tt sample 1 | 0.889 to 1 | missed, listed | extracted array |
-| Two-spot after trim (project row) | at least 1 | 0.929 | | tt sample 4 | 0.929 to 1 | missed, listed | extracted array |
+| Two-spot after trim (project row) | at least 1 | 0.929 | | tt and ff_hot sample 4 | 0.929 to 1 | missed, listed | extracted array |
 | wta_array: spread of the eight rows' least winning leads, nominal devices | at most 0.5 | 0.15 | mV | ss_cold | 0.05 to 0.15 | met | extracted array |
 | wta_array: spread of the extracted out[7:0] capacitance (goal) | at most 0.5 | 0.173 | fF | | | met | extracted array |
 | wta_array: spread of the extracted g[7:0] capacitance (goal) | at most 0.5 | 0.001 | fF | | | met | extracted array |

@@ -3,13 +3,14 @@
 ## Failure
 The trim bench runs 14 two-spot frames after its calibration search (a spot
 of 1.300 V and 1.297 V on each neighbouring pair of columns, both orders,
-six columns at 1.0 V). In the `.ci/run` of the drawn array, 14 of 15 runs
-gave every frame right, but tt sample 4 lost one frame (0.929), with its
-lowest loser at 0.353 V. A loser that low is a wrong winner, not a two-hot
+six columns at 1.0 V). In the `.ci/run` of the drawn array, 13 of 15 runs
+gave every frame right, but sample 4 lost one frame (0.929) at tt and at
+ff_hot, with its lowest loser at 0.353 V at tt. A loser that low is a wrong winner, not a two-hot
 frame.
 
 ## Cause
-Not analysed yet. The likely cause is that in the two-spot state each bright
+Not analysed yet. That the same mismatch draw fails at two corners points at
+the devices rather than the bench. The likely cause is that in the two-spot state each bright
 row is pulled up by the one load that the other bright row gates, and that
 load carries about 80 uA. The trim is searched at 1.15 V with every row held
 by seven loads at a few uA each, so it takes out the mismatch of the seven
