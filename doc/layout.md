@@ -33,11 +33,14 @@ Substrate ties also stand between neighbouring tails, because a 20 um finger
 is too tall for the ties above and below to keep every point within the
 latch-up distance.
 
-The device sizes are variables at the top of the script. W, L and nf of the
-input, tail and preset can change without touching the rest, with two limits
-that the script checks: the tail's fingers must fit the pitch, and a device
-with more than one finger needs L of 0.26 um or more, because below that the
-generator alternates the gate contacts between top and bottom.
+The device sizes are variables at the top of the script, and the script
+checks two limits: the tail's fingers must fit the pitch, and a device with
+more than one finger needs L of 0.26 um or more, because below that the
+generator alternates the gate contacts between top and bottom. Note that the
+PMOS row has been checked only at the sizes above. A preset of W = 2 drew
+without error but failed DRC and LVS (failure note on the preset width), so
+any size change needs `signoff run signoff/wta_array.toml --only drc,lvs`
+again.
 
 ## Tracks and shields
 
@@ -97,6 +100,8 @@ twice over while the winner and the losers move apart. With this netlist in
 place of the schematic, the decide bench at ff_hot gave 20.27 ns at vcm = 1.0 V
 and 19.99 ns at 1.29 V (`signoff sim` of decide at ff_hot, no mismatch, with
 wta_array listed as an extracted cell), against the specification's 20 ns.
+That was with the first slicer. With the smaller slicer of the margin work
+the sign-off run in the README gives 19.19 ns at ff_hot, vcm = 1.0 V.
 
 ## Building and checking
 
