@@ -14,15 +14,37 @@ rows win a single lead of at most 1 mV (lead_1v29_row6_mv 0.48 and 0.63 mV,
 lead_1v29_row7_mv 1.00 and 0.38 mV at tt and ff_hot).
 
 ## Cause
-Not analysed beyond that. That the same mismatch draw fails at two corners points at
-the devices rather than the bench. The likely cause is that in the two-spot state each bright
-row is pulled up by the one load that the other bright row gates, and that
-load carries about 80 uA. The trim is searched at 1.15 V with every row held
-by seven loads at a few uA each, so it takes out the mismatch of the seven
-loads together and leaves that of any single load, which here is as large as
-the 3 mV split.
+In the two-spot state each bright row is pulled up by the one load that the
+other bright row gates, and that load carries about 80 uA. The trim is
+searched at 1.15 V with every row held by seven loads at a few uA each, so it
+takes out the mismatch of the seven loads together and leaves that of any
+single load.
+
+We measured this on the netlists of the failing run (tt sample 4 of the
+`.ci/run` of commit 2449d0a, its codes 12, 12, 14, 11, 15, 15, 15, 13) with
+
+    python3 -m dapsel.twospot_split RUN 12,12,14,11,15,15,15,13 7:6 6:7 5:4 4:5
+
+which searches the least split of one pair in the two-spot state to 0.1 mV.
+
+| Pair (bright above dim) | Least split that the bright row wins |
+|---|---|
+| row 7 above row 6 | 3.19 mV |
+| row 6 above row 7 | -3.12 mV |
+| row 5 above row 4 | 2.75 mV |
+| row 4 above row 5 | -2.69 mV |
+
+So the pair of rows 6 and 7 carries an offset of about 3.15 mV in the two-spot
+state, although each of them wins a single lead of 1 mV or less after trim.
+The two orders agree within the resolution, which marks it as an offset of
+the pair and not a bench effect. The 3 mV split of the case is just inside it.
+
+## What would fix it
+The pair offset scales with the single load's mismatch, so meeting a 3 mV
+split with margin asks for about twice the load area, or a trim that is
+searched in the two-spot state as well. Twice the load area adds gate and
+drain capacitance on every out and g, and the decision time at ff_hot is
+already 19.19 ns against the specification's 20 ns. Neither has been tried.
 
 ## Status
-Open, on the pending list with its best figure. The next step is to
-measure the offset of rows 6 and 7 of sample 4 in the two-spot state alone
-(both bright, the others dark) and compare it with the 3 mV split.
+Open, on the pending list with its best figure (0.929).
