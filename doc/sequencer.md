@@ -73,3 +73,59 @@ The calibrate bench runs the sequencer's RTL through d_cosim on the whole circui
 | calibrate.vc_mv | vc just before the last sampling edge, the analog figure that shows the mismatch draw |
 
 The value 65 keeps a failed search from passing the rounds row of the specification, since the sequencer itself reports 64 in that case.
+
+## Testbench, reset test and flow
+
+### Self-checking testbench
+
+benches/seqbench.sv places the sequencer around dapsel_model, with every input of the model tied to vcal. The bench keeps its own expected state from the round rule above (codes, won, rounds, cal, done and all_won), updates it from the win word at each sampling edge, and compares every output 100 ns after each rising edge and 1 ns after rst_n falls. At each release it also works out from the model's offsets, steps and the expected codes which rows the model may name. That is the highest row, or any row within the model's noise of the highest one, because the model breaks such ties at random. Every failed check prints a line that starts with FAIL and names the case and the frame, every case prints its end state, and the last line is `failures = N`.
+
+| Case | Model offsets | Checked at the end, beside every round |
+|---|---|---|
+| typical | The parameter file, with start held high over four edges | One search only, every row won |
+| equal | 0 on every row, so every lead is inside the noise | 8 rounds, every code 15 |
+| capped | Row 5 at -80 mV, the rest from the file | 64 rounds, all_won low, row 5 at 16, 64 handicaps on the other rows, codes held for three frames after done |
+| saturation | Row 2 at +40 mV, the rest at 0 | 64 rounds, all_won low, row 2 held at 0 for the last 48 rounds |
+| none and two | The bench drives win itself: 00, 05, 01, FF, 00, 02, 04, 08, 10, 20, 40, 81, 80 | 13 rounds, every code 15 |
+| restart | The file, with a new start taken in round 6 | The new search begins at 16 with rounds at 0, then every row wins |
+| reset | The file, rst_n asserted in the middle of round 8 | Every output at its reset value 1 ns later, then a whole search after the release |
+
+The parameter file tests/cases/seqbench_model.txt holds typical figures from the trim bench at tt, sample 1, in the sign-off of the drawn array: the eight offsets, lsb_mv (0.9 mV) as every row's step, tau_ns (3.377 ns), fall_ns (3.8 ns) and noise_block_uv (161.7 uV) as noise_mv. hold_ns is the decide bench's 1.001 ns at tt with vcm = 1.0 V from the same run. Only the ratio of swing_mv to gain matters in the model, so we set gain to 1 and swing_mv to 84.7 mV, which gives the decide bench's 13.36 ns for a 5 mV lead at tt (3.8 + 3.377 ln(84.7 / 5)).
+
+Note that the trim bench prints offset_rowN_mv as the lead that a row needs in order to win, so a positive figure is a handicap, while the model adds its offset to the row's input. The file therefore holds the trim bench's offsets negated. With that sign, the typical case ends after 48 rounds with codes 10 9 12 8 10 15 7 9, against 46 rounds and 10 10 12 8 10 15 7 10 on the transistors in the same trim run.
+
+### Reset test
+
+benches/reset.sv runs the sequencer alone in Icarus. It powers up with rst_n, start and win unknown and the clock running, asserts rst_n in the middle of a frame, and samples every one of the 51 output bits 1 ns later, before any clock edge, and 100 ns after each of the next three rising edges. start is driven low before the release, and win stays unknown, as the slicers' outputs may be before the first preset. After the release the outputs are sampled twice a frame for four frames. It prints each output bit that was unknown or high-impedance at any sample and then `unknown_outputs = N`. The unit tests apply two deliberate test bugs to a copy of the sequencer (tests/cases/reset_*.patch). With rounds left out of the reset the count is 7, and with the code registers reset synchronously it is 40.
+
+### Flow
+
+flow/run.sh runs the stock OpenROAD flow from `$FLOW_HOME` out of tree, with flow/config.mk as DESIGN_CONFIG and the work folder under build/, up to the finish stage on two threads. It empties its work folder first, so a report from an earlier run can never be read. The flow's `make lvs` is not run, because it fails as installed. The sequencer is read with the slang front end.
+
+| Setting | Value |
+|---|---|
+| Corners | slow (sky130_fd_sc_hd ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with HOLD_SLACK_MARGIN 0.1 ns |
+| Clock | 1000 ns on clk, 0.1 ns uncertainty |
+| Derate | 0.95 early, 1.05 late, set in flow/derate.tcl |
+| win[7:0] | 600 ns max (the release at 500 ns plus 100 ns of decision), 0.62 ns min |
+| start, rst_n | 900 ns max, 500 ns min, from bench logic that moves them in the low half |
+| cal, trim | 400 ns max before the falling edge, so the DAC settles before the release |
+| done, all_won, rounds | 500 ns max |
+
+The minimum input delay on win is the shortest hold loop from the decide bench, 0.62 ns at ff, -40 C, 1.98 V in `make crossings` (doc/records/crossings.txt). The 0.75 ns at ff_hot is the other candidate, and we take the lower one because the flow's fast library is cold. The delay counts from the clk port and leaves out the inverter that makes preset_b, which only lengthens the real loop. preset_b itself is the frame clock on its way to the array, so no data check applies to it.
+
+Each stage reloads the SDC that the stage before it wrote, and write_sdc leaves set_timing_derate out. The derate is therefore in flow/derate.tcl, which the flow sources after every read_sdc in place of the platform's setRC.tcl, and which sources setRC.tcl first.
+
+dapsel.flow reads the figures from the flow's own output. violations is the detailed router's last count of DRC violations plus the last count of antenna nets, both from the route log (5_2_route.log). The slacks are the lowest over the paths in the finish report's `report_checks -path_delay max` and `-path_delay min` sections (6_finish.rpt), which OpenSTA gives as the worst path of each path group over both corners. Any report that is missing, older than the run or unreadable fails the bench.
+
+### Results
+
+| Figure | Value | Where | Run |
+|---|---|---|---|
+| seqbench.failures | 0 | | `signoff sim signoff/dapsel.toml seqbench` |
+| reset.unknown_outputs | 0 | | `signoff sim signoff/dapsel.toml reset` |
+| flow.violations | 0 | | `signoff sim signoff/dapsel.toml flow` |
+| flow.setup_slack_ns | 97.32 ns | slow, g_row[7].code[4] to trim[39] | the same flow run |
+| flow.hold_slack_ns | 0.15 ns | fast, start_sampled to start_last | the same flow run |
+
+The same flow run placed 558 cells (60 flip-flops) in a die of 11978 um2, and after its repairs every win input is buffered by a delay cell (clkdlybuf4s15_1). The planted logic fault (tests/faults/code_wraps_at_zero.patch) lets a code wrap from 0 to 31. On a patched copy of the project, `signoff sim signoff/dapsel.toml seqbench` printed `failures = 50`, 49 of them in the saturation case and one at the first check of the next case.
