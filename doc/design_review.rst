@@ -25,9 +25,10 @@ the pending list that CI prints.
      - Blocks a row (false pass)
      - The calibrate bench prints 65 rounds whenever all_won is low at done.
        code_max stays as a guard against a wrong-direction handicap.
-     - Unit test of the calibrate figure code (tests/test_rounds.py).
-       Pending: the seqbench case whose model offsets need more than 64
-       rounds, with the model and its bench.
+     - Unit test of the calibrate figure code (tests/test_rounds.py), and
+       the capped case of the sequencer's testbench (seqbench), whose model
+       offsets need more than 64 rounds: all_won low, rounds 64, codes kept
+       (row sequencer_bench).
    * - DR2
      - The edge out tracks carry 3 to 9 fF more than the inner ones, so the
        edge rows lose by 1.3 to 4 mV and the 1 mV lead fails after layout.
@@ -82,8 +83,9 @@ the pending list that CI prints.
      - Costs margin
      - That delay is budgeted at 1 ns or more at ff_hot, and the flow's SDC
        takes its minimum input delay on win from it.
-     - decide prints hold_ns at each corner. Pending: flow_hold_slack, with
-       the flow.
+     - decide prints hold_ns at each corner. The flow's SDC takes 0.62 ns as
+       win's minimum input delay, and flow_hold_slack holds the flow's hold
+       slack over its slow and fast libraries with a 5 % derate.
    * - DR8
      - A frame whose leader never crosses makes a failed measure that drops
        out, so the worst is taken over the other frames.
@@ -145,8 +147,10 @@ the pending list that CI prints.
        ff, -40 C, 1.98 V as well, and the lower figure sets the SDC.
      - hold_ns of the frame benches at ff, -40 C, 1.98 V by ``make
        crossings``. The 1 ns budget is missed (margin_hold on the pending
-       list). Pending: the model's cases in the sequencer's bench and
-       flow_hold_slack, with the model and the flow.
+       list). The sequencer's testbench has an equal-offsets case (the
+       model's lead inside the noise) and rounds with two winners and with
+       none that it drives itself (row sequencer_bench). flow_hold_slack
+       with the 0.62 ns minimum input delay on win.
    * - LR4
      - Extraction and resizing re-draw the mismatch of every fixed seed. At
        an untrimmed sigma of 2.7 trim steps the worst of five seeds misses
