@@ -1,0 +1,264 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from dapsel import datasheet
+from dapsel.datasheet import DatasheetError
+
+CASES = Path(__file__).resolve().parent / "cases"
+LIMITS = CASES / "datasheet_limits.toml"
+
+
+def run_folder(tmp_path, netlist_line="* wta_array, extracted by Magic"):
+    run = tmp_path / "run"
+    (run / "netlists").mkdir(parents=True)
+    (run / "netlists" / "wta_array.spice").write_text(netlist_line + "\n.subckt wta_array vdd\n.ends\n")
+    shutil.copy(CASES / "datasheet_report.json", run / "report.json")
+    (run / "spec").mkdir()
+    shutil.copy(CASES / "datasheet_values.csv", run / "spec" / "values.csv")
+    for corner in datasheet.CORNERS:
+        for sample in (1, 2):
+            folder = run / "spec" / "trim" / f"{corner}_sample_{sample}"
+            folder.mkdir(parents=True)
+            shutil.copy(CASES / "datasheet_trim.log", folder / "command.log")
+    decide = tmp_path / "decide"
+    (decide / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_decide.csv", decide / "spec" / "values.csv")
+    (decide / "name.txt").write_text("test sweep\n")
+    (decide / "netlists").mkdir()
+    (decide / "netlists" / "wta_array.spice").write_text("* wta_array of eight wta_row\n")
+    return run, decide
+
+
+def write_doc(path):
+    path.write_text("# Sheet\n\nHand prose.\n\n" + "\n\nMore prose.\n\n".join(
+        f"{datasheet.begin_marker(name)}\nPLACEHOLDER\n{datasheet.end_marker(name)}" for name in datasheet.BLOCKS)
+        + "\n\nEnd.\n")
+
+
+# Worst values
+
+def test_worst_of_a_max_row_is_the_largest_in_both_orders():
+    spec = {"max": 20}
+    assert datasheet.worst([13.2, 19.2], spec) == 19.2
+    assert datasheet.worst([19.2, 13.2], spec) == 19.2
+
+
+def test_worst_of_a_min_row_is_the_smallest_in_both_orders():
+    spec = {"min": 1}
+    assert datasheet.worst([9.0, 12.0], spec) == 9.0
+    assert datasheet.worst([12.0, 9.0], spec) == 9.0
+
+
+def test_results_take_each_corner_worst():
+    limits = datasheet.read_limits(LIMITS)
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    statuses, verdict = datasheet.read_report(CASES / "datasheet_report.json")
+    rows = {row[0]: row for row in datasheet.results_rows(limits, values, statuses, "extracted array")}
+    decision = rows["Decision time, 5 mV lead"]
+    assert decision[1:6] == ["at most 20", "ns", "13.36", "10.5", "19.19"]
+    assert decision[6:] == ["met", "extracted array"]
+    assert rows["Lowest code left"][3] == "9"
+    assert rows["Power with the reference current, 1 MHz"][3:8] == ["0.3911", "", "", "missed, pending", "extracted array"]
+    assert rows["Model detectability against the transistors"][6:] == ["not measured", ""]
+    assert verdict == "OPEN"
+
+
+def test_stretch_status_comes_from_the_notes():
+    statuses, _ = datasheet.read_report(CASES / "datasheet_report.json")
+    assert statuses["decision_time_stretch"] == "missed (stretch)"
+
+
+def test_row_without_status_fails():
+    limits = datasheet.read_limits(LIMITS)
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    with pytest.raises(DatasheetError, match="power"):
+        datasheet.results_rows(limits, values, {"decision_time": "met", "calibration_code_low": "met"}, "schematic")
+
+
+# Trim bench logs
+
+def test_trim_log_keeps_every_row_and_sign():
+    figures = datasheet.read_trim_log(CASES / "datasheet_trim.log")
+    assert figures["offset_row5_mv"] == 7.4
+    assert figures["offset_row6_mv"] == -0.2
+    assert figures["lead_1v00_row3_mv"] == -0.05
+    assert figures["lead_1v29_row2_mv"] == 0.675
+    rows = datasheet.offset_rows({1: figures, 2: figures})
+    assert rows[5] == ["5", "7.40 / 0.65 / 0.80", "7.40 / 0.65 / 0.80"]
+    assert rows[6][1] == "-0.20 / 0.36 / 0.36"
+    assert datasheet.millivolts(-0.004) == "0.00"
+    assert datasheet.millivolts(-0.006) == "-0.01"
+
+
+def test_trim_summary_gives_the_range_over_samples():
+    low = datasheet.read_trim_log(CASES / "datasheet_trim.log")
+    high = dict(low, noise_block_uv=174.0)
+    runs = {corner: {1: high, 2: low} for corner in datasheet.CORNERS}
+    rows = {row[0]: row for row in datasheet.trim_summary_rows(runs)}
+    assert rows["Block noise, input-referred (estimate)"][2:] == ["161.7 to 174"] * 3
+    assert rows["Trim step, input-referred"][2] == "0.9"
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("offset_row4_mv = 2.250\n", ""),
+    lambda text: text.replace("lead_1v29_row7_mv = 0.112", "lead_1v29_row7_mv = 0.1x2"),
+    lambda text: text.replace("noise_block_uv = 161.7", "noise_block_uv = nan"),
+    lambda text: text[: len(text) // 2],
+])
+def test_garbled_trim_log_fails(tmp_path, edit):
+    log = tmp_path / "command.log"
+    log.write_text(edit((CASES / "datasheet_trim.log").read_text()))
+    with pytest.raises(DatasheetError):
+        datasheet.read_trim_log(log)
+
+
+def test_missing_trim_corner_fails(tmp_path):
+    run, _ = run_folder(tmp_path)
+    shutil.rmtree(run / "spec" / "trim" / "ss_cold_sample_1")
+    shutil.rmtree(run / "spec" / "trim" / "ss_cold_sample_2")
+    with pytest.raises(DatasheetError, match="ss_cold"):
+        datasheet.read_trim_runs(run)
+
+
+# Decide sweep
+
+@pytest.mark.parametrize("where, lead", [("tt lead=1m vcm=1.0", 1.0), ("ff_hot lead=20m vcm=1.29", 20.0),
+                                         ("ss_cold vcm=1.0 lead=2.5m", 2.5), ("tt lead=0.005", 5.0)])
+def test_lead_in_millivolts(where, lead):
+    assert datasheet.lead_of(where) == pytest.approx(lead)
+
+
+def test_decide_sweep_by_corner_and_lead():
+    leads = datasheet.parse_leads("1m,20m")
+    times = datasheet.read_decide_sweep(CASES / "datasheet_decide.csv", leads)
+    assert times[("ff_hot", 1.0)] == {1.0: 33.3, 20.0: 12.0}
+    header, rows = datasheet.decide_rows(times, leads)
+    assert header == ["Lead (mV)", "tt, 1.00 V", "ss_cold, 1.00 V", "ff_hot, 1.00 V"]
+    assert rows == [["1", "21.5", "16.7", "33.3"], ["20", "9.5", "7.5", "12"]]
+
+
+def test_decide_sweep_missing_a_lead_fails():
+    with pytest.raises(DatasheetError, match="5 mV"):
+        datasheet.read_decide_sweep(CASES / "datasheet_decide.csv", datasheet.parse_leads("1m,5m,20m"))
+
+
+def test_decide_sweep_garbled_value_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "datasheet_decide.csv").read_text().replace("33.3", "33..3"))
+    with pytest.raises(DatasheetError):
+        datasheet.read_decide_sweep(values, datasheet.parse_leads("1m,20m"))
+
+
+# Calibration record
+
+def test_round_shares_from_the_histogram():
+    hist, summary = datasheet.read_calibrations(CASES / "datasheet_calibrations.txt")
+    tt = datasheet.rounds_figures(hist["tt"])
+    assert (tt["total"], tt["above_55"], tt["above_64"], tt["most"]) == (10, pytest.approx(0.4), pytest.approx(0.1), 65)
+    assert tt["median"] == 20
+    ff_hot = datasheet.rounds_figures(hist["ff_hot"])
+    assert (ff_hot["above_55"], ff_hot["above_64"], ff_hot["median"]) == (pytest.approx(0.2), 0.0, 40)
+    assert len(summary) == 3 and summary[2].startswith("ff_hot")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("hist tt 56 3", "hist tt 56 three"),
+    lambda text: text.replace("hist tt 56 3", "hist tt 56"),
+    lambda text: text.replace("hist tt 56 3", "hist tt 20 3"),
+    lambda text: text.replace("hist tt 56 3", "hist tt 66 3"),
+    lambda text: "\n".join(line for line in text.splitlines() if "ss_cold" not in line),
+])
+def test_garbled_record_fails(tmp_path, edit):
+    record = tmp_path / "calibrations.txt"
+    record.write_text(edit((CASES / "datasheet_calibrations.txt").read_text()))
+    with pytest.raises(DatasheetError):
+        datasheet.read_calibrations(record)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.read_calibrations(tmp_path / "calibrations.txt")
+
+
+# Markers
+
+def test_blocks_replace_only_their_markers(tmp_path):
+    doc = tmp_path / "sheet.md"
+    write_doc(doc)
+    text = datasheet.replace_blocks(doc.read_text(), {"trim": "new table", "results": "rows"})
+    assert "Hand prose." in text and text.endswith("End.\n")
+    assert f"{datasheet.begin_marker('trim')}\nnew table\n{datasheet.end_marker('trim')}" in text
+    assert text.count("PLACEHOLDER") == 3
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace(datasheet.end_marker("trim"), ""),
+    lambda text: text + datasheet.begin_marker("trim"),
+])
+def test_broken_markers_fail(tmp_path, edit):
+    with pytest.raises(DatasheetError, match="trim"):
+        datasheet.replace_blocks(edit("a\n" + datasheet.begin_marker("trim") + "\nx\n" + datasheet.end_marker("trim")),
+                                 {"trim": "new"})
+
+
+def test_end_marker_first_fails():
+    text = datasheet.end_marker("trim") + "\n" + datasheet.begin_marker("trim")
+    with pytest.raises(DatasheetError, match="before"):
+        datasheet.replace_blocks(text, {"trim": "new"})
+
+
+# Whole datasheet
+
+def arguments(run, decide, doc, tmp_path, calibrations):
+    return ["--run", str(run), "--run-name", "test run", "--decide", str(decide), "--leads", "1m,20m",
+            "--calibrations", calibrations, "--config", str(LIMITS), "--doc", str(doc), "--figures", str(tmp_path)]
+
+
+def test_whole_datasheet(tmp_path):
+    run, decide = run_folder(tmp_path)
+    doc = tmp_path / "sheet.md"
+    write_doc(doc)
+    assert datasheet.main(arguments(run, decide, doc, tmp_path, str(CASES / "datasheet_calibrations.txt"))) == 0
+    text = doc.read_text()
+    assert "PLACEHOLDER" not in text and "Hand prose." in text
+    assert "| Decision time, 5 mV lead | at most 20 | ns | 13.36 | 10.5 | 19.19 | met | extracted array |" in text
+    assert "| 5 | 7.40 / 0.65 / 0.80 | 7.40 / 0.65 / 0.80 |" in text
+    assert "| tt | 10 | 20 | 65 | 40.00 % | 10.00 % |" in text
+    assert "from test sweep (nominal devices, schematic)" in text
+    for name in ("datasheet_offsets.png", "datasheet_decision.png", "datasheet_rounds.png"):
+        assert (tmp_path / name).stat().st_size > 1000
+
+
+def test_schematic_array_is_named_so(tmp_path):
+    run, _ = run_folder(tmp_path, "* wta_array of eight wta_row")
+    assert datasheet.array_netlist(run) == "schematic"
+
+
+def test_whole_datasheet_without_report_fails(tmp_path):
+    run, decide = run_folder(tmp_path)
+    (run / "report.json").unlink()
+    doc = tmp_path / "sheet.md"
+    write_doc(doc)
+    before = doc.read_text()
+    assert datasheet.main(arguments(run, decide, doc, tmp_path, "")) == 1
+    assert doc.read_text() == before
+    assert not list(tmp_path.glob("*.png"))
+
+
+def test_garbled_report_fails(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    with pytest.raises(DatasheetError):
+        datasheet.read_report(report)
+
+
+def test_doc_without_a_block_fails_before_any_plot(tmp_path):
+    run, decide = run_folder(tmp_path)
+    doc = tmp_path / "sheet.md"
+    write_doc(doc)
+    doc.write_text(doc.read_text().replace(datasheet.end_marker("calibration"), ""))
+    assert datasheet.main(arguments(run, decide, doc, tmp_path, "")) == 1
+    assert not list(tmp_path.glob("*.png"))

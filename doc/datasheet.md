@@ -1,0 +1,327 @@
+# dapsel datasheet
+
+dapsel is an eight-input voltage-mode winner-take-all for SKY130 at 1.8 V. It
+takes eight analog levels, for example the column sums of a photodiode array
+after their column buffers, and once per 1 MHz frame it names the highest of
+them on a one-hot digital output. It is the Hopfield-like array of "Low-Offset
+Neural Winner-Take-All Network" (V. A. Pedroni, section II): eight amplifying
+rows share one tail current through a common source bus, every row carries
+seven PMOS loads gated by the other rows' outputs, and a PMOS preset resets the
+array in every frame. A 5-bit current trim on every row, set by a calibration
+sequencer at start-up, takes out the rows' offsets. Its main figure is the
+detectability after trim, the smallest lead of one input over seven equal
+inputs that reliably makes it win.
+
+## Block diagram
+
+```
+ in[7:0] -> cal_switch x8 - g[7:0] -> wta_array - out[7:0] -+-> slicer x8 -> win[7:0]
+   vcal -------'  ^ cal                 ^ vb  ^ preset_b   '-- trim_dac x8 (sink on out[i])
+ iref -> bias_mirror - vb, vbdac -------'     |                     ^ trim[39:0]
+ clk -> dapsel_sequencer (rst_n, start) -- preset_b, cal, trim -----'   <-- win[7:0]
+```
+
+| Block | What it is |
+|---|---|
+| wta_array | The 8 x 7 array with input NMOS, tails and preset PMOS, drawn in Magic |
+| bias_mirror | NMOS mirror that makes vb for the tails and vbdac for the trim units from iref |
+| trim_dac | 5-bit binary-weighted NMOS current sink on each row output |
+| cal_switch | Transmission gates that tie every input to vcal during calibration |
+| slicer | Static CMOS inverter on each row output |
+| dapsel_sequencer | Synthesisable SystemVerilog that makes preset_b and runs the trim search |
+
+The analog blocks together are the subcircuit dapsel_core. The sequencer sits
+beside it and drives its digital inputs.
+
+## How it is used
+
+Every frame is one period of clk. While clk is high the sequencer holds
+preset_b low, which pulls every row output to vdd. The falling edge of clk
+releases preset, the row with the highest input wins, and its win output
+stays high until the next rising edge, where the sequencer (or the user's
+logic) samples it. The inputs must therefore be settled by the falling edge
+of clk, and win is valid from the decision time given in the results until
+the next rising edge.
+
+At start-up a pulse on start runs one calibration. The sequencer raises cal,
+which ties every input to vcal, sets every code to 16 and then lowers the
+winning row's code by one in each frame until every row has won once, or for
+at most 64 rounds. The codes are kept as the search leaves them, done rises,
+and all_won says whether every row won before the cap. A larger code sinks
+more current from its row output and favours that row. The search is
+described in the sequencer notes (Calibration sequencer, Frames and rounds).
+
+## Pins
+
+| dapsel_core pin | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| in0 to in7 | analog in | Inputs, 1.0 to 1.3 V, tested from a 10 kOhm source |
+| vcal | analog in | Calibration level, 1.15 V |
+| iref | analog in | Reference current, 10 uA sunk into the mirror's diode |
+| preset_b | digital in | Low holds every row output at vdd |
+| cal | digital in | High ties every input to vcal and cuts off the input pins |
+| trim0 to trim39 | digital in | Row i's code is trim[5i+4:5i], 16 at mid-code |
+| win0 to win7 | digital out | One-hot, high for the winner from the decision to the next preset |
+
+| dapsel_sequencer pin | Direction | Meaning |
+|---|---|---|
+| clk | in | Frame clock, 1 MHz, 50 % duty |
+| rst_n | in | Asynchronous reset, active low, returns every code to 16 |
+| start | in | A rising edge starts a calibration |
+| win[7:0] | in | From dapsel_core |
+| preset_b, cal, trim[39:0] | out | To dapsel_core |
+| done, all_won, rounds[6:0] | out | Calibration finished, every row won before the cap, rounds used |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Input level | 1.0 to 1.3 V |
+| Input source, as tested | 10 kOhm with 50 fF to ground |
+| Frame clock | 1 MHz, 50 % duty, 1 ns edges |
+| Reference current | 10 uA |
+| Calibration level | 1.15 V |
+
+The results below are given at three corners.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_hot | ff | 1.98 V | 85 C | low |
+
+The corner crossings that the ranges allow (fast and hot at low supply, fast
+and cold at high supply, passives against transistors) were run outside the
+sign-off by `make crossings`, and are kept in doc/records/crossings.txt.
+
+## Results
+
+Each figure below is the worst value of its row at that corner, over both
+common modes or all five mismatch samples where the row has them. The status
+is the one that signoff gave the row in the same run. The netlist column says
+what was simulated. "Extracted array" means that wta_array is the capacitance
+extraction of its drawn layout, while bias_mirror, trim_dac, cal_switch and
+slicer are their schematics with estimated wiring. Note that signoff itself
+prints every one of these rows as "on the schematic", because four of the
+five analog blocks are still schematics, so the column is read from the
+run's own wta_array netlist instead. Rows that say "not measured" belong to parts that are not built yet
+(the model's agreement, the sequencer's bench, its reset test and its flow).
+
+<!-- BEGIN generated results: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
+Worst value at each corner from .ci/run of commit 2449d0a (verdict SIGNOFF OPEN).
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Status | Netlist |
+|---|---|---|---|---|---|---|---|
+| Staircase of 10 mV, share of correct frames (typical) | at least 1 |  | 1 |  |  | met | extracted array |
+| Staircase of 10 mV, share of correct frames | at least 1 |  | 1 | 1 | 1 | met | extracted array |
+| One input 1 mV ahead, share of correct frames | at least 1 |  | 1 | 1 | 1 | met | extracted array |
+| One input 1 mV ahead, decision time | at most 100 | ns | 21.55 | 16.73 | 33.34 | met | extracted array |
+| Calibration rounds, sequencer in the loop | at most 64 |  | 30 | 32 | 31 | met | extracted array |
+| Lowest code left | at least 1 |  | 9 | 9 | 9 | met | extracted array |
+| Highest code left | at most 30 |  | 15 | 15 | 15 | met | extracted array |
+| Detectability after trim | at most 3 | mV | 1.802 | 1.691 | 1.82 | met | extracted array |
+| Detectability after trim, stretch | at most 1.5 | mV | 1.802 | 1.691 | 1.82 | missed (stretch) | extracted array |
+| Model detectability against the transistors | at most 1 | mV |  |  |  | not measured |  |
+| Decision time, 5 mV lead | at most 20 | ns | 13.36 | 10.51 | 19.19 | met | extracted array |
+| Decision time, 5 mV lead, stretch | at most 10 | ns | 13.36 | 10.51 | 19.19 | missed (stretch) | extracted array |
+| Power with the reference current, 1 MHz | at most 0.4 | mW | 0.3911 |  |  | met | extracted array |
+| Sequencer bench, failed checks | at most 0 |  |  |  |  | not measured |  |
+| Reset test, unknown outputs | at most 0 |  |  |  |  | not measured |  |
+| Flow violations | at most 0 |  |  |  |  | not measured |  |
+| Flow setup slack | at least 0 | ns |  |  |  | not measured |  |
+| Flow hold slack | at least 0 | ns |  |  |  | not measured |  |
+| Two-spot, nominal devices | at least 1 |  | 1 | 1 | 1 | met | extracted array |
+| Two-spot, untrimmed mismatch | at least 1 |  | 0.8889 |  |  | missed, pending | extracted array |
+| Two-spot after trim | at least 1 |  | 0.929 |  |  | missed, pending | extracted array |
+<!-- END generated results -->
+
+The detectability is the largest least winning lead after trim, over all
+eight rows and both common modes, plus three times the noise estimate below.
+Decision times run from preset release at the array to the winner's slicer
+output crossing vdd/2. The two-spot rows put two neighbouring inputs at
+1.300 V and 1.297 V with the other six at 1.0 V, a case that the
+specification does not hold but that a spot across two columns makes.
+
+## Offsets before and after trim
+
+The offset of a row is its least winning lead, the smallest amount by which
+its input must lead seven equal inputs for it to win, found by bisection to
+0.05 mV. Before trim it is taken with every code at 16 and the inputs at
+1.15 V. After trim it is taken with the codes that the search left, at a
+common mode of 1.0 V and of 1.29 V. A negative lead means that the row wins
+even slightly behind the others.
+
+![Offsets before and after trim](datasheet_offsets.png)
+
+Each cell gives the offset before trim, then the leads after trim at 1.0 V
+and 1.29 V, in mV.
+
+<!-- BEGIN generated offsets: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
+**tt** (extracted array, .ci/run of commit 2449d0a)
+
+| Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|
+| 0 | 2.35 / 0.25 / 0.30 | 1.00 / 0.88 / 0.82 | -0.70 / 0.57 / 0.47 | 0.55 / -0.10 / -0.10 | 1.90 / -0.05 / -0.05 |
+| 1 | 1.85 / 0.10 / 0.10 | -0.25 / 0.82 / 0.78 | 0.60 / 0.23 / 0.23 | 1.85 / 0.70 / 0.75 | 0.20 / 0.40 / 0.35 |
+| 2 | 4.65 / 0.62 / 0.68 | 1.95 / 0.85 / 0.85 | 1.70 / 0.05 / 0.05 | 3.70 / 0.85 / 0.90 | 0.55 / 0.28 / 0.28 |
+| 3 | 0.25 / -0.05 / -0.05 | 3.60 / 1.35 / 1.35 | 1.15 / 0.93 / 0.88 | -0.50 / 0.15 / 0.15 | 1.55 / 0.47 / 0.47 |
+| 4 | 2.25 / 0.47 / 0.53 | 0.80 / 0.56 / 0.56 | 2.10 / 0.45 / 0.40 | 3.95 / 0.88 / 0.93 | 2.70 / 0.09 / 0.14 |
+| 5 | 7.40 / 0.65 / 0.80 | 1.30 / 0.30 / 0.25 | 1.40 / 0.00 / 0.00 | 4.90 / 1.10 / 1.15 | 4.60 / 0.72 / 0.78 |
+| 6 | -0.20 / 0.36 / 0.36 | 1.10 / -0.31 / -0.31 | 3.60 / 0.79 / 0.79 | 4.75 / 0.38 / 0.47 | -0.05 / 0.19 / 0.14 |
+| 7 | 0.95 / 0.11 / 0.11 | 0.30 / 1.18 / 1.12 | 2.75 / 0.35 / 0.40 | 1.70 / 0.95 / 1.00 | 0.10 / 0.28 / 0.23 |
+
+**ss_cold** (extracted array, .ci/run of commit 2449d0a)
+
+| Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|
+| 0 | 1.90 / 0.40 / 0.50 | 0.35 / 0.12 / 0.12 | -0.25 / -0.05 / -0.10 | 0.50 / 0.53 / 0.53 | 1.55 / -0.12 / -0.12 |
+| 1 | 1.20 / -0.20 / -0.20 | -0.35 / 0.53 / 0.47 | 0.25 / 0.70 / 0.70 | 1.60 / 0.23 / 0.23 | -0.05 / 0.28 / 0.23 |
+| 2 | 3.70 / 0.75 / 0.85 | 1.15 / 0.38 / 0.38 | 1.40 / 0.07 / 0.12 | 2.90 / 0.78 / 0.78 | 0.40 / 0.23 / 0.17 |
+| 3 | 0.30 / 1.10 / 1.10 | 2.70 / 1.18 / 1.23 | 0.85 / 0.53 / 0.53 | -0.40 / 0.53 / 0.42 | 1.20 / 0.42 / 0.42 |
+| 4 | 2.05 / 1.18 / 1.27 | 0.70 / 0.45 / 0.45 | 1.60 / 0.25 / 0.30 | 2.90 / 0.38 / 0.42 | 2.30 / 0.35 / 0.40 |
+| 5 | 6.25 / 0.75 / 0.90 | 1.05 / 0.25 / 0.25 | 1.15 / 0.55 / 0.55 | 4.10 / 0.97 / 1.07 | 3.75 / 0.72 / 0.78 |
+| 6 | -0.25 / 0.55 / 0.60 | 1.10 / -0.09 / -0.09 | 3.15 / 0.64 / 0.69 | 3.85 / 0.33 / 0.38 | 0.10 / 0.31 / 0.26 |
+| 7 | 0.40 / 0.30 / 0.30 | 0.40 / 0.17 / 0.17 | 2.50 / 0.38 / 0.47 | 1.60 / -0.17 / -0.12 | 0.20 / 0.46 / 0.46 |
+
+**ff_hot** (extracted array, .ci/run of commit 2449d0a)
+
+| Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|
+| 0 | 2.85 / 0.75 / 0.70 | 1.65 / 0.57 / 0.53 | -1.20 / 0.45 / 0.40 | 0.70 / 0.82 / 0.82 | 2.50 / 0.23 / 0.23 |
+| 1 | 2.65 / 0.55 / 0.45 | -0.10 / 0.03 / 0.03 | 1.10 / 0.45 / 0.40 | 2.15 / 0.53 / 0.53 | 0.50 / 0.68 / 0.62 |
+| 2 | 5.80 / -0.15 / -0.10 | 2.80 / 0.75 / 0.75 | 2.10 / 0.05 / 0.05 | 4.60 / 1.07 / 1.12 | 0.90 / 0.60 / 0.55 |
+| 3 | 0.20 / 0.30 / 0.20 | 4.65 / 1.32 / 1.38 | 1.50 / 1.00 / 0.95 | -0.65 / -0.42 / -0.47 | 2.00 / 0.65 / 0.65 |
+| 4 | 2.65 / 0.93 / 0.82 | 0.95 / 0.01 / 0.06 | 2.65 / 0.55 / 0.55 | 5.15 / 1.02 / 1.02 | 3.15 / -0.07 / -0.03 |
+| 5 | 8.65 / 1.05 / 1.10 | 1.60 / 0.82 / 0.82 | 1.75 / 0.00 / 0.00 | 5.75 / 0.93 / 0.97 | 5.55 / 0.95 / 1.00 |
+| 6 | -0.15 / 0.65 / 0.60 | 1.10 / 0.01 / 0.06 | 4.10 / 0.75 / 0.75 | 5.60 / 0.57 / 0.62 | 0.00 / 0.23 / 0.17 |
+| 7 | 1.80 / 0.65 / 0.55 | 0.10 / 0.38 / 0.38 | 3.05 / 0.15 / 0.15 | 2.05 / 0.33 / 0.38 | 0.05 / 0.20 / 0.15 |
+<!-- END generated offsets -->
+
+The trim bench also gives the figures that set calibration. Their meaning is
+given in the trim bench notes (Trim bench, Figures).
+
+<!-- BEGIN generated trim: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
+Range over the samples of every corner, trim bench of .ci/run of commit 2449d0a (extracted array).
+
+| Figure | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Untrimmed offset sigma | mV | 1.162 to 2.503 | 0.888 to 2.141 | 1.538 to 2.908 |
+| Largest untrimmed offset | mV | 3.6 to 7.4 | 2.7 to 6.25 | 4.1 to 8.65 |
+| Trim step, input-referred | mV | 0.85 to 1 | 0.75 to 0.85 | 0.95 to 1.15 |
+| Regeneration time constant | ns | 2.727 to 4.072 | 2.156 to 3.178 | 4.017 to 6.115 |
+| Common fall, release to trough | ns | 3.8 to 4.1 | 4.3 to 4.6 | 3.45 to 3.85 |
+| Rounds of the search |  | 18 to 46 | 20 to 47 | 18 to 45 |
+| Lowest code left |  | 7 to 12 | 7 to 12 | 7 to 12 |
+| Highest code left |  | 15 | 15 | 15 |
+| Largest lead after trim, 1.0 V | mV | 0.65 to 1.35 | 0.7 to 1.175 | 0.95 to 1.325 |
+| Largest lead after trim, 1.29 V | mV | 0.775 to 1.35 | 0.7 to 1.275 | 0.95 to 1.375 |
+| Block noise, input-referred (estimate) | uV | 150.2 to 173.8 | 130.7 to 148 | 147.2 to 173.8 |
+| Noise with the 10 kOhm sources (estimate) | uV | 194.7 to 224.3 | 174 to 196.3 | 188.6 to 222.7 |
+| Noise bandwidth | MHz | 46.3 to 60.6 | 51.2 to 64.5 | 35.2 to 49 |
+| Detectability | mV | 1.226 to 1.802 | 1.126 to 1.691 | 1.441 to 1.82 |
+<!-- END generated trim -->
+
+## Decision time against lead
+
+A larger lead gives a faster decision, because the regenerative split starts
+from a larger difference. The sweep runs the decide bench (one row in turn
+ahead of seven inputs at vcm, codes at 16, nominal devices, nine frames) at
+each lead, and each point is the slowest of its nine frames.
+
+![Decision time against lead](datasheet_decision.png)
+
+<!-- BEGIN generated decision: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
+Decision time in ns from the decide sweep of commit d33d1cd (nominal devices, extracted array).
+
+| Lead (mV) | tt, 1.00 V | tt, 1.29 V | ss_cold, 1.00 V | ss_cold, 1.29 V | ff_hot, 1.00 V | ff_hot, 1.29 V |
+|---|---|---|---|---|---|---|
+| 1 | 21.55 | 21.37 | 16.73 | 16.69 | 33.34 | 33.02 |
+| 2 | 17.65 | 17.56 | 13.77 | 13.74 | 26.49 | 26.33 |
+| 5 | 13.36 | 13.17 | 10.5 | 10.51 | 19.19 | 18.97 |
+| 10 | 10.53 | 10.42 | 8.372 | 8.426 | 14.59 | 14.48 |
+| 20 | 7.901 | 7.823 | 6.613 | 6.683 | 10.72 | 10.62 |
+<!-- END generated decision -->
+
+We do not draw the model's decision time, fall + tau ln(swing / (gain lead)),
+beside the sweep. The trim bench gives tau and the fall time, but not the
+swing or the gain, so the curve could not be placed without fitting it to the
+very points that it would be compared with.
+
+## Power
+
+The power row is measured at tt alone, as the average of vdd times the
+supply current plus the reference current over six staircase frames at
+1 MHz. Most of it is the tail current (20 uA a row), which flows through the
+whole frame, preset included. The trim sinks add about 40 uA at mid-code.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so the noise of dapsel is an estimate. The trim bench runs .noise
+at the balanced point of nominal devices with the codes at 16, refers the
+output noise of row 0 against row 1 to the input, and integrates it from
+1 kHz to the noise bandwidth of the decision window (noise_bandwidth_mhz).
+noise_block_uv is the block's own noise with the source resistors made
+noiseless, and it alone enters the detectability. noise_source_uv adds the
+10 kOhm sources. Both are in the trim figures above, and both are estimates.
+
+## Calibration records
+
+The model of dapsel_core runs thousands of calibrations at each corner, with
+row offsets drawn from that corner's measured offset sigma and trim step. The
+record counts how often a calibration needs more than 55 rounds (the design's
+budget), more than 64 (the cap, where the search stops with all_won low), or
+leaves a code below 3.
+
+<!-- BEGIN generated calibration: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
+No calibration record was given to this build of the datasheet.
+<!-- END generated calibration -->
+
+## Layout
+
+wta_array is drawn by a Magic Tcl script as ten slices at an 18.6 um pitch,
+the eight rows with a dummy slice at each end, and measures 189.8 x 60.5 um.
+The out tracks run on metal 3 between grounded shields, and every out net
+crosses the same shields and tracks, so the rows see equal capacitance. In
+the .ci/run of commit 2449d0a, `signoff run signoff/wta_array.toml` ended
+SIGNOFF PASS with no DRC error (the KLayout deck and Magic's full rules) and
+an LVS match. The other blocks are not drawn yet. The layout notes (wta_array
+layout) give the slice, the tracks and the ports.
+
+![wta_array as drawn](wta_array.png)
+
+The picture comes from `make layout-png`, which renders the GDS of
+`make layout` with layout/render_png.py. Metal 3 is purple, metal 2 orange,
+metal 1 blue, poly red, diffusion green and the n-well pale green.
+
+## Open items
+
+Every item below stands on signoff/pending with its reason.
+
+- The real-number model is built but not yet compared with the transistors,
+  so the model's detectability row is not measured.
+- The sequencer's self-checking bench, its Icarus reset test and its OpenROAD
+  flow are not run yet, so there is no timing sign-off of the sequencer.
+- With mismatch, the two-spot case loses a frame on some untrimmed samples,
+  and on one sample after trim.
+- Neither stretch goal (detectability of 1.5 mV, decision time of 10 ns) is
+  met at ff_hot.
+- Only wta_array is drawn. The other analog blocks are simulated from their
+  schematics with estimated wiring.
+
+## Making this datasheet
+
+The tables between the generated markers and the three plots are written by
+dapsel/datasheet.py, which `make datasheet` runs. It reads the folder of a
+sign-off run of signoff/dapsel.toml (DATASHEET_RUN, by default
+build/signoff/dapsel as `make signoff` leaves it, named in the text by
+RUN_NAME), the decide sweep in build/datasheet/decide, which the target runs
+first when it is missing, and the calibration record (CALIBRATIONS). The
+script fails when any input is missing or cannot be read. For example
+
+```
+make datasheet DATASHEET_RUN=path/to/build/signoff/dapsel RUN_NAME=".ci/run of commit 2449d0a"
+```
