@@ -18,7 +18,7 @@ BLOCKS = ("results", "offsets", "trim", "decision", "calibration")
 
 SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3}
 NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
-FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
 LEAD_WHERE = re.compile(r"\blead=(" + NUMBER + r")([munpfk]?)(?:\s|$)")
 VCM_WHERE = re.compile(r"\bvcm=(" + NUMBER + r")(?:\s|$)")
 
@@ -61,6 +61,7 @@ LABELS = {
     "two_spot": "Two-spot, nominal devices",
     "two_spot_mismatch": "Two-spot, untrimmed mismatch",
     "two_spot_trimmed": "Two-spot after trim",
+    "trim_step_nominal": "Trim step, nominal devices",
 }
 
 
@@ -118,10 +119,21 @@ def limit_text(spec):
 
 
 def worst(values, spec):
-    """The value nearest to failing the row's limit."""
+    """The value nearest to failing the row's limit, for a row with one limit."""
     if not values:
         raise DatasheetError("no values to pick a worst from")
+    if "min" in spec and "max" in spec:
+        raise DatasheetError("a row with two limits has no single worst")
     return max(values) if "max" in spec else min(values)
+
+
+def corner_cell(values, spec):
+    if not values:
+        return ""
+    if "min" in spec and "max" in spec:
+        low, high = min(values), max(values)
+        return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    return f"{worst(values, spec):.4g}"
 
 
 # Sign-off run
@@ -176,28 +188,26 @@ def array_netlist(run):
 def results_rows(limits, values, statuses, netlist):
     rows = []
     for name, spec in limits.items():
-        if name not in statuses:
-            raise DatasheetError(f"the run's report has no status for {name}")
         mine = [v for v in values if v["row"] == name]
-        cells = {}
-        for corner in CORNERS:
-            at_corner = [v["value"] for v in mine if corner_of(v["where"]) == corner]
-            cells[corner] = f"{worst(at_corner, spec):.4g}" if at_corner else ""
+        if name not in statuses and mine:
+            raise DatasheetError(f"the run's report has values but no status for {name}")
+        cells = {corner: corner_cell([v["value"] for v in mine if corner_of(v["where"]) == corner], spec)
+                 for corner in CORNERS}
         rows.append([LABELS.get(name, spec.get("about", name)), limit_text(spec), spec.get("unit", ""),
-                     cells["tt"], cells["ss_cold"], cells["ff_hot"], statuses[name],
+                     cells["tt"], cells["ss_cold"], cells["ff_hot"], statuses.get(name, "not in this run"),
                      netlist if mine else ""])
+    unknown = sorted(set(statuses) - set(limits))
+    if unknown:
+        raise DatasheetError(f"the run has rows that the configuration lacks: {', '.join(unknown)}")
     return rows
 
 
 def read_trim_log(path):
     figures = {}
     for line in read_text(path).splitlines():
-        if " = " not in line:
-            continue
         match = FIGURE_LINE.match(line.strip())
-        if not match:
-            raise DatasheetError(f"{path}: cannot read '{line}'")
-        figures[match.group(1)] = number(match.group(2), str(path))
+        if match:
+            figures[match.group(1)] = number(match.group(2), str(path))
     needed = [f"offset_row{row}_mv" for row in range(ROWS)]
     needed += [f"lead_{vcm}_row{row}_mv" for vcm in TRIM_VCM for row in range(ROWS)]
     needed += [key for key, _, _ in TRIM_SUMMARY]
@@ -307,28 +317,59 @@ def parse_leads(text):
 
 # Calibration record
 
+SETTINGS = {"rms": "hist", "worst": "hist_worst"}
+SETTING_NAMES = {"rms": "RMS of the samples", "worst": "worst sample"}
+SHARE_FIELDS = ("sigma_mv", "step_mv", "ratio", "above_55", "above_64", "code_below_3")
+# Shares are printed to four decimals, so a histogram's own share may differ by half a unit of the last one.
+SHARE_TOLERANCE = 0.6e-4
+
+
 def read_calibrations(path):
-    """The record's histogram lines by corner, and its other lines as written."""
-    hist, summary = {}, []
+    """Histograms of rounds by setting and corner, the record's share lines, and its header comments."""
+    record = {"hist": {}, "hist_worst": {}, "share": {}, "header": []}
     for line_number, line in enumerate(read_text(path).splitlines(), start=1):
         fields = line.split()
-        if not fields or fields[0].startswith("#"):
+        where = f"{path} line {line_number}"
+        if not fields:
             continue
-        if fields[0] != "hist":
-            summary.append(line.rstrip())
+        if fields[0].startswith("#"):
+            record["header"].append(line.lstrip("# ").rstrip())
+        elif fields[0] in ("hist", "hist_worst"):
+            if len(fields) != 4 or not fields[2].isdigit() or not fields[3].isdigit():
+                raise DatasheetError(f"{where}: '{line}' is not '{fields[0]} CORNER ROUNDS COUNT'")
+            corner, rounds, count = fields[1], int(fields[2]), int(fields[3])
+            if not 1 <= rounds <= ROUND_CAP + 1:
+                raise DatasheetError(f"{where}: {rounds} rounds is outside 1 to {ROUND_CAP + 1}")
+            counts = record[fields[0]].setdefault(corner, {})
+            if rounds in counts:
+                raise DatasheetError(f"{where}: {corner} {rounds} rounds is given twice")
+            counts[rounds] = count
+        elif fields[0] == "share":
+            if len(fields) != 3 + len(SHARE_FIELDS) or fields[2] not in SETTINGS:
+                raise DatasheetError(f"{where}: '{line}' is not 'share CORNER SETTING {' '.join(SHARE_FIELDS)}'")
+            if (fields[1], fields[2]) in record["share"]:
+                raise DatasheetError(f"{where}: share of {fields[1]} {fields[2]} is given twice")
+            record["share"][(fields[1], fields[2])] = {
+                name: number(text, where) for name, text in zip(SHARE_FIELDS, fields[3:])}
+        elif fields[0] in ("sample", "noise"):
             continue
-        if len(fields) != 4 or not fields[2].isdigit() or not fields[3].isdigit():
-            raise DatasheetError(f"{path} line {line_number}: '{line}' is not 'hist CORNER ROUNDS COUNT'")
-        corner, rounds, count = fields[1], int(fields[2]), int(fields[3])
-        if not 1 <= rounds <= ROUND_CAP + 1:
-            raise DatasheetError(f"{path} line {line_number}: {rounds} rounds is outside 1 to {ROUND_CAP + 1}")
-        if rounds in hist.setdefault(corner, {}):
-            raise DatasheetError(f"{path} line {line_number}: {corner} {rounds} rounds is given twice")
-        hist[corner][rounds] = count
+        else:
+            raise DatasheetError(f"{where}: cannot read '{line}'")
+
     for corner in CORNERS:
-        if not sum(hist.get(corner, {}).values()):
-            raise DatasheetError(f"{path} has no histogram at {corner}")
-    return hist, summary
+        for setting, kind in SETTINGS.items():
+            counts = record[kind].get(corner, {})
+            if not sum(counts.values()):
+                raise DatasheetError(f"{path} has no {kind} lines at {corner}")
+            share = record["share"].get((corner, setting))
+            if share is None:
+                raise DatasheetError(f"{path} has no share line for {corner} {setting}")
+            figures = rounds_figures(counts)
+            for name in ("above_55", "above_64"):
+                if abs(figures[name] - share[name]) > SHARE_TOLERANCE:
+                    raise DatasheetError(f"{path}: {corner} {setting} gives {name} {share[name]:g}, "
+                                         f"its histogram {figures[name]:.4f}")
+    return record
 
 
 def rounds_figures(counts):
@@ -339,12 +380,20 @@ def rounds_figures(counts):
             "median": statistics.median(ordered), "most": max(r for r, c in counts.items() if c)}
 
 
-def calibration_rows(hist):
+def percent(share):
+    return f"{100 * share:.2f} %"
+
+
+def calibration_rows(record):
     rows = []
     for corner in CORNERS:
-        figures = rounds_figures(hist[corner])
-        rows.append([corner, str(figures["total"]), f"{figures['median']:g}", str(figures["most"]),
-                     f"{100 * figures['above_55']:.2f} %", f"{100 * figures['above_64']:.2f} %"])
+        for setting, kind in SETTINGS.items():
+            share = record["share"][(corner, setting)]
+            figures = rounds_figures(record[kind][corner])
+            rows.append([corner, SETTING_NAMES[setting], f"{share['sigma_mv']:g}", f"{share['step_mv']:g}",
+                         f"{share['ratio']:g}", str(figures["total"]), f"{figures['median']:g}",
+                         str(figures["most"]), percent(share["above_55"]), percent(share["above_64"]),
+                         percent(share["code_below_3"])])
     return rows
 
 
@@ -433,25 +482,27 @@ def plot_decision(times, leads, path, source, netlist):
     plt.close(figure)
 
 
-def plot_rounds(hist, path, source):
+def plot_rounds(record, path, source):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(5.2, 3.0))
+    figure, axis = plt.subplots(figsize=(5.6, 3.2))
+    rounds = list(range(1, ROUND_CAP + 2))
     for index, corner in enumerate(CORNERS):
-        counts = hist[corner]
-        total = sum(counts.values())
-        rounds = list(range(1, ROUND_CAP + 2))
-        axis.step(rounds, [100 * counts.get(r, 0) / total for r in rounds], where="mid",
-                  color=f"C{index}", linewidth=1, label=corner)
+        for setting, kind in SETTINGS.items():
+            counts = record[kind][corner]
+            total = sum(counts.values())
+            axis.step(rounds, [100 * counts.get(r, 0) / total for r in rounds], where="mid",
+                      color=f"C{index}", linewidth=1, linestyle="-" if setting == "rms" else "--",
+                      label=f"{corner}, {SETTING_NAMES[setting]}")
     axis.axvline(55.5, color="0.5", linewidth=0.6, linestyle=":")
     axis.axvline(ROUND_CAP + 0.5, color="0.3", linewidth=0.6)
     axis.set_xlabel("Rounds (65 when the cap stopped the search)", fontsize=7)
     axis.set_ylabel("Share of calibrations (%)", fontsize=7)
     axis.tick_params(labelsize=7)
     axis.legend(fontsize=6)
-    axis.set_title("Calibration rounds of the model, by corner", fontsize=8)
+    axis.set_title("Calibration rounds of the model, by corner and offset setting", fontsize=8)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     footer(figure, source)
     figure.savefig(path, dpi=110)
@@ -471,7 +522,7 @@ def build_blocks(args):
     times = read_decide_sweep(Path(args.decide) / "spec" / "values.csv", leads)
     decide_name = read_text(Path(args.decide) / "name.txt").strip() or "the decide sweep"
     decide_netlist = array_netlist(args.decide)
-    hist, summary = read_calibrations(args.calibrations) if args.calibrations else (None, None)
+    record = read_calibrations(args.calibrations) if args.calibrations else None
     figures = Path(args.figures)
 
     blocks = {}
@@ -497,14 +548,15 @@ def build_blocks(args):
     plot_offsets(runs, figures / "datasheet_offsets.png", args.run_name, netlist)
     plot_decision(times, leads, figures / "datasheet_decision.png", decide_name, decide_netlist)
 
-    if hist:
-        plot_rounds(hist, figures / "datasheet_rounds.png", args.calibrations)
+    if record:
+        plot_rounds(record, figures / "datasheet_rounds.png", f"{args.calibrations} (make calibrations)")
+        header = ["Corner", "Offsets", "Sigma (mV)", "Step (mV)", "Sigma over step", "Calibrations",
+                  "Median rounds", "Most rounds", "Above 55 rounds", "Above 64 rounds", "Code below 3"]
         blocks["calibration"] = (
-            f"From {args.calibrations} (the model). The shares below are counted from its histogram lines.\n\n"
-            + table(["Corner", "Calibrations", "Median rounds", "Most rounds", "Above 55 rounds", "Above 64 rounds"],
-                    calibration_rows(hist))
-            + "\n\nThe record's own summary lines:\n\n```\n" + "\n".join(summary) + "\n```\n\n"
-            + "![Calibration rounds of the model](datasheet_rounds.png)")
+            f"From {args.calibrations} (the model), whose header says:\n\n"
+            + "\n".join(f"> {line}" for line in record["header"][:2]) + "\n\n"
+            + table(header, calibration_rows(record))
+            + "\n\n![Calibration rounds of the model](datasheet_rounds.png)")
     else:
         blocks["calibration"] = "No calibration record was given to this build of the datasheet."
     return blocks

@@ -69,13 +69,42 @@ def test_results_take_each_corner_worst():
 def test_stretch_status_comes_from_the_notes():
     statuses, _ = datasheet.read_report(CASES / "datasheet_report.json")
     assert statuses["decision_time_stretch"] == "missed (stretch)"
+    limits = datasheet.read_limits(LIMITS)
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    rows = {row[0]: row for row in datasheet.results_rows(limits, values, statuses, "extracted array")}
+    assert rows["Decision time, 5 mV lead, stretch"][3:7] == ["", "", "19.19", "missed (stretch)"]
 
 
-def test_row_without_status_fails():
+def test_row_with_values_but_no_status_fails():
     limits = datasheet.read_limits(LIMITS)
     values = datasheet.read_values(CASES / "datasheet_values.csv")
     with pytest.raises(DatasheetError, match="power"):
         datasheet.results_rows(limits, values, {"decision_time": "met", "calibration_code_low": "met"}, "schematic")
+
+
+def test_row_newer_than_the_run_says_so():
+    limits = dict(datasheet.read_limits(LIMITS), trim_step_nominal={"min": 0.75, "max": 1.3, "unit": "mV"})
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    statuses, _ = datasheet.read_report(CASES / "datasheet_report.json")
+    rows = {row[0]: row for row in datasheet.results_rows(limits, values, statuses, "extracted array")}
+    assert rows["Trim step, nominal devices"][1:] == ["at least 0.75, at most 1.3", "mV", "", "", "",
+                                                      "not in this run", ""]
+
+
+def test_status_without_a_limit_fails():
+    limits = datasheet.read_limits(LIMITS)
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    statuses, _ = datasheet.read_report(CASES / "datasheet_report.json")
+    with pytest.raises(DatasheetError, match="extra_row"):
+        datasheet.results_rows(limits, values, dict(statuses, extra_row="met"), "schematic")
+
+
+def test_row_with_two_limits_gives_its_range_in_both_orders():
+    spec = {"min": 0.75, "max": 1.3}
+    assert datasheet.corner_cell([0.85, 1.0], spec) == "0.85 to 1"
+    assert datasheet.corner_cell([1.0, 0.85], spec) == "0.85 to 1"
+    with pytest.raises(DatasheetError):
+        datasheet.worst([1.0], spec)
 
 
 # Trim bench logs
@@ -155,13 +184,22 @@ def test_decide_sweep_garbled_value_fails(tmp_path):
 # Calibration record
 
 def test_round_shares_from_the_histogram():
-    hist, summary = datasheet.read_calibrations(CASES / "datasheet_calibrations.txt")
-    tt = datasheet.rounds_figures(hist["tt"])
+    record = datasheet.read_calibrations(CASES / "datasheet_calibrations.txt")
+    tt = datasheet.rounds_figures(record["hist"]["tt"])
     assert (tt["total"], tt["above_55"], tt["above_64"], tt["most"]) == (10, pytest.approx(0.4), pytest.approx(0.1), 65)
     assert tt["median"] == 20
-    ff_hot = datasheet.rounds_figures(hist["ff_hot"])
-    assert (ff_hot["above_55"], ff_hot["above_64"], ff_hot["median"]) == (pytest.approx(0.2), 0.0, 40)
-    assert len(summary) == 3 and summary[2].startswith("ff_hot")
+    worst = datasheet.rounds_figures(record["hist_worst"]["ff_hot"])
+    assert (worst["above_55"], worst["above_64"], worst["median"]) == (pytest.approx(0.3), pytest.approx(0.3), 45)
+    assert record["share"][("ss_cold", "worst")]["code_below_3"] == 0.1
+    assert record["header"][1] == "Second header line."
+
+
+def test_calibration_rows_keep_settings_apart():
+    rows = datasheet.calibration_rows(datasheet.read_calibrations(CASES / "datasheet_calibrations.txt"))
+    assert rows[0] == ["tt", "RMS of the samples", "1.786", "0.94", "1.9", "10", "20", "65",
+                       "40.00 %", "10.00 %", "0.00 %"]
+    assert rows[5] == ["ff_hot", "worst sample", "2.908", "1.1", "2.64", "10", "45", "65",
+                       "30.00 %", "30.00 %", "20.00 %"]
 
 
 @pytest.mark.parametrize("edit", [
@@ -169,6 +207,11 @@ def test_round_shares_from_the_histogram():
     lambda text: text.replace("hist tt 56 3", "hist tt 56"),
     lambda text: text.replace("hist tt 56 3", "hist tt 20 3"),
     lambda text: text.replace("hist tt 56 3", "hist tt 66 3"),
+    lambda text: text.replace("hist_worst ss_cold", "hist_worst ss"),
+    lambda text: text.replace("share tt worst 2.503 0.900 2.78 0.5000", "share tt worst 2.503 0.900 2.78 0.2500"),
+    lambda text: text.replace("share ff_hot rms 2.136 1.090 1.96 0.2000 0.0000 0.0000", "share ff_hot rms 2.136"),
+    lambda text: text.replace("share ss_cold rms", "share ss_cold mean"),
+    lambda text: text.replace("noise tt 0.1601", "nosie tt 0.1601"),
     lambda text: "\n".join(line for line in text.splitlines() if "ss_cold" not in line),
 ])
 def test_garbled_record_fails(tmp_path, edit):
@@ -226,7 +269,8 @@ def test_whole_datasheet(tmp_path):
     assert "PLACEHOLDER" not in text and "Hand prose." in text
     assert "| Decision time, 5 mV lead | at most 20 | ns | 13.36 | 10.5 | 19.19 | met | extracted array |" in text
     assert "| 5 | 7.40 / 0.65 / 0.80 | 7.40 / 0.65 / 0.80 |" in text
-    assert "| tt | 10 | 20 | 65 | 40.00 % | 10.00 % |" in text
+    assert "| tt | RMS of the samples | 1.786 | 0.94 | 1.9 | 10 | 20 | 65 | 40.00 % | 10.00 % | 0.00 % |" in text
+    assert "> Second header line." in text
     assert "from test sweep (nominal devices, schematic)" in text
     for name in ("datasheet_offsets.png", "datasheet_decision.png", "datasheet_rounds.png"):
         assert (tmp_path / name).stat().st_size > 1000

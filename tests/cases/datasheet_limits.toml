@@ -21,3 +21,10 @@ name = "model_agreement"
 figure = "trim.model_error_mv"
 max = 1.0
 unit = "mV"
+
+[[spec]]
+name = "decision_time_stretch"
+figure = "decide.decision_ns"
+max = 10
+unit = "ns"
+stretch = true
