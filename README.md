@@ -74,11 +74,16 @@ specification row held there (doc/records/crossings.txt).
 | `make layout` | Draws wta_array with Magic into build/layout/wta_array.gds |
 | `make layout-png` | Remakes doc/wta_array.png from that GDS |
 | `make crossings` | Runs every bench at the corner crossings outside CI (trim and calibrate on two mismatch samples) and keeps the result in doc/records/crossings.txt |
+| `make seqbench`, `make reset` | Runs the sequencer's self-checking testbench around the model, or its reset test, in Icarus |
+| `make flow` | Runs the stock OpenROAD flow on the sequencer (sky130_fd_sc_hd, slow and fast libraries) and prints its violations and worst slacks |
+| `make calibrations` | Runs 5000 model calibrations a corner at the offset sigma and trim step of a sign-off run's trim bench and keeps the record in doc/records/calibrations.txt |
+| `make datasheet` | Remakes the tables and plots of doc/datasheet.md from a sign-off run, a decide sweep over the lead and the calibration record |
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
 ngspice 45 with XSPICE d_cosim, xschem, Magic, netgen, KLayout (with its Python
-module in `$PYTHON_EXE`), Verilator, Icarus Verilog and the SKY130 PDK under
-`$PDK_ROOT`. Python packages (numpy, scipy, pytest) come from
+module in `$PYTHON_EXE`), Verilator, Icarus Verilog, OpenROAD and Yosys with the
+OpenROAD flow scripts under `$FLOW_HOME`, and the SKY130 PDK under
+`$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) come from
 requirements.txt. `signoff run` ends with its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything failing stands on
 signoff/pending, which every run prints.
@@ -90,9 +95,10 @@ signoff/pending, which every run prints.
 | cells/ | xschem leaf cells: wta_row, bias_mirror, trim_dac, cal_switch, slicer |
 | spice/ | wta_array and dapsel_core, hand-written SPICE |
 | layout/ | Magic Tcl script of wta_array and the script that draws its picture |
-| rtl/ | dapsel_sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks and the bench fixture |
+| rtl/ | dapsel_sequencer, its d_cosim wrapper and the real-number model dapsel_model |
+| benches/ | ngspice decks, the bench fixture and the SystemVerilog testbenches |
+| flow/ | the script, configuration and constraints of the OpenROAD flow |
 | dapsel/ | Python measurements and the trim bench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, design review, sequencer description, failure notes |
+| doc/ | datasheet, design notes, design review, sequencer description, records, failure notes |
 | tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
