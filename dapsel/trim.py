@@ -5,13 +5,16 @@ import os
 import statistics
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from dapsel import model
 from dapsel import rounds as round_rule
 from dapsel.frames import figures as frame_figures, judge_frame
 from dapsel.ngspice import Session, SimulationError
+from dapsel.waves import crossings
 
 ROWS = 8
 BITS = 5
@@ -144,6 +147,28 @@ def fit_tau(time_s, winner, others, release_s, split_top=TAU_SPLIT_TOP):
     return 1 / slope, time_s[trough]
 
 
+def split_at(time_s, winner, others, at_s):
+    """Mean of the losers' outs less the winner's out at one moment, interpolated."""
+    time_s = check_waveform(time_s, "time")
+    winner = check_waveform(winner, "winner out")
+    others = np.array([check_waveform(other, "loser out") for other in others])
+    if others.ndim != 2 or others.shape[1] != time_s.size or winner.size != time_s.size:
+        raise ValueError("waveforms differ in length")
+    if not time_s[0] <= at_s <= time_s[-1]:
+        raise ValueError(f"{at_s:g} s is outside the record")
+    return float(np.interp(at_s, time_s, others.mean(axis=0) - winner))
+
+
+@dataclass(frozen=True)
+class Regeneration:
+    """Regeneration frame, times from release."""
+    tau_s: float
+    fall_s: float
+    decision_s: float
+    swing_v: float
+    trough_split_v: float
+
+
 def decision_bandwidth(fall_s, tau_s):
     """Noise bandwidth of the decision window.
 
@@ -263,7 +288,8 @@ class Bench:
     def __init__(self, folder, header, netlists, root, vdd, name="trim"):
         self.vdd = vdd
         self.frames = 0
-        deck = Path(folder) / f"{name}.sp"
+        self.folder = Path(folder)
+        deck = self.folder / f"{name}.sp"
         write_deck(deck, header, netlists, root)
         self.spice = Session(Path(folder) / "ngspice.log")
         self.log = open(Path(folder) / "searches.log", "w")
@@ -338,15 +364,22 @@ class Bench:
     def regeneration(self, lead):
         inputs = [VCAL + lead] + [VCAL] * (ROWS - 1)
         time_s, waves = self.frame(inputs, [MID_CODE] * ROWS, step_ns=TAU_STEP_NS)
-        if not self.judge(time_s, waves, 0).correct:
+        judged = self.judge(time_s, waves, 0)
+        if not judged.correct or judged.decision_s is None:
             return None
-        release = time_s[int(np.argmax(waves["preset_b"] > self.vdd / 2))]
+        release = crossings(time_s, waves["preset_b"], self.vdd / 2, +1)[0]
         outs = [waves[f"out{row}"] for row in range(ROWS)]
         fit = fit_tau(time_s, outs[0], outs[1:], release)
         if fit is None:
             return None
         tau, trough = fit
-        return tau, trough - release
+        return Regeneration(
+            tau_s=tau,
+            fall_s=trough - release,
+            decision_s=judged.decision_s,
+            swing_v=split_at(time_s, outs[0], outs[1:], release + judged.decision_s),
+            trough_split_v=split_at(time_s, outs[0], outs[1:], trough),
+        )
 
     def calibration(self):
         def pattern_at(codes):
@@ -441,7 +474,7 @@ def run(bench, report):
     regeneration = None
     if offsets[0] is not None:
         regeneration = bench.regeneration(offsets[0] + TAU_LEAD)
-    tau, fall = regeneration if regeneration else (None, None)
+    tau, fall = (regeneration.tau_s, regeneration.fall_s) if regeneration else (None, None)
     report.maybe("tau_ns", None if tau is None else tau * 1e9,
                  "the split between winner and losers did not grow in the regeneration frame")
     if fall is not None:
@@ -511,6 +544,48 @@ def run(bench, report):
     detectability = None if trimmed is None or block is None else trimmed + 3 * block
     report.maybe("detectability_mv", None if detectability is None else detectability * mv,
                  "a row has no lead after trim, or the noise has no estimate")
+
+    model_agreement(report, bench.folder, offsets, lsb, regeneration, block, detectability)
+
+
+def model_agreement(report, folder, offsets, lsb, regeneration, block, detectability):
+    """The model's detectability with its parameters from this run, and its error against the transistors'."""
+    mv, ns = 1e3, 1e9
+    names = ("model_detectability_mv", "model_error_mv")
+    if any(value is None for value in [*offsets, lsb, regeneration, block]):
+        for name in names:
+            report.maybe(name, None, "a model parameter has no figure in this run")
+        return
+
+    frame = model.RegenerationFrame(
+        lead_mv=(offsets[0] + TAU_LEAD) * mv,
+        fall_ns=regeneration.fall_s * ns,
+        tau_ns=regeneration.tau_s * ns,
+        decision_ns=regeneration.decision_s * ns,
+        swing_mv=regeneration.swing_v * mv,
+    )
+    try:
+        parameters = model.parameters([offset * mv for offset in offsets], lsb * mv, frame, block * mv)
+        path = Path(folder) / model.PARAMETER_FILE
+        parameters.write(path)
+        trimmed = model.run_trim(folder, path)
+    except (model.ModelError, ValueError) as error:
+        reason = " ".join(str(error).split())
+        for name in names:
+            report.maybe(name, None, f"the model did not run: {reason}")
+        return
+
+    report.figure("model_swing_mv", parameters.swing_mv, 1)
+    report.figure("model_gain", parameters.gain)
+    report.figure("trough_split_mv", regeneration.trough_split_v * mv)
+    report.figure("model_rounds", trimmed.rounds, 0)
+    for row, code in enumerate(trimmed.codes):
+        report.figure(f"model_code_row{row}", code, 0)
+    report.maybe("model_lead_max_mv", trimmed.worst_lead_mv(), "a row has no lead after trim in the model")
+    value = model.detectability(trimmed, parameters.noise_mv)
+    report.maybe("model_detectability_mv", value, "a row has no lead after trim in the model")
+    error = None if value is None or detectability is None else abs(value - detectability * mv)
+    report.maybe("model_error_mv", error, "the model or the transistors have no detectability")
 
 
 def signoff_environment():

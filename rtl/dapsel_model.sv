@@ -37,35 +37,67 @@ module dapsel_model #(
   int     winner;
   integer seed = SEED;
 
+  // A bench clears draw to name the highest row even inside the noise, as the
+  // noiseless transient of the trim bench does when it measures leads.
+  bit     draw = 1'b1;
+
   // parameter file
+  // Every name must appear exactly once, so a file with one row given twice and another
+  // missing is refused instead of leaving that row at zero.
+  localparam int VALUES = 2 * ROWS + 6;
+
+  function automatic int slot(input string name);
+    int row;
+    if ($sscanf(name, "offset_row%d_mv", row) == 1 && row >= 0 && row < ROWS
+        && name == $sformatf("offset_row%0d_mv", row))
+      return row;
+    if ($sscanf(name, "step_row%d_mv", row) == 1 && row >= 0 && row < ROWS
+        && name == $sformatf("step_row%0d_mv", row))
+      return ROWS + row;
+    if (name == "fall_ns") return 2 * ROWS;
+    if (name == "tau_ns") return 2 * ROWS + 1;
+    if (name == "swing_mv") return 2 * ROWS + 2;
+    if (name == "gain") return 2 * ROWS + 3;
+    if (name == "noise_mv") return 2 * ROWS + 4;
+    if (name == "hold_ns") return 2 * ROWS + 5;
+    return -1;
+  endfunction
+
   function automatic void load(input string path);
     int    file;
     int    count;
-    int    row;
+    int    index;
     string name;
     real   value;
-    int    seen;
+    real   values [VALUES];
+    bit    given [VALUES];
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model parameters %s cannot be read", path);
-    seen = 0;
     while (!$feof(file)) begin
       count = $fscanf(file, "%s %f\n", name, value);
       if (count == -1) break;
-      if (count != 2) $fatal(1, "model parameters %s: unreadable line after %0d values", path, seen);
-      if ($sscanf(name, "offset_row%d_mv", row) == 1 && row >= 0 && row < ROWS) offset_mv[row] = value;
-      else if ($sscanf(name, "step_row%d_mv", row) == 1 && row >= 0 && row < ROWS) step_mv[row] = value;
-      else if (name == "fall_ns") fall_ns = value;
-      else if (name == "tau_ns") tau_ns = value;
-      else if (name == "swing_mv") swing_mv = value;
-      else if (name == "gain") gain = value;
-      else if (name == "noise_mv") noise_mv = value;
-      else if (name == "hold_ns") hold_ns = value;
-      else $fatal(1, "model parameters %s: unknown name %s", path, name);
-      seen++;
+      if (count != 2) $fatal(1, "model parameters %s: unreadable line after %s", path, name);
+      index = slot(name);
+      if (index < 0) $fatal(1, "model parameters %s: unknown name %s", path, name);
+      if (given[index]) $fatal(1, "model parameters %s: %s given twice", path, name);
+      given[index] = 1'b1;
+      values[index] = value;
     end
     $fclose(file);
-    if (seen != 2 * ROWS + 6) $fatal(1, "model parameters %s: %0d values, not %0d", path, seen, 2 * ROWS + 6);
+    foreach (given[index])
+      if (!given[index]) $fatal(1, "model parameters %s: value %0d of %0d missing", path, index, VALUES);
+
+    for (int row = 0; row < ROWS; row++) begin
+      offset_mv[row] = values[row];
+      step_mv[row] = values[ROWS + row];
+    end
+    fall_ns = values[2 * ROWS];
+    tau_ns = values[2 * ROWS + 1];
+    swing_mv = values[2 * ROWS + 2];
+    gain = values[2 * ROWS + 3];
+    noise_mv = values[2 * ROWS + 4];
+    hold_ns = values[2 * ROWS + 5];
     if (tau_ns <= 0 || fall_ns < 0 || swing_mv <= 0 || gain <= 0 || noise_mv <= 0 || hold_ns <= 0)
       $fatal(1, "model parameters %s: a time, the swing, the gain or the noise is not positive", path);
   endfunction
@@ -99,7 +131,7 @@ module dapsel_model #(
     for (int row = 0; row < ROWS; row++) if (row != winner && level_v[row] > second) second = level_v[row];
     lead_mv = 1e3 * (top - second);
 
-    if (lead_mv < noise_mv) begin
+    if (draw && lead_mv < noise_mv) begin
       count = 0;
       for (int row = 0; row < ROWS; row++) if (1e3 * (top - level_v[row]) < noise_mv) near[count++] = row;
       winner = near[$unsigned($random(seed)) % count];

@@ -140,3 +140,17 @@ ngspice's devices make no noise in a transient, so noise is an estimate from
 block's own input-referred noise with the source resistors noiseless
 (noise_block_uv) and with the 10 kOhm sources (noise_source_uv). Three times
 the first enters the detectability.
+
+## Model
+
+dapsel_model is a real-number model of the core for the sequencer's bench and
+for the calibration records. Each row's level is its input plus its offset
+plus (code - 16) times its step, the highest level wins, and the winner's
+win rises after fall + tau ln(swing / (gain max(lead, noise))). The trim bench
+takes every parameter from its own figures in the same run, runs the model's
+calibration and leads after trim in Icarus, and prints model_error_mv, the
+difference of the model's detectability from the transistors'. At tt it was
+0.100 and 0.500 mV on samples 1 and 2 (`signoff sim signoff/dapsel.toml trim
+--corner tt --samples 2`, extracted array). The model notes (doc/model.md)
+give the equations, where each parameter comes from, what the model leaves
+out, and the calibration records of `make calibrations`.
