@@ -79,7 +79,9 @@ that says why.
    winner's out. An exponential is fitted to it from the losers' trough to a
    split of 100 mV. The split is not a pure exponential (on one sample at tt
    the local time constant went from 2.7 to 4.0 ns across the window), so
-   ``tau_ns`` is an average over that window.
+   ``tau_ns`` is an average over that window. The same frame gives the
+   winner's decision time and the split at that moment, which set the
+   model's swing and gain.
 4. Calibration, inputs tied to vcal by cal and every code at 16. Each round
    is one frame. When exactly one win is high at the end of the frame, that
    row's code drops by one (saturating at 0) and the row is marked. Any other
@@ -102,6 +104,12 @@ that says why.
 7. Noise estimate, described below.
 8. ``detectability_mv`` is the largest lead after trim, over every row and
    both common modes, plus three times ``noise_block_uv``.
+9. The model's own trim run. The bench writes the model's parameters from
+   the figures above into ``model.txt`` in its run folder, runs the
+   sequencer around dapsel_model in Icarus (calibration, then the leads
+   after trim at both common modes to 0.05 mV), and prints the model's
+   detectability and its difference from the transistors'. The model notes
+   (doc/model.md) describe the extraction.
 
 The brackets after trim are centred on the other rows' leads rather than
 predicted from the codes and the measured step. On the first DAC, whose
@@ -168,14 +176,24 @@ noise_bandwidth_mhz     MHz    Upper end of the noise band
 noise_block_uv          uV     Block's own input-referred noise (estimate)
 noise_source_uv         uV     The same with the source resistors (estimate)
 detectability_mv        mV     Largest lead after trim plus 3 times noise_block_uv
+trough_split_mv         mV     Split at the trough in the regeneration frame
+model_swing_mv          mV     Split when the winner's win crosses vdd/2, the model's swing
+model_gain                     The model's gain, which gives the frame's own decision time
+model_rounds                   The model's rounds, 65 when the cap stopped the search
+model_code_rowN                Row N's code after the model's search
+model_lead_max_mv       mV     The model's largest lead after trim, both common modes
+model_detectability_mv  mV     The same plus 3 times noise_block_uv
+model_error_mv          mV     Model detectability less the transistors', absolute
 frames                         Transient frames simulated in the run
 cpu_s                   s      CPU time of the run
 ======================  =====  ====================================================
 
 The bench exits non-zero when ngspice reports an error, a transient stops
 short, or a waveform is empty or not finite. A row without a lead is not a
-failed simulation, so it only leaves its figures out. The model's agreement
-(``model_error_mv``) is not printed yet.
+failed simulation, so it only leaves its figures out. When a model
+parameter has no figure, Icarus is missing, the model fails to compile or
+stops with $fatal, or its output has a line that cannot be read, the model's
+figures are printed as not printed, with the reason.
 
 Runs
 ----

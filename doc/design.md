@@ -149,8 +149,8 @@ plus (code - 16) times its step, the highest level wins, and the winner's
 win rises after fall + tau ln(swing / (gain max(lead, noise))). The trim bench
 takes every parameter from its own figures in the same run, runs the model's
 calibration and leads after trim in Icarus, and prints model_error_mv, the
-difference of the model's detectability from the transistors'. At tt it was
-0.100 and 0.500 mV on samples 1 and 2 (`signoff sim signoff/dapsel.toml trim
---corner tt --samples 2`, extracted array). The model notes (doc/model.md)
+difference of the model's detectability from the transistors'. On samples 1
+and 2 it was 0.10 to 0.63 mV over tt, ss_cold and ff_hot (`signoff sim
+signoff/dapsel.toml trim --corner C --samples 2`, extracted array). The model notes (doc/model.md)
 give the equations, where each parameter comes from, what the model leaves
 out, and the calibration records of `make calibrations`.

@@ -90,16 +90,23 @@ times noise_mv, the same definition as the transistors'. model_error_mv is
 the absolute difference of the two, and the specification holds it to 1 mV
 at every corner and sample.
 
-| Run | Sample | Transistors, mV | Model, mV | model_error_mv | Rounds, transistors and model |
+| Corner | Sample | Transistors, mV | Model, mV | model_error_mv | Rounds, transistors and model |
 |---|---|---|---|---|---|
-| model-tt | tt 1 | 1.284 | 1.384 | 0.100 | 46, 49 |
-| model-tt | tt 2 | 1.801 | 1.301 | 0.500 | 21, 26 |
+| tt | 1 | 1.284 | 1.384 | 0.100 | 46, 49 |
+| tt | 2 | 1.801 | 1.301 | 0.500 | 21, 26 |
+| ss_cold | 1 | 1.689 | 1.064 | 0.625 | 47, 48 |
+| ss_cold | 2 | 1.616 | 1.291 | 0.325 | 20, 22 |
+| ff_hot | 1 | 1.578 | 1.428 | 0.150 | 45, 46 |
+| ff_hot | 2 | 1.819 | 1.394 | 0.425 | 23, 31 |
 
-The run is `signoff sim signoff/dapsel.toml trim --corner tt --samples 2
---out build/signoff/model-tt` on the extracted array. Before that run, the
-same model was replayed in Python on the trim figures of the .ci/run of
-commit 2449d0a (15 runs, three corners), which gave errors from 0.03 to
-0.73 mV, the largest at ss_cold sample 2.
+The runs are `signoff sim signoff/dapsel.toml trim --corner C --samples 2
+--out build/signoff/model-C` for each corner C, on the extracted array.
+Before them, the same model was replayed in Python without the draw on the
+trim figures of the .ci/run of commit 2449d0a (15 runs, three corners),
+which gave errors from 0.03 to 0.73 mV, the largest at ss_cold sample 2. On
+that sample the draw changed the model's search (22 rounds, against 25
+without the draw, and three codes one higher), and the error came to 0.33 mV
+instead of 0.73 mV.
 
 Most of the error is the trim step. Row 0's step from 16 to 15 serves every
 row, but that step is the DAC's major carry and carries the units' mismatch,
@@ -169,4 +176,6 @@ bias mirror with eight units instead of sixteen. The same 5 uA then sets
 twice the unit current. With nominal devices at tt, lsb_mv was 1.000 mV on
 the design (`signoff sim signoff/dapsel.toml trim --corner tt --samples 0
 --out build/signoff/model-nominal`) and 1.900 mV with the patch applied to a
-copy (the same command in that copy, after `make sch`).
+copy (the same command in that copy, after `make sch`). With nominal devices
+the step was 0.85 mV at ss_cold and 1.10 mV at ff_hot (the nominal runs
+inside model-ss_cold and model-ff_hot).
