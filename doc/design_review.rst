@@ -57,8 +57,10 @@ the pending list that CI prints.
      - Costs margin
      - Untrimmed offset sigma held near 1.5 mV, rounds budgeted as the
        worst of five seeds.
-     - The trim bench prints the untrimmed offsets. Pending: the make target
-       of thousands of model calibrations, with the model.
+     - The trim bench prints the untrimmed offsets. ``make calibrations``
+       runs 5000 model calibrations a corner at each corner's measured sigma
+       and step and records the shares above 55 and 64 rounds and below
+       code 3 (doc/records/calibrations.txt).
    * - DR5
      - About 250 frames of about 3 s each put one trim run over 12 minutes
        and CI past its time on 2 cores.
@@ -150,7 +152,9 @@ the pending list that CI prints.
        list). The sequencer's testbench has an equal-offsets case (the
        model's lead inside the noise) and rounds with two winners and with
        none that it drives itself (row sequencer_bench). flow_hold_slack
-       with the 0.62 ns minimum input delay on win.
+       with the 0.62 ns minimum input delay on win. tests/test_model.py
+       checks the model's decision time against its equation, with the
+       noise floor inside it.
    * - LR4
      - Extraction and resizing re-draw the mismatch of every fixed seed. At
        an untrimmed sigma of 2.7 trim steps the worst of five seeds misses
@@ -160,12 +164,17 @@ the pending list that CI prints.
        every corner. Decision time is not bought with load area.
      - The trim bench's offset_sigma_mv and lsb_mv at every corner. The
        2.0 target is missed on some samples (margin_offset_step on the
-       pending list). Pending: the model's calibration sweep at each
-       corner's measured sigma and step, with the model.
+       pending list). The model's calibration sweep (``make
+       calibrations``) at each corner's RMS sigma and mean step and at the
+       worst sample's ratio, with its record.
    * - LR5
      - Every model figure comes from the trim bench, so the circuit fault
        that must move a model figure had no short row to aim at.
      - Blocks CI or a required fault
      - A project row on the trim bench at tt alone with nominal devices holds
        a model figure, and that fault aims at it.
-     - Pending, with the model and its fault.
+     - The project row trim_step_nominal (row 0's trim step, tt, nominal
+       devices, one trim run) and the planted fault dac_diode_half (the
+       DAC diode of the bias mirror drawn with half its units), which
+       doubles the step. The rerun time and the whole CI time are kept
+       with the landing's closing record.
