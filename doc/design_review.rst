@@ -109,7 +109,9 @@ the pending list that CI prints.
      - The project rows two_spot (twospot bench, nominal devices, every
        corner), two_spot_mismatch (untrimmed, five samples, a listed miss)
        and two_spot_trimmed (the same case after the trim bench's search,
-       five samples at every corner). The 0.1 V margin of the trough over
+       five samples, printed at every corner and judged at tt), which is
+       out of reach with the current-sink trim (failure note on two-spot
+       frames after trim). The 0.1 V margin of the trough over
        the slicer threshold at ss_cold is missed (two_spot_margin).
    * - LR1
      - Straight out tracks on one metal sit in a line, so a gate stub from
