@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from dapsel import rounds as round_rule
+
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENCER = ROOT / "rtl" / "dapsel_sequencer.sv"
 MODEL = ROOT / "rtl" / "dapsel_model.sv"
@@ -52,6 +54,26 @@ def messages(text: str) -> list[str]:
             and "$finish called" not in line]
 
 
+CASE_END = re.compile(r"(\w[\w ]*): done ([01]), all_won ([01]), rounds (\d+), codes ((?:\d+ ){7}\d+)")
+
+
+def capped_figure_failures(lines: list[str]) -> list[str]:
+    """The calibrate figure rule on the capped case's end state: a search stopped by the cap
+    with a row that never won must give the calibrate bench's rounds figure of 65."""
+    ends = [CASE_END.fullmatch(line.strip()) for line in lines if line.startswith("capped:")]
+    if len(ends) != 1 or ends[0] is None:
+        raise ValueError(f"the capped case printed {len(ends)} readable end lines, not one")
+    end = ends[0]
+    codes = [int(code) for code in end.group(5).split()]
+    try:
+        figures = round_rule.calibrate_figures(codes, int(end.group(4)), end.group(3) == "1", end.group(2) == "1")
+    except ValueError as error:
+        return [f"FAIL capped: the calibrate figure rule refuses the end state: {error}"]
+    if figures["rounds"] != round_rule.ROUNDS_CAPPED:
+        return [f"FAIL capped: the calibrate figure is {figures['rounds']} rounds, not {round_rule.ROUNDS_CAPPED}"]
+    return []
+
+
 def simulate(name: str, work: Path, sequencer: Path = SEQUENCER,
              model_parameters: Path = MODEL_PARAMETERS) -> tuple[int, list[str]]:
     bench = BENCHES[name]
@@ -78,7 +100,11 @@ def simulate(name: str, work: Path, sequencer: Path = SEQUENCER,
     if run.returncode != 0:
         raise RuntimeError(f"vvp exited with {run.returncode}: {(run.stdout + run.stderr).strip()[-400:]}")
 
-    return read_figure(run.stdout, bench.figure), messages(run.stdout)
+    value, lines = read_figure(run.stdout, bench.figure), messages(run.stdout)
+    if name == "seqbench":
+        extra = capped_figure_failures(lines)
+        value, lines = value + len(extra), lines + extra
+    return value, lines
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -27,8 +27,9 @@ the pending list that CI prints.
        code_max stays as a guard against a wrong-direction handicap.
      - Unit test of the calibrate figure code (tests/test_rounds.py), and
        the capped case of the sequencer's testbench (seqbench), whose model
-       offsets need more than 64 rounds: all_won low, rounds 64, codes kept
-       (row sequencer_bench).
+       offsets need more than 64 rounds: all_won low, rounds 64, codes kept,
+       and the calibrate figure rule gives 65 on that end state (row
+       sequencer_bench).
    * - DR2
      - The edge out tracks carry 3 to 9 fF more than the inner ones, so the
        edge rows lose by 1.3 to 4 mV and the 1 mV lead fails after layout.

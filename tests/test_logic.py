@@ -49,6 +49,37 @@ def test_read_figure_rejects(text):
         logic.read_figure(text, "failures")
 
 
+# the calibrate figure rule on the capped case
+
+CAPPED = "capped: done 1, all_won 0, rounds 64, codes 6 7 9 8 9 16 8 9"
+
+
+def test_capped_case_gives_65():
+    assert logic.capped_figure_failures(["typical: done 1, all_won 1, rounds 20, codes 1 2 3 4 5 6 7 8", CAPPED]) == []
+
+
+@pytest.mark.parametrize(
+    "line, reason",
+    [("capped: done 1, all_won 1, rounds 64, codes 6 7 9 8 9 16 8 9", "is 64 rounds"),
+     ("capped: done 0, all_won 0, rounds 64, codes 6 7 9 8 9 16 8 9", "did not finish"),
+     ("capped: done 1, all_won 0, rounds 63, codes 6 7 9 8 9 16 8 9", "after 63 rounds")],
+    ids=["all_won_high", "not_done", "short_of_cap"],
+)
+def test_capped_case_other_figures_fail(line, reason):
+    failures = logic.capped_figure_failures([line])
+    assert len(failures) == 1 and failures[0].startswith("FAIL capped") and reason in failures[0]
+
+
+@pytest.mark.parametrize(
+    "lines",
+    [[], ["capped: done 1, all_won 0, rounds 64, codes 6 7 9"], [CAPPED, CAPPED]],
+    ids=["missing", "garbled", "twice"],
+)
+def test_capped_case_unreadable_fails(lines):
+    with pytest.raises(ValueError):
+        logic.capped_figure_failures(lines)
+
+
 # the benches on the design and on copies with a deliberate bug
 
 def test_seqbench_passes_on_the_design(tmp_path):

@@ -78,13 +78,13 @@ The value 65 keeps a failed search from passing the rounds row of the specificat
 
 ### Self-checking testbench
 
-benches/seqbench.sv places the sequencer around dapsel_model, with every input of the model tied to vcal. The bench keeps its own expected state from the round rule above (codes, won, rounds, cal, done and all_won), updates it from the win word at each sampling edge, and compares every output 100 ns after each rising edge and 1 ns after rst_n falls. At each release it also works out from the model's offsets, steps and the expected codes which rows the model may name. That is the highest row, or any row within the model's noise of the highest one, because the model breaks such ties at random. Every failed check prints a line that starts with FAIL and names the case and the frame, every case prints its end state, and the last line is `failures = N`.
+benches/seqbench.sv places the sequencer around dapsel_model, with every input of the model tied to vcal. The bench keeps its own expected state from the round rule above (codes, won, rounds, cal, done and all_won), updates it from the win word at each sampling edge, and compares every output 100 ns after each rising edge and 1 ns after rst_n falls. At each release it also works out from the model's offsets, steps and the expected codes which rows the model may name. That is the highest row, or any row within the model's noise of the highest one, because the model breaks such ties at random. Every failed check prints a line that starts with FAIL and names the case and the frame, every case prints its end state, and the last line is `failures = N`. dapsel.logic then puts the capped case's printed end state through the calibrate bench's figure rule (dapsel/rounds.py), which must give 65 rounds because all_won is low. A different figure, or an end state that the rule refuses, adds one FAIL line to the count, and a missing or unreadable end line fails the bench.
 
 | Case | Model offsets | Checked at the end, beside every round |
 |---|---|---|
 | typical | The parameter file, with start held high over four edges | One search only, every row won |
 | equal | 0 on every row, so every lead is inside the noise | 8 rounds, every code 15 |
-| capped | Row 5 at -80 mV, the rest from the file | 64 rounds, all_won low, row 5 at 16, 64 handicaps on the other rows, codes held for three frames after done |
+| capped | Row 5 at -80 mV, the rest from the file | 64 rounds, all_won low, row 5 at 16, 64 handicaps on the other rows, codes held for three frames after done, and 65 rounds from the calibrate figure rule |
 | saturation | Row 2 at +40 mV, the rest at 0 | 64 rounds, all_won low, row 2 held at 0 for the last 48 rounds |
 | none and two | The bench drives win itself: 00, 05, 01, FF, 00, 02, 04, 08, 10, 20, 40, 81, 80 | 13 rounds, every code 15 |
 | restart | The file, with a new start taken in round 6 | The new search begins at 16 with rounds at 0, then every row wins |
