@@ -80,7 +80,9 @@ runs of the drawn sizes gave 13.31 ns and two_spot_trimmed 0.929 (tt sample
 
 None of them moved the failing frame, and every one of them would put the
 extracted decision time at ff_hot over the specification's 20 ns (the
-smallest by about 1.9 ns). All three were withdrawn.
+smallest by about 1.9 ns). All three were withdrawn. Each has a record of its change, runs and figures
+("Two-spot after trim, attempt 1" to "attempt 3" in the records), which the
+row's out-of-reach entry names.
 
 ## Status
 Out of reach with the current-sink trim that the specification sets, and
