@@ -185,6 +185,17 @@ def array_netlist(run):
     return "extracted array" if first and "extracted" in first[0] else "schematic"
 
 
+# Rows whose figure is not a simulation of the array: what made it instead.
+SOURCES = {
+    "model_agreement": "model against the {netlist}",
+    "sequencer_bench": "RTL and model, Icarus",
+    "sequencer_reset": "RTL, Icarus",
+    "flow_violations": "gate netlist, OpenROAD flow (slow and fast)",
+    "flow_setup_slack": "gate netlist, OpenROAD flow (slow and fast)",
+    "flow_hold_slack": "gate netlist, OpenROAD flow (slow and fast)",
+}
+
+
 def results_rows(limits, values, statuses, netlist):
     rows = []
     for name, spec in limits.items():
@@ -195,7 +206,7 @@ def results_rows(limits, values, statuses, netlist):
                  for corner in CORNERS}
         rows.append([LABELS.get(name, spec.get("about", name)), limit_text(spec), spec.get("unit", ""),
                      cells["tt"], cells["ss_cold"], cells["ff_hot"], statuses.get(name, "not in this run"),
-                     netlist if mine else ""])
+                     SOURCES.get(name, "{netlist}").format(netlist=netlist) if mine else ""])
     unknown = sorted(set(statuses) - set(limits))
     if unknown:
         raise DatasheetError(f"the run has rows that the configuration lacks: {', '.join(unknown)}")
@@ -218,10 +229,16 @@ def read_trim_log(path):
 
 
 def read_trim_runs(run):
-    """Trim bench figures by corner, then by sample."""
+    """Trim bench figures by corner, then by sample.
+
+    A folder named by a corner alone is a run with nominal devices (the trim
+    step row at tt); the tables give the mismatch samples, so it is left out.
+    """
     runs = {corner: {} for corner in CORNERS}
     folder = Path(run) / "spec" / "trim"
     for log in sorted(folder.glob("*/command.log")):
+        if log.parent.name in runs:
+            continue
         match = re.fullmatch(r"(\w+?)_sample_(\d+)", log.parent.name)
         if not match or match.group(1) not in runs:
             raise DatasheetError(f"{log.parent} names no corner and sample")

@@ -66,6 +66,20 @@ def test_results_take_each_corner_worst():
     assert verdict == "OPEN"
 
 
+def test_rows_not_simulated_on_the_array_name_their_own_source():
+    limits = {"sequencer_bench": {"max": 0}, "flow_hold_slack": {"min": 0, "unit": "ns"},
+              "model_agreement": {"max": 1, "unit": "mV"}, "power": {"max": 0.4, "unit": "mW"}}
+    values = [{"row": name, "where": "tt", "value": value, "unit": "", "netlist": "schematic"}
+              for name, value in (("sequencer_bench", 0.0), ("flow_hold_slack", 0.15),
+                                  ("model_agreement", 0.5), ("power", 0.39))]
+    statuses = {name: "met" for name in limits}
+    rows = {row[0]: row[-1] for row in datasheet.results_rows(limits, values, statuses, "extracted array")}
+    assert rows == {"Sequencer bench, failed checks": "RTL and model, Icarus",
+                    "Flow hold slack": "gate netlist, OpenROAD flow (slow and fast)",
+                    "Model detectability against the transistors": "model against the extracted array",
+                    "Power with the reference current, 1 MHz": "extracted array"}
+
+
 def test_stretch_status_comes_from_the_notes():
     statuses, _ = datasheet.read_report(CASES / "datasheet_report.json")
     assert statuses["decision_time_stretch"] == "missed (stretch)"
@@ -149,6 +163,22 @@ def test_missing_trim_corner_fails(tmp_path):
     shutil.rmtree(run / "spec" / "trim" / "ss_cold_sample_1")
     shutil.rmtree(run / "spec" / "trim" / "ss_cold_sample_2")
     with pytest.raises(DatasheetError, match="ss_cold"):
+        datasheet.read_trim_runs(run)
+
+
+def test_nominal_trim_run_is_left_out_of_the_sample_tables(tmp_path):
+    run, _ = run_folder(tmp_path)
+    nominal = run / "spec" / "trim" / "tt"
+    nominal.mkdir()
+    (nominal / "command.log").write_text("trim_step_mv = 1.0\n")
+    runs = datasheet.read_trim_runs(run)
+    assert sorted(runs["tt"]) == [1, 2]
+
+
+def test_trim_folder_of_no_corner_fails(tmp_path):
+    run, _ = run_folder(tmp_path)
+    shutil.copytree(run / "spec" / "trim" / "tt_sample_1", run / "spec" / "trim" / "warm_sample_1")
+    with pytest.raises(DatasheetError, match="names no corner"):
         datasheet.read_trim_runs(run)
 
 

@@ -20,15 +20,15 @@ sequencer at start-up, takes out the rows' offsets.
 ## Results
 
 The figures below come from `signoff run signoff/dapsel.toml` and `signoff run
-signoff/wta_array.toml` inside `.ci/run` on a clean clone of 2026-12-24.
+signoff/wta_array.toml` inside `.ci/run` on a clean clone of commit 32e998c.
 wta_array is drawn (layout/wta_array.tcl, doc/layout.md), and every bench
 simulates its extraction (capacitance only). The other four blocks
 (bias_mirror, trim_dac, cal_switch, slicer) stay schematic with estimated
 wiring, which is why signoff labels every row "on the schematic". The last
-column says which netlist each figure comes from. Rows marked "not measured"
-belong to parts that are not built (the model, the sequencer's bench, reset
-test and flow), and they stand on signoff/pending with the rest of the open
-work.
+column says what each figure comes from: the extracted array, the real-number
+model against it, the sequencer's RTL in Icarus, or the gate netlist of the
+OpenROAD flow. Every row of the specification is measured; what is open stands
+on signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Range | Status | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -39,20 +39,21 @@ work.
 | Calibration rounds, sequencer in the loop | at most 64 | 32 | | ss_cold sample 5 | 15 to 32 | met | extracted array |
 | Lowest code left | at least 1 | 9 | | tt sample 5 | 9 to 13 | met | extracted array |
 | Highest code left | at most 30 | 15 | | tt sample 1 | 15 to 15 | met | extracted array |
-| Detectability after trim (least winning lead plus 3 sigma of the .noise estimate) | at most 3 | 1.82 | mV | ff_hot sample 2 | 1.13 to 1.82 | met | extracted array |
-| Detectability, stretch | at most 1.5 | 1.82 | mV | ff_hot sample 2 | 1.13 to 1.82 | missed (stretch) | extracted array |
-| Model detectability against the transistors | at most 1 | | mV | | | not measured | |
+| Detectability after trim (least winning lead plus 3 sigma of the .noise estimate) | at most 3 | 1.82 | mV | ff_hot sample 2 | 1.12 to 1.82 | met | extracted array |
+| Detectability, stretch | at most 1.5 | 1.82 | mV | ff_hot sample 2 | 1.12 to 1.82 | missed (stretch) | extracted array |
+| Model detectability against the transistors | at most 1 | 0.625 | mV | ss_cold sample 1 | 0.05 to 0.625 | met | model against the extracted array |
 | Decision time, 5 mV lead | at most 20 | 19.19 | ns | ff_hot vcm=1.0 | 10.50 to 19.19 | met | extracted array |
 | Decision time, stretch | at most 10 | 19.19 | ns | ff_hot vcm=1.0 | 10.50 to 19.19 | missed (stretch) | extracted array |
 | Power with the reference current, 1 MHz | at most 0.4 | 0.391 | mW | tt | | met | extracted array |
-| Sequencer bench, failed checks | at most 0 | | | | | not measured | |
-| Reset test, unknown outputs | at most 0 | | | | | not measured | |
-| Flow violations | at most 0 | | | | | not measured | |
-| Flow setup slack | at least 0 | | ns | | | not measured | |
-| Flow hold slack | at least 0 | | ns | | | not measured | |
+| Sequencer bench, failed checks | at most 0 | 0 | | no corner | | met | RTL and model, Icarus |
+| Reset test, unknown outputs | at most 0 | 0 | | no corner | | met | RTL, Icarus |
+| Flow violations | at most 0 | 0 | | slow and fast | | met | gate netlist, OpenROAD flow |
+| Flow setup slack | at least 0 | 97.32 | ns | slow | | met | gate netlist, OpenROAD flow |
+| Flow hold slack | at least 0 | 0.15 | ns | fast | | met | gate netlist, OpenROAD flow |
 | Two-spot, nominal devices (project row) | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
 | Two-spot, untrimmed mismatch (project row) | at least 1 | 0.889 | | tt sample 1 | 0.889 to 1 | missed, listed | extracted array |
-| Two-spot after trim (project row) | at least 1 | 0.929 | | tt and ff_hot sample 4 | 0.929 to 1 | missed, listed | extracted array |
+| Two-spot after trim (project row) | at least 1 | 0.929 | | tt sample 4 | 0.929 to 1 | out of reach, listed | extracted array |
+| Trim step, nominal devices (project row) | 0.75 to 1.3 | 1 | mV | tt | | met | extracted array |
 | wta_array: spread of the eight rows' least winning leads, nominal devices | at most 0.5 | 0.15 | mV | ss_cold | 0.05 to 0.15 | met | extracted array |
 | wta_array: spread of the extracted out[7:0] capacitance (goal) | at most 0.5 | 0.173 | fF | | | met | extracted array |
 | wta_array: spread of the extracted g[7:0] capacitance (goal) | at most 0.5 | 0.001 | fF | | | met | extracted array |

@@ -109,11 +109,13 @@ extraction of its drawn layout, while bias_mirror, trim_dac, cal_switch and
 slicer are their schematics with estimated wiring. Note that signoff itself
 prints every one of these rows as "on the schematic", because four of the
 five analog blocks are still schematics, so the column is read from the
-run's own wta_array netlist instead. Rows that say "not measured" belong to
-parts that the run did not contain (see Open items).
+run's own wta_array netlist instead. The sequencer bench, the reset test and
+the flow have no process corner, so their figure stands in the tt column; the
+flow's slacks are the worst over its slow and fast libraries. Every row of
+the specification was measured in this run.
 
 <!-- BEGIN generated results: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Worst value at each corner from .ci/run of commit 2449d0a (verdict SIGNOFF OPEN).
+Worst value at each corner from the .ci/run of commit 32e998c (verdict SIGNOFF OPEN).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -124,20 +126,21 @@ Worst value at each corner from .ci/run of commit 2449d0a (verdict SIGNOFF OPEN)
 | Calibration rounds, sequencer in the loop | at most 64 |  | 30 | 32 | 31 | met | extracted array |
 | Lowest code left | at least 1 |  | 9 | 9 | 9 | met | extracted array |
 | Highest code left | at most 30 |  | 15 | 15 | 15 | met | extracted array |
-| Detectability after trim | at most 3 | mV | 1.802 | 1.691 | 1.82 | met | extracted array |
-| Detectability after trim, stretch | at most 1.5 | mV | 1.802 | 1.691 | 1.82 | missed (stretch) | extracted array |
-| Model detectability against the transistors | at most 1 | mV |  |  |  | not measured |  |
+| Detectability after trim | at most 3 | mV | 1.801 | 1.689 | 1.819 | met | extracted array |
+| Detectability after trim, stretch | at most 1.5 | mV | 1.801 | 1.689 | 1.819 | missed (stretch) | extracted array |
+| Model detectability against the transistors | at most 1 | mV | 0.5 | 0.625 | 0.425 | met | model against the extracted array |
 | Decision time, 5 mV lead | at most 20 | ns | 13.36 | 10.51 | 19.19 | met | extracted array |
 | Decision time, 5 mV lead, stretch | at most 10 | ns | 13.36 | 10.51 | 19.19 | missed (stretch) | extracted array |
 | Power with the reference current, 1 MHz | at most 0.4 | mW | 0.3911 |  |  | met | extracted array |
-| Sequencer bench, failed checks | at most 0 |  |  |  |  | not measured |  |
-| Reset test, unknown outputs | at most 0 |  |  |  |  | not measured |  |
-| Flow violations | at most 0 |  |  |  |  | not measured |  |
-| Flow setup slack | at least 0 | ns |  |  |  | not measured |  |
-| Flow hold slack | at least 0 | ns |  |  |  | not measured |  |
+| Sequencer bench, failed checks | at most 0 |  | 0 |  |  | met | RTL and model, Icarus |
+| Reset test, unknown outputs | at most 0 |  | 0 |  |  | met | RTL, Icarus |
+| Flow violations | at most 0 |  | 0 |  |  | met | gate netlist, OpenROAD flow (slow and fast) |
+| Flow setup slack | at least 0 | ns | 97.32 |  |  | met | gate netlist, OpenROAD flow (slow and fast) |
+| Flow hold slack | at least 0 | ns | 0.15 |  |  | met | gate netlist, OpenROAD flow (slow and fast) |
 | Two-spot, nominal devices | at least 1 |  | 1 | 1 | 1 | met | extracted array |
 | Two-spot, untrimmed mismatch | at least 1 |  | 0.8889 |  |  | missed, pending | extracted array |
 | Two-spot after trim | at least 1 |  | 0.929 |  |  | missed, pending | extracted array |
+| Trim step, nominal devices | at least 0.75, at most 1.3 | mV | 1 |  |  | met | extracted array |
 <!-- END generated results -->
 
 The detectability is the largest least winning lead after trim, over all
@@ -163,7 +166,7 @@ Each cell gives the offset before trim, then the leads after trim at 1.0 V
 and 1.29 V, in mV.
 
 <!-- BEGIN generated offsets: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-**tt** (extracted array, .ci/run of commit 2449d0a)
+**tt** (extracted array, the .ci/run of commit 32e998c)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
@@ -176,7 +179,7 @@ and 1.29 V, in mV.
 | 6 | -0.20 / 0.36 / 0.36 | 1.10 / -0.31 / -0.31 | 3.60 / 0.79 / 0.79 | 4.75 / 0.38 / 0.47 | -0.05 / 0.19 / 0.14 |
 | 7 | 0.95 / 0.11 / 0.11 | 0.30 / 1.18 / 1.12 | 2.75 / 0.35 / 0.40 | 1.70 / 0.95 / 1.00 | 0.10 / 0.28 / 0.23 |
 
-**ss_cold** (extracted array, .ci/run of commit 2449d0a)
+**ss_cold** (extracted array, the .ci/run of commit 32e998c)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
@@ -189,7 +192,7 @@ and 1.29 V, in mV.
 | 6 | -0.25 / 0.55 / 0.60 | 1.10 / -0.09 / -0.09 | 3.15 / 0.64 / 0.69 | 3.85 / 0.33 / 0.38 | 0.10 / 0.31 / 0.26 |
 | 7 | 0.40 / 0.30 / 0.30 | 0.40 / 0.17 / 0.17 | 2.50 / 0.38 / 0.47 | 1.60 / -0.17 / -0.12 | 0.20 / 0.46 / 0.46 |
 
-**ff_hot** (extracted array, .ci/run of commit 2449d0a)
+**ff_hot** (extracted array, the .ci/run of commit 32e998c)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
@@ -207,7 +210,7 @@ The trim bench also gives the figures that set calibration. Their meaning is
 given in the trim bench notes (Trim bench, Figures).
 
 <!-- BEGIN generated trim: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Range over the samples of every corner, trim bench of .ci/run of commit 2449d0a (extracted array).
+Range over the samples of every corner, trim bench of the .ci/run of commit 32e998c (extracted array).
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -215,16 +218,16 @@ Range over the samples of every corner, trim bench of .ci/run of commit 2449d0a 
 | Largest untrimmed offset | mV | 3.6 to 7.4 | 2.7 to 6.25 | 4.1 to 8.65 |
 | Trim step, input-referred | mV | 0.85 to 1 | 0.75 to 0.85 | 0.95 to 1.15 |
 | Regeneration time constant | ns | 2.727 to 4.072 | 2.156 to 3.178 | 4.017 to 6.115 |
-| Common fall, release to trough | ns | 3.8 to 4.1 | 4.3 to 4.6 | 3.45 to 3.85 |
+| Common fall, release to trough | ns | 3.839 to 4.147 | 4.388 to 4.638 | 3.478 to 3.89 |
 | Rounds of the search |  | 18 to 46 | 20 to 47 | 18 to 45 |
 | Lowest code left |  | 7 to 12 | 7 to 12 | 7 to 12 |
 | Highest code left |  | 15 | 15 | 15 |
 | Largest lead after trim, 1.0 V | mV | 0.65 to 1.35 | 0.7 to 1.175 | 0.95 to 1.325 |
 | Largest lead after trim, 1.29 V | mV | 0.775 to 1.35 | 0.7 to 1.275 | 0.95 to 1.375 |
-| Block noise, input-referred (estimate) | uV | 150.2 to 173.8 | 130.7 to 148 | 147.2 to 173.8 |
-| Noise with the 10 kOhm sources (estimate) | uV | 194.7 to 224.3 | 174 to 196.3 | 188.6 to 222.7 |
-| Noise bandwidth | MHz | 46.3 to 60.6 | 51.2 to 64.5 | 35.2 to 49 |
-| Detectability | mV | 1.226 to 1.802 | 1.126 to 1.691 | 1.441 to 1.82 |
+| Block noise, input-referred (estimate) | uV | 149.9 to 173.4 | 130.5 to 147 | 147 to 173.6 |
+| Noise with the 10 kOhm sources (estimate) | uV | 194.3 to 223.8 | 173.7 to 195 | 188.4 to 222.4 |
+| Noise bandwidth | MHz | 46.1 to 60.3 | 51 to 63.8 | 35.1 to 48.8 |
+| Detectability | mV | 1.225 to 1.801 | 1.124 to 1.689 | 1.441 to 1.819 |
 <!-- END generated trim -->
 
 ## Decision time against lead
@@ -237,7 +240,7 @@ each lead, and each point is the slowest of its nine frames.
 ![Decision time against lead](datasheet_decision.png)
 
 <!-- BEGIN generated decision: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Decision time in ns from the decide sweep of commit d33d1cd (nominal devices, extracted array).
+Decision time in ns from the decide sweep of commit 32e998c (nominal devices, extracted array).
 
 | Lead (mV) | tt, 1.00 V | tt, 1.29 V | ss_cold, 1.00 V | ss_cold, 1.29 V | ff_hot, 1.00 V | ff_hot, 1.29 V |
 |---|---|---|---|---|---|---|
@@ -288,16 +291,16 @@ described in the model notes (Real-number model).
 From doc/records/calibrations.txt (the model), whose header says:
 
 > Generated by make calibrations (dapsel/calibrations.py around benches/model_calibrations.sv in Icarus),
-> from the trim bench figures of the .ci/run of commit 2449d0a (extracted array, samples 1 to 5).
+> from the trim bench figures of the .ci/run of commit 32e998c (extracted array, samples 1 to 5).
 
 | Corner | Offsets | Sigma (mV) | Step (mV) | Sigma over step | Calibrations | Median rounds | Most rounds | Above 55 rounds | Above 64 rounds | Code below 3 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | RMS of the samples | 1.786 | 0.94 | 1.9 | 5000 | 25 | 60 | 0.28 % | 0.00 % | 0.00 % |
-| tt | worst sample | 2.503 | 0.9 | 2.78 | 5000 | 35 | 65 | 5.58 % | 1.86 % | 1.72 % |
+| tt | worst sample | 2.503 | 0.9 | 2.78 | 5000 | 35 | 65 | 5.68 % | 1.80 % | 1.74 % |
 | ss_cold | RMS of the samples | 1.475 | 0.81 | 1.82 | 5000 | 24 | 63 | 0.10 % | 0.00 % | 0.00 % |
-| ss_cold | worst sample | 2.141 | 0.8 | 2.68 | 5000 | 34 | 65 | 3.86 % | 0.80 % | 1.00 % |
-| ff_hot | RMS of the samples | 2.136 | 1.09 | 1.96 | 5000 | 26 | 65 | 0.32 % | 0.02 % | 0.00 % |
-| ff_hot | worst sample | 2.908 | 1.1 | 2.64 | 5000 | 34 | 65 | 4.30 % | 1.04 % | 1.24 % |
+| ss_cold | worst sample | 2.141 | 0.8 | 2.68 | 5000 | 34 | 65 | 3.90 % | 0.70 % | 1.08 % |
+| ff_hot | RMS of the samples | 2.136 | 1.09 | 1.96 | 5000 | 26 | 65 | 0.34 % | 0.02 % | 0.00 % |
+| ff_hot | worst sample | 2.908 | 1.1 | 2.64 | 5000 | 34 | 65 | 4.34 % | 1.06 % | 1.32 % |
 
 ![Calibration rounds of the model](datasheet_rounds.png)
 <!-- END generated calibration -->
@@ -308,7 +311,7 @@ wta_array is drawn by a Magic Tcl script as ten slices at an 18.6 um pitch,
 the eight rows with a dummy slice at each end, and measures 189.8 x 60.5 um.
 The out tracks run on metal 3 between grounded shields, and every out net
 crosses the same shields and tracks, so the rows see equal capacitance. In
-the .ci/run of commit 2449d0a, `signoff run signoff/wta_array.toml` ended
+the .ci/run of commit 32e998c, `signoff run signoff/wta_array.toml` ended
 SIGNOFF PASS with no DRC error (the KLayout deck and Magic's full rules) and
 an LVS match. The other blocks are not drawn yet. The layout notes (wta_array
 layout) give the slice, the tracks and the ports.
@@ -324,13 +327,12 @@ metal 1 blue, poly red, diffusion green and the n-well pale green.
 These are the gaps in the run that the results table comes from. The pending
 list in signoff/pending keeps every open row with its reason.
 
-- Rows marked "not measured" belonged to parts that the run did not yet
-  contain: the model's agreement with the transistors, the sequencer's
-  self-checking bench, its Icarus reset test and its OpenROAD flow. A
-  sign-off run of a tree that has them fills these rows in when the
-  datasheet is made again.
-- With mismatch, the two-spot case loses a frame on some untrimmed samples,
-  and on one sample after trim.
+- With mismatch, the two-spot case loses a frame on four of five untrimmed
+  samples (best 0.889), and after trim on one sample at tt (0.929). The
+  trimmed case is out of reach with the current-sink trim: the fixed trim
+  current is worth only about 40 % of its weight when two bright rows carry
+  four times their current, and three attempts with larger loads left the
+  failing frame where it was (failure note, Two-spot frames after trim).
 - Neither stretch goal (detectability of 1.5 mV, decision time of 10 ns) is
   met at any corner.
 - Only wta_array is drawn. The other analog blocks are simulated from their
@@ -349,5 +351,5 @@ CALIBRATIONS leaves the calibration section saying that no record was given.
 For example
 
 ```
-make datasheet DATASHEET_RUN=path/to/build/signoff/dapsel RUN_NAME=".ci/run of commit 2449d0a"
+make datasheet DATASHEET_RUN=path/to/build/signoff/dapsel RUN_NAME="the .ci/run of commit 32e998c"
 ```

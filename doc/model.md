@@ -94,25 +94,36 @@ at every corner and sample.
 |---|---|---|---|---|---|
 | tt | 1 | 1.284 | 1.384 | 0.100 | 46, 49 |
 | tt | 2 | 1.801 | 1.301 | 0.500 | 21, 26 |
+| tt | 3 | 1.416 | 1.591 | 0.175 | 18, 19 |
+| tt | 4 | 1.670 | 1.620 | 0.050 | 21, 22 |
+| tt | 5 | 1.225 | 1.400 | 0.175 | 30, 30 |
 | ss_cold | 1 | 1.689 | 1.064 | 0.625 | 47, 48 |
 | ss_cold | 2 | 1.616 | 1.291 | 0.325 | 20, 22 |
+| ss_cold | 3 | 1.124 | 1.224 | 0.100 | 20, 21 |
+| ss_cold | 4 | 1.516 | 1.291 | 0.225 | 21, 23 |
+| ss_cold | 5 | 1.169 | 1.294 | 0.125 | 30, 28 |
 | ff_hot | 1 | 1.578 | 1.428 | 0.150 | 45, 46 |
 | ff_hot | 2 | 1.819 | 1.394 | 0.425 | 23, 31 |
+| ff_hot | 3 | 1.472 | 1.772 | 0.300 | 18, 18 |
+| ff_hot | 4 | 1.646 | 1.871 | 0.225 | 22, 21 |
+| ff_hot | 5 | 1.441 | 1.691 | 0.250 | 30, 30 |
 
-The runs are `signoff sim signoff/dapsel.toml trim --corner C --samples 2
---out build/signoff/model-C` for each corner C, on the extracted array.
-Before them, the same model was replayed in Python without the draw on the
-trim figures of the .ci/run of commit 2449d0a (15 runs, three corners),
-which gave errors from 0.03 to 0.73 mV, the largest at ss_cold sample 2. On
-that sample the draw changed the model's search (22 rounds, against 25
-without the draw, and three codes one higher), and the error came to 0.33 mV
-instead of 0.73 mV.
+The figures are the trim bench's in the .ci/run of commit 32e998c, on the
+extracted array, five mismatch samples at each corner; the errors run from
+0.05 to 0.625 mV, the largest at ss_cold sample 1. The same run's trim bench
+with nominal devices at tt gave 0.545 mV for the transistors and 0.595 mV
+for the model (error 0.05 mV). Before that, the same
+model was replayed in Python without the draw on the trim figures of the
+.ci/run of commit 2449d0a (15 runs, three corners), which gave errors from
+0.03 to 0.73 mV, the largest at ss_cold sample 2. On that sample the draw
+changed the model's search (22 rounds, against 25 without the draw, and three
+codes one higher), and the error came to 0.33 mV instead of 0.73 mV.
 
 Most of the error is the trim step. Row 0's step from 16 to 15 serves every
 row, but that step is the DAC's major carry and carries the units' mismatch,
 so another row's step can differ by a few tenths of a mV, as lsb_mv does
 from sample to sample (0.85 to 1.00 mV at tt in the .ci/run of commit
-2449d0a). The model then
+32e998c). The model then
 trims that row to a different place than the transistors do. In tt sample 2
 the transistors left one row needing 1.35 mV, where the model's worst row
 needed 0.85 mV.
@@ -148,16 +159,16 @@ offset_sigma_mv is the spread of the untrimmed leads, which we take as the
 spread of the offsets. The timing parameters play no part in rounds and are
 placeholders that keep every decision within a few ns.
 
-From the figures of the .ci/run of commit 2449d0a:
+From the figures of the .ci/run of commit 32e998c (calibration record):
 
 | Corner | Setting | Sigma, mV | Step, mV | Sigma over step | Above 55 rounds | Above 64 rounds | Code below 3 |
 |---|---|---|---|---|---|---|---|
 | tt | rms | 1.786 | 0.940 | 1.90 | 0.28 % | 0 | 0 |
-| tt | worst | 2.503 | 0.900 | 2.78 | 5.6 % | 1.9 % | 1.7 % |
+| tt | worst | 2.503 | 0.900 | 2.78 | 5.7 % | 1.8 % | 1.7 % |
 | ss_cold | rms | 1.475 | 0.810 | 1.82 | 0.10 % | 0 | 0 |
-| ss_cold | worst | 2.141 | 0.800 | 2.68 | 3.9 % | 0.80 % | 1.0 % |
-| ff_hot | rms | 2.136 | 1.090 | 1.96 | 0.32 % | 0.02 % | 0 |
-| ff_hot | worst | 2.908 | 1.100 | 2.64 | 4.3 % | 1.0 % | 1.2 % |
+| ss_cold | worst | 2.141 | 0.800 | 2.68 | 3.9 % | 0.70 % | 1.1 % |
+| ff_hot | rms | 2.136 | 1.090 | 1.96 | 0.34 % | 0.02 % | 0 |
+| ff_hot | worst | 2.908 | 1.100 | 2.64 | 4.3 % | 1.1 % | 1.3 % |
 
 At the rms settings the search almost never passes 55 rounds. At the worst
 sample's ratio (2.6 to 2.8, against the 2.0 target) about one calibration in

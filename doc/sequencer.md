@@ -122,10 +122,10 @@ dapsel.flow reads the figures from the flow's own output. violations is the deta
 
 | Figure | Value | Where | Run |
 |---|---|---|---|
-| seqbench.failures | 0 | | `signoff sim signoff/dapsel.toml seqbench` |
-| reset.unknown_outputs | 0 | | `signoff sim signoff/dapsel.toml reset` |
-| flow.violations | 0 | | `signoff sim signoff/dapsel.toml flow` |
+| seqbench.failures | 0 | | seqbench in the .ci/run of commit 32e998c |
+| reset.unknown_outputs | 0 | | reset in the .ci/run of commit 32e998c |
+| flow.violations | 0 | | flow in the .ci/run of commit 32e998c |
 | flow.setup_slack_ns | 97.32 ns | slow, g_row[7].code[4] to trim[39] | the same flow run |
 | flow.hold_slack_ns | 0.15 ns | fast, start_sampled to start_last | the same flow run |
 
-The same flow run placed 558 cells (60 flip-flops) in a die of 11978 um2, and after its repairs every win input is buffered by a delay cell (clkdlybuf4s15_1). The planted logic fault (tests/faults/code_wraps_at_zero.patch) lets a code wrap from 0 to 31. On a patched copy of the project, `signoff sim signoff/dapsel.toml seqbench` printed `failures = 50`, 49 of them in the saturation case and one at the first check of the next case.
+The same flow run placed 558 cells (60 flip-flops) in a die of 11978 um2, and after its repairs every win input is buffered by a delay cell (clkdlybuf4s15_1). The planted logic fault (tests/faults/code_wraps_at_zero.patch) lets a code wrap from 0 to 31. On a patched copy of the project, `signoff sim signoff/dapsel.toml seqbench` printed `failures = 50`, 49 of them in the saturation case and one at the first check of the next case. In the .ci/run of commit 32e998c, signoff's faults check caught it with the same 50.
