@@ -58,6 +58,14 @@ on signoff/pending.
 | wta_array: spread of the extracted out[7:0] capacitance (goal) | at most 0.5 | 0.173 | fF | | | met | extracted array |
 | wta_array: spread of the extracted g[7:0] capacitance (goal) | at most 0.5 | 0.001 | fF | | | met | extracted array |
 
+signoff/dapsel.toml ends SIGNOFF OPEN: two_spot_mismatch and two_spot_trimmed
+stand on signoff/pending, the second recorded as out of reach by the records
+of its three attempts, and all three planted faults are caught (dac3_on_out4
+by staircase_tt, dac_diode_half by trim_step_nominal at 1.9 mV,
+code_wraps_at_zero by the sequencer bench with 50 failed checks). The
+.ci/run of commit 31f8ce8, which adds those records, gave the same figure in
+every row and the same verdicts.
+
 signoff/wta_array.toml ends SIGNOFF PASS: zero DRC errors (KLayout deck and
 Magic's full rules), LVS match (136 devices, 21 ports), and both planted
 faults caught by LVS. The trim bench prints every row's offset before trim
