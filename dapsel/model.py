@@ -17,7 +17,7 @@ TRIM_VCM = ("1.00", "1.29")
 NOISE_SIGMAS = 3
 
 # The decide bench's lower hold figure, at ff, -40 C, 1.98 V on the extracted
-# array (make crossings, doc/records/crossings.txt). The model's win falls this
+# array (make crossings, corner-crossing record). The model's win falls this
 # long after preset_b.
 HOLD_NS = 0.62
 

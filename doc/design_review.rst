@@ -61,7 +61,7 @@ the pending list that CI prints.
      - The trim bench prints the untrimmed offsets. ``make calibrations``
        runs 5000 model calibrations a corner at each corner's measured sigma
        and step and records the shares above 55 and 64 rounds and below
-       code 3 (doc/records/calibrations.txt).
+       code 3 (calibration record).
    * - DR5
      - About 250 frames of about 3 s each put one trim run over 12 minutes
        and CI past its time on 2 cores.

@@ -109,7 +109,7 @@ that says why.
    sequencer around dapsel_model in Icarus (calibration, then the leads
    after trim at both common modes to 0.05 mV), and prints the model's
    detectability and its difference from the transistors'. The model notes
-   (doc/model.md) describe the extraction.
+   (Real-number model) describe the extraction.
 
 The brackets after trim are centred on the other rows' leads rather than
 predicted from the codes and the measured step. On the first DAC, whose
@@ -198,8 +198,8 @@ figures are printed as not printed, with the reason.
 Runs
 ----
 
-These are the runs of ``signoff run signoff/dapsel.toml`` in ``.ci/run`` of
-2026-12-24, on the extracted array, five mismatch samples at each corner
+These are the runs of ``signoff run signoff/dapsel.toml`` in the ``.ci/run``
+of commit 31f8ce8, on the extracted array, five mismatch samples at each corner
 (seeds 1 to 5). Values are the range over the samples.
 
 =====================  ================  ================  ================
@@ -213,21 +213,22 @@ rounds                 18 to 46          20 to 47          18 to 45
 code_min               7 to 12           7 to 12           7 to 12
 lead_1v00_max_mv       0.65 to 1.35      0.70 to 1.18      0.95 to 1.32
 lead_1v29_max_mv       0.78 to 1.35      0.70 to 1.27      0.95 to 1.38
-noise_block_uv         150 to 174        131 to 148        147 to 174
-noise_source_uv        195 to 224        174 to 196        189 to 223
-detectability_mv       1.23 to 1.80      1.13 to 1.69      1.44 to 1.82
+noise_block_uv         150 to 173        130 to 147        147 to 174
+noise_source_uv        194 to 224        174 to 195        188 to 222
+detectability_mv       1.23 to 1.80      1.12 to 1.69      1.44 to 1.82
 two_spot_fraction      0.929 to 1        1 to 1            0.929 to 1
 frames                 175 to 203        175 to 204        175 to 202
-cpu_s                  281 to 354        237 to 333        242 to 303
+cpu_s                  212 to 250        203 to 247        204 to 242
 =====================  ================  ================  ================
 
 Every sample meets the 3 mV limit, and none meets the 1.5 mV stretch goal at
 ff_hot. The untrimmed offset sigma is above the 1.5 mV we budgeted, because
-the loads were made small for the decision time. That costs rounds (up to 42
+the loads were made small for the decision time. That costs rounds (up to 47
 of 64) but not detectability. The block's noise estimate is 1.3 to 1.7 times
 its 0.10 mV budget.
 
-The two-spot frames came after that run. With nominal devices at tt
+When the two-spot frames were first added, before they ran in CI, the
+following runs were made. With nominal devices at tt
 (``signoff sim signoff/dapsel.toml trim --corner tt --samples 0``) all 14
 were won by the brighter row, with the dimmer bright row dipping to 1.000 V,
 in 165 frames and 139 s of CPU. Every other figure of that run equals the
@@ -276,7 +277,7 @@ frames                         Transient frames simulated in the run
 cpu_s                   s      CPU time of the run
 ======================  =====  ====================================================
 
-On the extracted array (``signoff run signoff/wta_array.toml`` in ``.ci/run``
-of 2026-12-24) the spread of the least winning leads was 0.05 to 0.15 mV over
+On the extracted array (``signoff run signoff/wta_array.toml`` in the
+``.ci/run`` of commit 31f8ce8) the spread of the least winning leads was 0.05 to 0.15 mV over
 tt, ss_cold and ff_hot. The out nets read 59.35 to 59.52 fF (spread 0.173
 fF) and every g 2.58 fF (spread 0.001 fF).

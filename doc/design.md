@@ -149,8 +149,9 @@ plus (code - 16) times its step, the highest level wins, and the winner's
 win rises after fall + tau ln(swing / (gain max(lead, noise))). The trim bench
 takes every parameter from its own figures in the same run, runs the model's
 calibration and leads after trim in Icarus, and prints model_error_mv, the
-difference of the model's detectability from the transistors'. On samples 1
-and 2 it was 0.10 to 0.63 mV over tt, ss_cold and ff_hot (`signoff sim
-signoff/dapsel.toml trim --corner C --samples 2`, extracted array). The model notes (doc/model.md)
-give the equations, where each parameter comes from, what the model leaves
-out, and the calibration records of `make calibrations`.
+difference of the model's detectability from the transistors'. In the
+.ci/run of commit 31f8ce8 it was 0.05 to 0.625 mV over the five samples of
+tt, ss_cold and ff_hot on the extracted array, against the 1 mV limit. The
+model notes (Real-number model) give the equations, where each parameter
+comes from, what the model leaves out, and the calibration records of `make
+calibrations`.

@@ -101,7 +101,7 @@ place of the schematic, the decide bench at ff_hot gave 20.27 ns at vcm = 1.0 V
 and 19.99 ns at 1.29 V (`signoff sim` of decide at ff_hot, no mismatch, with
 wta_array listed as an extracted cell), against the specification's 20 ns.
 That was with the first slicer. With the smaller slicer of the margin work
-the sign-off run in the README gives 19.19 ns at ff_hot, vcm = 1.0 V.
+the .ci/run of commit 31f8ce8 gives 19.19 ns at ff_hot, vcm = 1.0 V.
 
 ## Building and checking
 
