@@ -3,7 +3,9 @@
 A frame is correct when the expected row's win is high at the sampling edge
 and no other win crosses vdd/2 anywhere in the frame. Every worst figure is
 taken over every frame's own measure, so a frame whose measure is missing
-voids that figure instead of dropping out of it.
+voids that figure instead of dropping out of it. The twospot bench writes a
+second record, with its inputs and a spare slicer on a ramp, from which the
+losing bright row's trough is held against the slicer threshold.
 """
 
 import argparse
@@ -18,6 +20,8 @@ from dapsel.waves import RecordError, crossings, read_wrdata, value_at
 ROWS = 8
 RECORD_NAMES = (["clk", "preset_b"] + [f"win{i}" for i in range(ROWS)]
                 + [f"out{i}" for i in range(ROWS)])
+TROUGH_RECORD = "twospot.txt"
+TROUGH_NAMES = [f"src{i}" for i in range(ROWS)] + ["threshold_in", "threshold_win"]
 
 
 @dataclass
@@ -29,6 +33,8 @@ class Frame:
     winner_low_v: float | None
     hold_s: float | None
     why: str = ""
+    release_s: float | None = None
+    sample_s: float | None = None
 
 
 def check_waves(time, waves, names):
@@ -99,7 +105,7 @@ def judge_frame(time, waves, vdd, start, end, expected, sample=None):
     falls = falls[(falls > sample) & (falls < sample + period / 2)]
     hold = float(falls[0] - sample) if falls.size and ends_high else None
 
-    return Frame(expected, not why, decision, lowest_loser, winner_low, hold, ", ".join(why))
+    return Frame(expected, not why, decision, lowest_loser, winner_low, hold, ", ".join(why), release, sample)
 
 
 def judge(time, waves, vdd, period, expected):
@@ -127,6 +133,49 @@ def figures(frames):
     return result
 
 
+# Two-spot trough against the slicer threshold
+
+def slicer_threshold(time, ramp, win):
+    """The ramp's value where the slicer's output meets it, or None unless they meet exactly once."""
+    time, ramp, win = (np.asarray(values, dtype=float) for values in (time, ramp, win))
+    check_waves(time, {"ramp": ramp, "win": win}, ["ramp", "win"])
+    if np.any(np.diff(ramp) < 0):
+        raise RecordError("the threshold ramp falls")
+    gap = win - ramp
+    falls = crossings(time, gap, 0.0, -1)
+    if falls.size != 1 or crossings(time, gap, 0.0, +1).size:
+        return None
+    return value_at(time, ramp, falls[0])
+
+
+def losing_bright_row(inputs, expected):
+    """The loser with the highest input, or None when two losers share it."""
+    losers = sorted((value, row) for row, value in enumerate(inputs) if row != expected)
+    if len(losers) < 2 or losers[-1][0] == losers[-2][0]:
+        return None
+    return losers[-1][1]
+
+
+def bright_trough(frame, time, waves, input_time, inputs):
+    """Lowest out of the losing bright row from release to the sampling moment, or None."""
+    if frame.release_s is None or frame.sample_s is None:
+        return None
+    levels = [value_at(input_time, inputs[f"src{row}"], frame.release_s) for row in range(ROWS)]
+    row = losing_bright_row(levels, frame.expected)
+    if row is None:
+        return None
+    inside = (time >= frame.release_s) & (time <= frame.sample_s)
+    return float(waves[f"out{row}"][inside].min())
+
+
+def trough_figures(frames, time, waves, input_time, inputs):
+    check_waves(np.asarray(input_time, dtype=float), inputs, TROUGH_NAMES)
+    trough = worst([bright_trough(f, time, waves, input_time, inputs) for f in frames], min)
+    threshold = slicer_threshold(input_time, inputs["threshold_in"], inputs["threshold_win"])
+    margin = None if trough is None or threshold is None else trough - threshold
+    return {"bright_trough_v": trough, "vm_v": threshold, "trough_margin_v": margin}
+
+
 def expected_rows(text, count):
     if text == "rotate":
         return [k % ROWS for k in range(count)]
@@ -150,14 +199,22 @@ def main(argv=None):
     if time[-1] < args.frames * args.period:
         raise RecordError(f"record ends at {time[-1]:g} s, before frame {args.frames}")
     frames = judge(time, waves, vdd, args.period, expected_rows(args.expect, args.frames))
+    summary = figures(frames)
+
+    # Only the twospot deck writes the second record, so the other frame
+    # benches print exactly the figures they always did.
+    trough_path = os.path.join(folder, TROUGH_RECORD)
+    if os.path.exists(trough_path):
+        input_time, inputs = read_wrdata(trough_path, TROUGH_NAMES)
+        summary.update(trough_figures(frames, time, waves, input_time, inputs))
 
     for k, frame in enumerate(frames):
         state = "ok" if frame.correct else "WRONG " + frame.why
         decision = "none" if frame.decision_s is None else f"{frame.decision_s * 1e9:.2f} ns"
         print(f"frame {k} row {frame.expected}: {state}, decision {decision}")
-    for name, value in figures(frames).items():
+    for name, value in summary.items():
         if value is None:
-            print(f"{name} void: a frame has no measure")
+            print(f"{name} void: a measure is missing")
         else:
             print(f"{name} = {value:.6g}")
     return 0
