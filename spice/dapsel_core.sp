@@ -41,4 +41,12 @@ Xslicer7 vdd vss out7 win7 slicer
 Cwire_vbdac vbdac vss 40f
 Cwire_cal cal vss 30f
 Cwire_vcal vcal vss 30f
+Cwire_out0 out0 vss 13f
+Cwire_out1 out1 vss 13f
+Cwire_out2 out2 vss 13f
+Cwire_out3 out3 vss 13f
+Cwire_out4 out4 vss 13f
+Cwire_out5 out5 vss 13f
+Cwire_out6 out6 vss 13f
+Cwire_out7 out7 vss 13f
 .ends dapsel_core

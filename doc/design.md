@@ -155,3 +155,33 @@ tt, ss_cold and ff_hot on the extracted array, against the 1 mV limit. The
 model notes (Real-number model) give the equations, where each parameter
 comes from, what the model leaves out, and the calibration records of `make
 calibrations`.
+
+## Estimated wiring
+
+The blocks of dapsel_core that are still schematic carry their wiring as
+capacitors to vss in spice/dapsel_core.sp. Inside wta_array the extraction
+replaces these estimates, so the array's own schematic carries none.
+
+| Net | Estimate | Wire it stands for |
+|---|---|---|
+| vbdac | 40 fF | Bias line from bias_mirror to the eight trim DACs |
+| cal | 30 fF | Select line of the eight input switches |
+| vcal | 30 fF | Calibration level to the eight input switches |
+| out0 to out7 | 13 fF each | Array's out port to its trim DAC's drains and its slicer's gate |
+
+The out estimate follows the floorplan of the drawn core, in which the eight
+DACs sit in one compact array with dummies beside the array's left end (one
+DAC to a strip of about 7.5 um over the array's 60.5 um height, about 30 um
+wide) and the slicers sit on its far side. From its port at the left end of
+its track, about 20 um inside the array's edge, each out runs about 20 um to
+the edge, 15 um on average up or down from the bundle to its own DAC and
+30 um along the DAC to its slicer, about 65 um in all. On metal 3 at the
+bundle's 1.2 um pitch between grounded shields that is about 0.2 fF/um (the
+extracted tracks carry 29 fF to vss over about 150 um), so 13 fF, the same on
+every out because the drawn core must keep the out nets matched.
+
+With this estimate the decide bench at ff_hot gives 20.36 ns at vcm = 1.0 V
+and 20.15 ns at 1.29 V (`signoff sim signoff/dapsel.toml decide --corner
+ff_hot --samples 0`, nominal devices, extracted array), which is over the
+specification's 20 ns. The decision time above and in the margin table
+(19.19 ns) was measured without it.
