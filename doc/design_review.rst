@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan, and each finding was then worked into the design.
-A later review of the plan added case SR1, and a review of the layout,
-model and logic stages after the first whole circuit added LR1 to LR5. The table gives the failing case,
+A later review of the plan added case SR1, a review of the layout,
+model and logic stages after the first whole circuit added LR1 to LR5, and a
+review of the stage after the drawn array added NR1 to NR4. The table gives the failing case,
 its severity, what was done about it and the test or run that covers it.
 "Pending" names the part that will bring the cover, and that part stands on
 the pending list that CI prints.
@@ -113,7 +114,8 @@ the pending list that CI prints.
        five samples, printed at every corner and judged at tt), which is
        out of reach with the current-sink trim (failure note on two-spot
        frames after trim). The 0.1 V margin of the trough over
-       the slicer threshold at ss_cold is missed (two_spot_margin).
+       the slicer threshold is the project row two_spot_margin, missed at
+       ss_cold (see NR3).
    * - LR1
      - Straight out tracks on one metal sit in a line, so a gate stub from
        the n-well strip to track j crosses j + 1 shields. out[7] would carry
@@ -181,3 +183,64 @@ the pending list that CI prints.
        DAC diode of the bias mirror drawn with half its units), which
        doubles the step. The rerun time and the whole CI time are kept
        with the landing's closing record.
+   * - NR1
+     - If the tails are switched off during preset at their gates or
+       sources, 2560 um2 of tail gate must refill through vb from the 10 uA
+       diode at release. That is the ratio that sagged vbdac by 134 mV in
+       the DAC's first cut, so the rows would decide on a few per cent of
+       I_B and the decision at ff_hot would run well past 20 ns.
+     - Blocks a row
+     - A tail switch, if one is used, sits only between each row's tail
+       drains and vc, where it drops at most 30 mV at ss_cold with 1.0 V
+       inputs. The tails' gates and sources never move.
+     - The decide bench over two frames with vb, vc and the outputs saved at
+       tt, ss_cold and ff_hot, and the trim bench's row 0 lead from its
+       operating-point start against the same frame after a full frame (run
+       for the tail switch, see the design notes).
+   * - NR2
+     - Spending the saved current on 1.5 I_B shrinks the trim step by about
+       1.29, because the input device's g_m grows about as I^0.6 (1.0 to
+       0.78 mV at tt, 0.58 to 0.66 mV at ss_cold). Sigma over step then
+       reaches about 3.5, and a re-draw of the fixed seeds misses 64 rounds
+       about one time in 14.
+     - Costs margin on a locked row
+     - The trim step stays within 0.75 to 1.3 mV at every corner. A larger
+       I_B gets a trim unit scaled with the input device's g_m and is paid
+       for inside 0.32 mW, and every candidate states its step and sigma
+       over step.
+     - The trim bench's lsb_mv and offset_sigma_mv at every corner, the
+       project row trim_step_nominal, and ``make calibrations`` at the new
+       ratio.
+   * - NR3
+     - In the two-spot state a single load holds each bright row, so every
+       uA added to I_B puts 4 uA through it. At 30 uA a row the trough at
+       ss_cold falls by about 70 mV to 0.61 V, under V_M, and the frame is
+       two-hot. The margin is also short at ff, 85 C, 1.62 V (0.935 V
+       against 0.876 V). A trim unit that follows the row current adds sink
+       on the bright rows and takes it from the dark rows, which hold the
+       trough up.
+     - Blocks a row
+     - The loads are sized for 4 I_B plus the bright row's trim before any
+       current is spent. Every candidate states its trough at tt and at ff,
+       85 C, 1.62 V and its hold loop at ff, -40 C, 1.98 V, and a following
+       trim is sized with the trough recomputed.
+     - The project row two_spot_margin (twospot bench, the losing bright
+       row's lowest out less V_M of a spare slicer in the same deck,
+       nominal devices, every corner), missed at ss_cold and on the pending
+       list, and ``make crossings``.
+   * - NR4
+     - DAC units spread over an array behind five bit switches leave long
+       bit nodes of 1 to 2 fF that join out only while their bit is on. A
+       fF on out weighs about 0.3 of a step, so the step from code 16 to
+       15, which connects three more nodes, comes out two to three times its
+       weight, and steps that drop bit 0 come out short. The DAC's own
+       current row, the core's spread at code 16 and the out-capacitance
+       goal would all pass it.
+     - Blocks a row, false pass of the DAC's own row
+     - Short bit nodes, or a switch beside every unit so that the long wire
+       is out itself. The capacitance that each code connects to out is
+       printed from the extraction, and it may change by at most 0.3 fF
+       between neighbouring codes.
+     - Not built yet. It belongs to the drawn core, which will print that
+       figure from its extraction with its own tests and run
+       trim_step_nominal, lsb_mv and model_error_mv on the drawn core.
