@@ -15,6 +15,9 @@ TRIM_VCM = ("1v00", "1v29")
 ROUND_CAP = 64
 GENERATOR = "dapsel/datasheet.py (make datasheet)"
 BLOCKS = ("results", "offsets", "trim", "decision", "calibration")
+OFFSET_BIAS = ("Before trim each figure is a least winning lead over seven equal inputs, so it is biased positive "
+               "by the largest offset of the seven other rows. For normal offsets that bias is about 1.35 sigma "
+               "on average, the mean of the largest of seven draws.")
 
 SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3}
 NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
@@ -553,7 +556,7 @@ def build_blocks(args):
         samples = runs[corner]
         tables.append(f"**{corner}** ({netlist}, {args.run_name})\n\n"
                       + table(["Row"] + [f"Sample {n}" for n in sorted(samples)], offset_rows(samples)))
-    blocks["offsets"] = "\n\n".join(tables)
+    blocks["offsets"] = "\n\n".join([OFFSET_BIAS] + tables)
 
     blocks["trim"] = (f"Range over the samples of every corner, trim bench of {args.run_name} ({netlist}).\n\n"
                       + table(["Figure", "Unit"] + list(CORNERS), trim_summary_rows(runs)))

@@ -299,6 +299,7 @@ def test_whole_datasheet(tmp_path):
     assert "PLACEHOLDER" not in text and "Hand prose." in text
     assert "| Decision time, 5 mV lead | at most 20 | ns | 13.36 | 10.5 | 19.19 | met | extracted array |" in text
     assert "| 5 | 7.40 / 0.65 / 0.80 | 7.40 / 0.65 / 0.80 |" in text
+    assert datasheet.OFFSET_BIAS in text
     assert "| tt | RMS of the samples | 1.786 | 0.94 | 1.9 | 10 | 20 | 65 | 40.00 % | 10.00 % | 0.00 % |" in text
     assert "> Second header line." in text
     assert "from test sweep (nominal devices, schematic)" in text

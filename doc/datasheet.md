@@ -166,6 +166,8 @@ Each cell gives the offset before trim, then the leads after trim at 1.0 V
 and 1.29 V, in mV.
 
 <!-- BEGIN generated offsets: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
+Before trim each figure is a least winning lead over seven equal inputs, so it is biased positive by the largest offset of the seven other rows. For normal offsets that bias is about 1.35 sigma on average, the mean of the largest of seven draws.
+
 **tt** (extracted array, the .ci/run of commit 32e998c)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
