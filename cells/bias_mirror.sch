@@ -62,11 +62,10 @@ C {lab_pin.sym} 1620 -180 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1620 -150 0 1 {name=l32 lab=vdd}
 T {1:2 PMOS mirror, 5 uA into the DAC diode, long for matching.} 1030 -250 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=Mdac[12:0] W=1 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
-T {Diode of 13 DAC units,
-0.385 uA per unit for about
-1 mV input-referred LSB
-with 27.5 uA rows.} 1580 230 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=Mdac[15:0] W=1 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+T {Diode of 16 DAC units,
+0.31 uA per unit for about
+1 mV input-referred LSB.} 1580 230 0 0 0.3 0.3 {}
 C {lab_pin.sym} 1580 150 0 0 {name=l33 lab=vbdac}
 C {lab_pin.sym} 1620 120 0 1 {name=l34 lab=vbdac}
 C {lab_pin.sym} 1620 180 0 1 {name=l35 lab=vss}
