@@ -4,14 +4,17 @@
 set input_w 14
 set input_l 1
 set input_nf 2
-set tail_w 80
-set tail_l 4
-set tail_nf 4
-set preset_w 4
+set tail_w 5.5
+set tail_l 0.5
+set tail_nf 11
+set switch_w 4
+set switch_l 0.5
+set switch_nf 1
+set preset_w 1
 set preset_l 0.15
 set preset_nf 1
-set load_w 6
-set load_l 0.5
+set load_w 9
+set load_l 0.4
 set load_nf 2
 
 # floorplan, um
@@ -105,17 +108,20 @@ device_cell wta_array_preset pfet_01v8 pfet $preset_w $preset_l $preset_nf topc 
 device_cell wta_array_load pfet_01v8_lvt pfetlvt $load_w $load_l $load_nf topc 0 botc 1
 device_cell wta_array_input nfet_01v8 nfet $input_w $input_l $input_nf topc 1 botc 0
 device_cell wta_array_tail nfet_01v8 nfet $tail_w $tail_l $tail_nf topc 0 botc 1
+device_cell wta_array_switch nfet_01v8 nfet $switch_w $switch_l $switch_nf topc 1 botc 0
 load wta_array
 
 # finger widths
 set input_finger [expr {double($input_w) / $input_nf}]
 set tail_finger [expr {double($tail_w) / $tail_nf}]
+set switch_finger [expr {double($switch_w) / $switch_nf}]
 set preset_finger [expr {double($preset_w) / $preset_nf}]
 set load_finger [expr {double($load_w) / $load_nf}]
 
 set tail_span [expr {$tail_nf * ($tail_l + 0.29) + 0.6}]
-if {$tail_span + 0.3 > $pitch} {
-    puts stderr "tail of $tail_span um does not fit the $pitch um pitch"
+set switch_span [expr {$switch_nf * ($switch_l + 0.29) + 0.6}]
+if {$tail_span + $switch_span + 1.3 > $pitch} {
+    puts stderr "tail and switch of [expr {$tail_span + $switch_span}] um do not fit the $pitch um pitch"
     exit 1
 }
 
@@ -124,7 +130,14 @@ set vss_rail 0.5
 set tail_y [grid [expr {$tail_finger / 2 + 1.75}]]
 set vb_bottom [expr {$tail_y - $tail_finger / 2 - 0.54}]
 set vb_top [expr {$tail_y - $tail_finger / 2 - 0.16}]
-set vc_bottom [expr {$tail_y + $tail_finger / 2 + 0.3}]
+set vt_bottom [expr {$tail_y + $tail_finger / 2 + 0.2}]
+set vt_top [expr {$vt_bottom + 0.3}]
+set switch_y [expr {$tail_y - $tail_finger / 2 + $switch_finger / 2}]
+set switch_top [expr {$switch_y + $switch_finger / 2}]
+set preset_bar_bottom [expr {$switch_top + 0.16}]
+set preset_bar_top [expr {$switch_top + 0.54}]
+set plate_top [expr {$tail_y + 0.3}]
+set vc_bottom [expr {$preset_bar_top + 0.3}]
 set vc_top [expr {$vc_bottom + 2.0}]
 set input_y [grid [expr {$vc_top + 0.3 + $input_finger / 2}]]
 set input_top [expr {$input_y + $input_finger / 2}]
@@ -157,6 +170,8 @@ set core_right [expr {($rows + 1) * $pitch}]
 set preset_x 1.9
 set load_x0 3.95
 set load_step 2.25
+set tail_x [expr {($pitch - $switch_span - 1.0) / 2}]
+set switch_x [expr {$tail_x + ($tail_span + $switch_span) / 2 + 1.0}]
 
 proc line_y {n} {
     global bundle_bottom line_pitch
@@ -170,9 +185,10 @@ proc track_y {j} {
 
 # One slice at x0. Row -1 draws a dummy, with every device shorted to its own rail.
 proc slice {x0 row} {
-    global input_w input_l input_nf tail_w tail_l tail_nf preset_w preset_l preset_nf load_w load_l load_nf
-    global input_finger tail_finger preset_finger load_finger
-    global tail_y vb_bottom vb_top vc_bottom vc_top input_y input_top g_bottom g_top substrate_tie landing
+    global input_w input_l input_nf tail_w tail_l tail_nf switch_l switch_nf preset_w preset_l preset_nf load_w load_l load_nf
+    global input_finger tail_finger switch_finger preset_finger load_finger
+    global tail_y vb_bottom vb_top vt_bottom vt_top switch_y switch_top preset_bar_bottom preset_bar_top
+    global tail_x switch_x vc_bottom vc_top input_y input_top g_bottom g_top substrate_tie landing
     global bundle_bottom bundle_top pmos_top load_y preset_y out_bar vdd_via preset_bus_bottom preset_bus_top
     global well_tie vdd_bottom vss_rail pitch preset_x load_x0 load_step column_width rows
     set dummy [expr {$row < 0}]
@@ -193,6 +209,11 @@ proc slice {x0 row} {
     set pad_right [expr {[lindex $preset_strips end] - 0.075}]
     rect m1 $pad_left $preset_bus_bottom $pad_right $preset_bus_top
     if {$dummy} { via1 $px [expr {$preset_bus_top - 0.16}] }
+
+    # The preset is far shorter than the loads, so its drain strip is carried
+    # down to the out bar on metal 1.
+    set preset_drain [lindex $preset_strips 0]
+    rect m1 [expr {$preset_drain - 0.115}] $out_bar [expr {$preset_drain + 0.115}] [expr {$preset_y - $preset_finger / 2 + 0.1}]
 
     # drains on the local out bar, sources up to vdd
     set bar_left [expr {[lindex $preset_strips 0] - 0.165}]
@@ -279,21 +300,17 @@ proc slice {x0 row} {
         }
     }
 
-    # tail: sources down to the vss plate, drains up into the vc strap
-    set tx [expr {$x0 + $pitch / 2}]
+    # tail: gates on the vb bar, sources up to the vss plate, drains on the vt bar
+    set tx [expr {$x0 + $tail_x}]
     place wta_array_tail $tx $tail_y
     set tail_strips [strips $tx $tail_l $tail_nf]
-    set plate_via_bottom [expr {$tail_y - $tail_finger / 2 + 0.4}]
-    set plate_via_top [expr {$tail_y - 0.4}]
     set k 0
     foreach sx $tail_strips {
         if {$k % 2 == 0 || $dummy} {
-            rect m1 [expr {$sx - 0.13}] [expr {$plate_via_bottom - 0.03}] [expr {$sx + 0.13}] [expr {$plate_via_top + 0.03}]
-            rect m2 [expr {$sx - 0.14}] [expr {$plate_via_bottom - 0.045}] [expr {$sx + 0.14}] [expr {$plate_via_top + 0.045}]
-            rect via1 [expr {$sx - 0.13}] $plate_via_bottom [expr {$sx + 0.13}] $plate_via_top
-            rect via2 [expr {$sx - 0.14}] $plate_via_bottom [expr {$sx + 0.14}] $plate_via_top
-        } else {
-            rect m1 [expr {$sx - 0.115}] [expr {$tail_y + $tail_finger / 2 - 0.1}] [expr {$sx + 0.115}] $vc_bottom
+            stack $sx $tail_y
+        }
+        if {$k % 2 == 1} {
+            rect m1 [expr {$sx - 0.115}] [expr {$tail_y + $tail_finger / 2 - 0.1}] [expr {$sx + 0.115}] $vt_top
         }
         incr k
     }
@@ -301,6 +318,24 @@ proc slice {x0 row} {
         set tail_half [expr {$tail_nf * ($tail_l + 0.29) / 2}]
         rect m1 [expr {$tx - $tail_half}] $vb_bottom [expr {$tx + $tail_half}] $vb_top
         rect m1 [expr {$tx - 0.5}] [expr {$vss_rail}] [expr {$tx + 0.5}] $vb_bottom
+    }
+
+    # tail switch: source on the vt bar, gate on the preset_b bar, drain
+    # over that bar on metal 2 into the vc strap
+    set sw [expr {$x0 + $switch_x}]
+    place wta_array_switch $sw $switch_y
+    set switch_strips [strips $sw $switch_l $switch_nf]
+    set switch_source [lindex $switch_strips 0]
+    set switch_drain [lindex $switch_strips end]
+    rect m1 [expr {[lindex $tail_strips 1] - 0.115}] $vt_bottom [expr {$switch_source + 0.115}] $vt_top
+    if {$dummy} {
+        rect m1 [expr {$switch_source - 0.115}] [expr {$switch_top - 0.1}] [expr {$switch_drain + 0.115}] $preset_bar_top
+    } else {
+        set switch_via [expr {$switch_top - 0.3}]
+        set vc_via [expr {$vc_bottom + 0.5}]
+        via1 $switch_drain $switch_via
+        via1 $switch_drain $vc_via
+        rect m2 [expr {$switch_drain - 0.15}] [expr {$switch_via - 0.16}] [expr {$switch_drain + 0.15}] [expr {$vc_via + 0.16}]
     }
 
     # the dummy's own out bar and columns sit on vdd
@@ -318,7 +353,7 @@ for {set s 0} {$s < $rows + 2} {incr s} {
 
 # substrate and vss
 tap_strip psd psc $comb_left $comb_right $vss_rail
-rect m3 $comb_left 0 $comb_right $tail_y
+rect m3 $comb_left 0 $comb_right $plate_top
 rect via1 [expr {$comb_left + 0.2}] [expr {$vss_rail - 0.13}] [expr {$comb_right - 0.2}] [expr {$vss_rail + 0.13}]
 rect m2 [expr {$comb_left + 0.1}] [expr {$vss_rail - 0.2}] [expr {$comb_right - 0.1}] [expr {$vss_rail + 0.2}]
 rect via2 [expr {$comb_left + 0.2}] [expr {$vss_rail - 0.14}] [expr {$comb_right - 0.2}] [expr {$vss_rail + 0.14}]
@@ -328,25 +363,32 @@ foreach x [list $comb_left [expr {$comb_right - 0.6}]] {
     stack [expr {$x + 0.3}] $substrate_tie
 }
 
-# Substrate ties between the tails: a 20 um finger is too tall for the ties
-# above and below to meet the latch-up distance on its own.
-set tie_bottom [expr {$vb_top + 0.3}]
-set tie_top [expr {$tail_y + $tail_finger / 2}]
-for {set s 0} {$s <= $rows + 2} {incr s} {
-    set x [expr {$s * $pitch}]
-    rect psd [expr {$x - 0.25}] $tie_bottom [expr {$x + 0.25}] $tie_top
-    rect li [expr {$x - 0.17}] [expr {$tie_bottom + 0.1}] [expr {$x + 0.17}] [expr {$tie_top - 0.1}]
-    rect m1 [expr {$x - 0.2}] [expr {$tie_bottom + 0.1}] [expr {$x + 0.2}] [expr {$tie_top - 0.1}]
-    rect psc [expr {$x - 0.085}] [expr {$tie_bottom + 0.2}] [expr {$x + 0.085}] [expr {$tie_top - 0.2}]
-    rect mcon [expr {$x - 0.085}] [expr {$tie_bottom + 0.2}] [expr {$x + 0.085}] [expr {$tie_top - 0.2}]
-    rect via1 [expr {$x - 0.13}] [expr {$tie_bottom + 0.2}] [expr {$x + 0.13}] [expr {$tail_y - 0.4}]
-    rect m2 [expr {$x - 0.14}] [expr {$tie_bottom + 0.155}] [expr {$x + 0.14}] [expr {$tail_y - 0.355}]
-    rect via2 [expr {$x - 0.14}] [expr {$tie_bottom + 0.2}] [expr {$x + 0.14}] [expr {$tail_y - 0.4}]
-}
-
-# vb bar and vc strap
+# vb bar, preset_b bar and vc strap
 rect m1 $core_left $vb_bottom $core_right $vb_top
+rect m1 $core_left $preset_bar_bottom $core_right $preset_bar_top
 rect m1 $comb_left $vc_bottom $comb_right $vc_top
+
+# The preset_b bar near the switches joins the bus above the PMOS through
+# straps on metal 2 beyond both ends of the array, so preset_b never crosses
+# the bundle. They pass the dummy slices in the gap between the tail switches
+# and the inputs, and in the middle of the PMOS row. On the left the bus runs
+# on over the dummy's loads to a joint beside its preset, which keeps the
+# joint away from row 0's preset drain and gives row 0 the bus overhead that
+# every other row has on its left.
+set preset_bar_y [expr {($preset_bar_bottom + $preset_bar_top) / 2}]
+set strap_y [expr {$pmos_top - 2.0}]
+set left_joint [expr {([lindex [strips $preset_x $preset_l $preset_nf] end] + [lindex [strips $load_x0 $load_l $load_nf] 0]) / 2}]
+set bus_joints [list $left_joint [expr {$core_right + 0.3}]]
+foreach {bar_end strap bus_joint} [list \
+        [expr {$core_left + 0.3}] [expr {$comb_left - 0.55}] [lindex $bus_joints 0] \
+        [expr {$core_right - 0.3}] [expr {$comb_right + 0.55}] [lindex $bus_joints 1]] {
+    via1 $bar_end $preset_bar_y
+    rect m2 [expr {min($bar_end, $strap) - 0.15}] [expr {$preset_bar_y - 0.15}] [expr {max($bar_end, $strap) + 0.15}] [expr {$preset_bar_y + 0.15}]
+    rect m2 [expr {$strap - 0.15}] [expr {$preset_bar_y - 0.15}] [expr {$strap + 0.15}] [expr {$strap_y + 0.15}]
+    rect m2 [expr {min($bus_joint, $strap) - 0.15}] [expr {$strap_y - 0.15}] [expr {max($bus_joint, $strap) + 0.15}] [expr {$strap_y + 0.15}]
+    via1 $bus_joint $strap_y
+    rect m1 [expr {$bus_joint - 0.13}] $strap_y [expr {$bus_joint + 0.13}] [expr {$preset_bus_bottom + 0.1}]
+}
 
 # Shields and tracks end 2 um beyond the outermost columns of the rows. The
 # shields close into a comb, and only the bottom shield runs on to the vss
@@ -369,7 +411,7 @@ rect m3 [expr {$track_left - 1.0}] $bundle_bottom [expr {$track_left - 0.4}] $bu
 rect m3 [expr {$track_right + 0.4}] $bundle_bottom [expr {$track_right + 1.0}] $bundle_top
 
 # preset_b bus, well and vdd
-rect m1 $core_left $preset_bus_bottom $core_right $preset_bus_top
+rect m1 [expr {[lindex $bus_joints 0] - 0.15}] $preset_bus_bottom [expr {[lindex $bus_joints 1] + 0.15}] $preset_bus_top
 rect nwell [expr {$comb_left - 0.3}] [expr {$pmos_top - max($preset_finger, $load_finger) - 0.7}] [expr {$comb_right + 0.3}] [expr {$well_tie + 0.5}]
 tap_strip nsd nsc $comb_left $comb_right $well_tie
 rect via1 [expr {$comb_left + 0.2}] [expr {$well_tie - 0.13}] [expr {$comb_right - 0.2}] [expr {$well_tie + 0.13}]
