@@ -4,8 +4,8 @@ wta_array is drawn by layout/wta_array.tcl, a Magic script that places the
 kit's generated devices and draws every wire itself. The array is ten slices
 side by side at a pitch of 18.6 um: the eight rows of wta_row in the middle
 and a dummy slice at each end, so every row has a slice of the same kind on
-both sides. It measures 189.8 x 60.5 um. Only the array is drawn. The other
-blocks of dapsel_core stay schematic.
+both sides. It measures 190.6 x 45.5 um (8675 um2). Only the array is drawn.
+The other blocks of dapsel_core stay schematic.
 
 ![wta_array as drawn](wta_array.png)
 
@@ -20,27 +20,42 @@ Each slice holds one row, bottom to top in these bands.
 | Band | Contents |
 |---|---|
 | Substrate tie, vss | p+ tie strip with its metal 1 rail, stacked up to the metal 3 vss plate |
-| Tail | One nfet_01v8 of 4 fingers, W = 20 and L = 4 each (80 um x 4 um in all, the area of the schematic's eight units). The gates sit on the vb bar below, sources go up to the vss plate, which covers the lower half of the tails, and drains run up into the vc strap |
+| Tail | One nfet_01v8 of 11 fingers, W = 0.5 and L = 0.5 each, the schematic's eleven units with every finger as wide as a unit of the bias mirror. The gates sit on the vb bar below, sources go up to the vss plate, which covers the tails, and drains join on a short metal 1 vt bar just above |
+| Tail switch | nfet_01v8, W = 4, L = 0.5, right of the tail, with its lower edge level with the tail's. Its source strip meets the vt bar, its gate contact is on the preset_b bar above, and its drain crosses that bar on metal 2 into the vc strap |
+| preset_b bar | Metal 1 over the switch gates, along the eight rows |
 | vc strap | Metal 1, 2 um wide, the whole length of the array |
 | Input | nfet_01v8 W = 14, L = 1, nf = 2. Outer diffusions go down into the vc strap, the middle one (out) goes up on metal 2, and the gate bar on metal 1 is the g port |
 | Substrate tie | Second p+ tie strip above the inputs |
 | Landings | Metal 2 pads where the gate taps end, 0.6 um below the bottom shield |
 | Bundle | Eight out tracks and nine shields on metal 3 |
-| PMOS | The preset (pfet_01v8, W = 4, L = 0.15) at the left, then the seven loads (pfet_01v8_lvt, W = 6, L = 0.5, nf = 2) at a 2.25 um step, all in one n-well strip that runs the whole length of the array. Drains join on a short metal 3 bar inside the slice |
+| PMOS | The preset (pfet_01v8, W = 1, L = 0.15) at the left, then the seven loads (pfet_01v8_lvt, W = 9, L = 0.4, nf = 2) at a 2.25 um step, all in one n-well strip that runs the whole length of the array. Drains join on a short metal 3 bar inside the slice |
 | preset_b, vdd | preset_b bus on metal 1 over the preset gates, n+ well tie and the metal 3 vdd rail |
 
-Substrate ties also stand between neighbouring tails, because a 20 um finger
-is too tall for the ties above and below to keep every point within the
-latch-up distance.
+The tail band is about 5 um tall, set by the switch, so the two tie strips
+keep every n-diffusion well inside the latch-up distance. The tie columns
+that stood between the 20 um tail fingers of the first drawing are gone.
+
+All devices of the PMOS row are aligned to its top edge, so the preset, at
+1 um, ends far above the out bar that the loads' drains reach. Its drain strip
+is carried down to the out bar on metal 1. The first drawing lacked that strip,
+which is why a narrower preset once failed (failure note on the preset width).
+
+The preset_b bar near the switches and the bus above the PMOS are joined by
+two straps on metal 2 beyond the ends of the array, 0.4 um outside the
+substrate strips, so preset_b crosses neither the tracks nor the shields. From
+each strap a metal 2 run passes through the dummy slice between the switches
+and the inputs to the bar, and another through the middle of the dummy's PMOS
+row to a metal 1 drop onto the bus. On the left that drop stands beside the
+dummy's preset, and the bus runs on over the dummy's loads. A drop next to
+row 0's preset had put 0.07 fF more preset_b coupling on out0 than on the
+other outputs.
 
 The device sizes are variables at the top of the script, and the script
-checks two limits: the tail's fingers must fit the pitch, and a device with
-more than one finger needs L of 0.26 um or more, because below that the
-generator alternates the gate contacts between top and bottom. Note that the
-PMOS row has been checked only at the sizes above. A preset of W = 2 drew
-without error but failed DRC and LVS (failure note on the preset width), so
-any size change needs `signoff run signoff/wta_array.toml --only drc,lvs`
-again.
+checks two limits: the tail and the switch must fit the pitch side by side,
+and a device with more than one finger needs L of 0.26 um or more, because
+below that the generator alternates the gate contacts between top and bottom.
+The wiring has been checked only at the sizes above, so any size change needs
+`signoff run signoff/wta_array.toml --only drc,lvs` again.
 
 ## Tracks and shields
 
@@ -62,7 +77,10 @@ tracks the same number of times.
 
 The dummy slices have the same devices and columns with no via 2, and every
 device in them has its gate, source and drain on its own rail (vdd for the
-PMOS, vss for the NMOS), which LVS drops as shorted dummies.
+PMOS, vss for the NMOS), which LVS drops as shorted dummies. The dummy
+switch has a metal 1 patch over its top that joins both strips to its gate,
+and its vt bar lands on the tail drains, which go to the vss plate like the
+sources.
 
 ## Ports
 
@@ -76,32 +94,31 @@ All 21 ports are labelled in the top cell and carry the schematic's order.
 | out0 to out7 | metal 3 | Left end of each track |
 | vc | metal 1 | Strap between the inputs and the tails |
 | vb | metal 1 | Bar under the tails' gates |
-| preset_b | metal 1 | Bus over the preset gates |
+| preset_b | metal 1 | Bus over the preset gates (the bar over the switch gates carries no label) |
 
 ## Extracted capacitance
 
-The figures below are totals over every capacitor on each net in
-build/extracted/wta_array.spice from `signoff extract signoff/wta_array.toml
-wta_array` (capacitance only), summed by hand while drawing. They are not the
-project's own measure of the out capacitance, which is still to come.
+The array bench sums every capacitor on each net of the extracted netlist
+(capacitance only). These figures are from `signoff run
+signoff/wta_array.toml` at commit 534c94f, which gives the same values at all
+three corners.
 
 | Net | Least | Greatest | Spread |
 |---|---|---|---|
-| out0 to out7 | 59.35 fF (out3) | 59.52 fF (out0) | 0.17 fF |
-| g0 to g7 | 2.58 fF | 2.58 fF | 0.001 fF |
+| out0 to out7 | 61.91 fF (out3) | 62.08 fF (out0) | 0.17 fF |
+| g0 to g7 | 2.590 fF | 2.591 fF | 0.001 fF |
 
 The two outer tracks carry a little more than the inner ones. What lies beyond
 their outer shields differs (the landings below out0, the PMOS row above out7),
-which is the likely cause. Of the 59.4 fF on
-out3, 29.2 fF is to vss (mainly the shields), 11.2 fF to vdd, 16.6 fF to the
-seven other outputs and 2.4 fF to g3, vc and preset_b. The total is 14 fF above
-the 45 fF estimate in the architecture's budget (dapsel architecture, Budgets), and the coupling to the other outputs acts
-twice over while the winner and the losers move apart. With this netlist in
-place of the schematic, the decide bench at ff_hot gave 20.27 ns at vcm = 1.0 V
-and 19.99 ns at 1.29 V (`signoff sim` of decide at ff_hot, no mismatch, with
-wta_array listed as an extracted cell), against the specification's 20 ns.
-That was with the first slicer. With the smaller slicer of the margin work
-the .ci/run of commit 31f8ce8 gives 19.19 ns at ff_hot, vcm = 1.0 V.
+and row 0's drain column has the dummy's last column, tied to vdd, beside it
+where every other row has a gate tap of its neighbour. Of the 61.9 fF on out3,
+29.6 fF is to vss (mainly the shields), 13.2 fF to vdd, 17.0 fF to the seven
+other outputs and 2.2 fF to g3, vc and preset_b. Most of the rise from 59.4 fF
+in the first drawing is coupling to vdd, from the longer and closer strips of
+the W = 9, L = 0.4 loads.
+The total is 17 fF above the 45 fF estimate in the architecture's budget
+(dapsel architecture, Budgets). The decision times in the failure note on the
+out capacitance were taken on the first drawing.
 
 ## Building and checking
 
@@ -112,7 +129,9 @@ the .ci/run of commit 31f8ce8 gives 19.19 ns at ff_hot, vcm = 1.0 V.
 | `signoff extract signoff/wta_array.toml wta_array` | Writes build/extracted/wta_array.spice with the schematic's port order |
 | `make layout-png` | Remakes doc/wta_array.png (needs $PYTHON_EXE with the klayout module) |
 
-`signoff run signoff/wta_array.toml --only drc,lvs,pex` passed with no DRC
-error and "136 devices and 21 ports match". The planted fault
+`signoff run signoff/wta_array.toml` at commit 534c94f ended SIGNOFF PASS,
+with no DRC error in either deck and "168 devices and 21 ports match". The
+array bench's row_offset_spread was 0.10 mV at tt, 0.15 mV at ss_cold and
+0.00 mV at ff_hot, against 0.5 mV. The planted fault
 tests/faults/tap_track_offset.patch lands every tap one track too far, and
-LVS catches it.
+LVS catches it, as it does the schematic fault tests/faults/row3_self_load.patch.
