@@ -13,7 +13,7 @@ set switch_nf 1
 set preset_w 1
 set preset_l 0.15
 set preset_nf 1
-set load_w 9
+set load_w 7.5
 set load_l 0.4
 set load_nf 2
 

@@ -28,7 +28,7 @@ Each slice holds one row, bottom to top in these bands.
 | Substrate tie | Second p+ tie strip above the inputs |
 | Landings | Metal 2 pads where the gate taps end, 0.6 um below the bottom shield |
 | Bundle | Eight out tracks and nine shields on metal 3 |
-| PMOS | The preset (pfet_01v8, W = 1, L = 0.15) at the left, then the seven loads (pfet_01v8_lvt, W = 9, L = 0.4, nf = 2) at a 2.25 um step, all in one n-well strip that runs the whole length of the array. Drains join on a short metal 3 bar inside the slice |
+| PMOS | The preset (pfet_01v8, W = 1, L = 0.15) at the left, then the seven loads (pfet_01v8_lvt, W = 7.5, L = 0.4, nf = 2) at a 2.25 um step, all in one n-well strip that runs the whole length of the array. Drains join on a short metal 3 bar inside the slice |
 | preset_b, vdd | preset_b bus on metal 1 over the preset gates, n+ well tie and the metal 3 vdd rail |
 
 The tail band is about 5 um tall, set by the switch, so the two tie strips
@@ -115,7 +115,7 @@ where every other row has a gate tap of its neighbour. Of the 61.9 fF on out3,
 29.6 fF is to vss (mainly the shields), 13.2 fF to vdd, 17.0 fF to the seven
 other outputs and 2.2 fF to g3, vc and preset_b. Most of the rise from 59.4 fF
 in the first drawing is coupling to vdd, from the longer and closer strips of
-the W = 9, L = 0.4 loads.
+the W = 7.5, L = 0.4 loads.
 The total is 17 fF above the 45 fF estimate in the architecture's budget
 (dapsel architecture, Budgets). The decision times in the failure note on the
 out capacitance were taken on the first drawing.
