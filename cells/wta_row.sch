@@ -28,12 +28,12 @@ C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=out}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vc}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mt[10:0] W=0.5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mt[11:0] W=0.5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l5 lab=vb}
 C {lab_pin.sym} 20 220 0 1 {name=l6 lab=vt}
 C {lab_pin.sym} 20 280 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l8 lab=vss}
-T {Eleven mirror units of 2.5 uA, 27.5 uA a row.
+T {Twelve mirror units of 2.5 uA, 30 uA a row.
 Short and in moderate inversion, so the channel
 charge that moves when the switch closes is
 small against the decoupling on vb.} 150 230 0 0 0.3 0.3 {}
@@ -57,48 +57,48 @@ C {lab_pin.sym} 20 -220 0 1 {name=l34 lab=out}
 C {lab_pin.sym} 20 -280 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 20 -250 0 1 {name=l36 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -250 0 0 {name=Ml0 W=7.5 L=0.4 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -250 0 0 {name=Ml0 W=7.5 L=0.4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 -250 0 0 {name=l37 lab=l0}
 C {lab_pin.sym} 520 -220 0 1 {name=l38 lab=out}
 C {lab_pin.sym} 520 -280 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 520 -250 0 1 {name=l40 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -250 0 0 {name=Ml1 W=7.5 L=0.4 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -250 0 0 {name=Ml1 W=7.5 L=0.4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 730 -250 0 0 {name=l41 lab=l1}
 C {lab_pin.sym} 770 -220 0 1 {name=l42 lab=out}
 C {lab_pin.sym} 770 -280 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 770 -250 0 1 {name=l44 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -250 0 0 {name=Ml2 W=7.5 L=0.4 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -250 0 0 {name=Ml2 W=7.5 L=0.4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -250 0 0 {name=l45 lab=l2}
 C {lab_pin.sym} 1020 -220 0 1 {name=l46 lab=out}
 C {lab_pin.sym} 1020 -280 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1020 -250 0 1 {name=l48 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -250 0 0 {name=Ml3 W=7.5 L=0.4 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -250 0 0 {name=Ml3 W=7.5 L=0.4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1230 -250 0 0 {name=l49 lab=l3}
 C {lab_pin.sym} 1270 -220 0 1 {name=l50 lab=out}
 C {lab_pin.sym} 1270 -280 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1270 -250 0 1 {name=l52 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -250 0 0 {name=Ml4 W=7.5 L=0.4 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -250 0 0 {name=Ml4 W=7.5 L=0.4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 -250 0 0 {name=l53 lab=l4}
 C {lab_pin.sym} 1520 -220 0 1 {name=l54 lab=out}
 C {lab_pin.sym} 1520 -280 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1520 -250 0 1 {name=l56 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 -250 0 0 {name=Ml5 W=7.5 L=0.4 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 -250 0 0 {name=Ml5 W=7.5 L=0.4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1730 -250 0 0 {name=l57 lab=l5}
 C {lab_pin.sym} 1770 -220 0 1 {name=l58 lab=out}
 C {lab_pin.sym} 1770 -280 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1770 -250 0 1 {name=l60 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -250 0 0 {name=Ml6 W=7.5 L=0.4 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -250 0 0 {name=Ml6 W=7.5 L=0.4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 -250 0 0 {name=l61 lab=l6}
 C {lab_pin.sym} 2020 -220 0 1 {name=l62 lab=out}
 C {lab_pin.sym} 2020 -280 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 2020 -250 0 1 {name=l64 lab=vdd}
 T {Low VT keeps v* near 1.0 V at ss, -40 C, 1.62 V. W/L = 18.75 holds the two-spot
 trough up, where one load carries half the tail. 3 um2 trades load mismatch
-against gate load on the other rows' outputs. L = 0.4, not shorter, keeps the
-output conductance low enough to regenerate at ff, 85 C.} 480 -180 0 0 0.3 0.3 {}
+against gate load on the other rows' outputs. One finger, because the kit's
+models bin by finger width, and fingers under 7 um regenerate slower at ff, 85 C.} 480 -180 0 0 0.3 0.3 {}

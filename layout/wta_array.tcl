@@ -4,9 +4,9 @@
 set input_w 14
 set input_l 1
 set input_nf 2
-set tail_w 5.5
+set tail_w 6
 set tail_l 0.5
-set tail_nf 11
+set tail_nf 12
 set switch_w 4
 set switch_l 0.5
 set switch_nf 1
@@ -15,7 +15,7 @@ set preset_l 0.15
 set preset_nf 1
 set load_w 7.5
 set load_l 0.4
-set load_nf 2
+set load_nf 1
 
 # floorplan, um
 set pitch 18.6
