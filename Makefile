@@ -39,6 +39,16 @@ test: deps pytest signoff
 clean:
 	rm -rf build
 
+# Release of the switched tails outside CI, on the schematic rows, with the
+# plot of the first ns after release in the design notes.
+.PHONY: release
+release: build
+	signoff sim sweeps/release.toml release --corner tt,ss_cold,ff_hot --samples 0 --schematic \
+	    -j $(JOBS) --out build/release > build/release.log 2>&1 || { cat build/release.log; exit 1; }
+	grep -E "^release " build/release.log
+	$(PYTHON) -m dapsel.release --plot doc/release.png build/release/spec/release/ss_cold \
+	    build/release/spec/release/ff_hot --label "ss_cold, schematic" --label "ff_hot, schematic"
+
 # Corner crossings outside CI, kept in doc/records/crossings.txt. The frame
 # benches run with nominal devices; trim and calibrate take two mismatch
 # samples, the fewest that signoff sim draws. signoff sim exits non-zero when
