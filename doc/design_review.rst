@@ -193,10 +193,12 @@ the pending list that CI prints.
      - A tail switch, if one is used, sits only between each row's tail
        drains and vc, where it drops at most 30 mV at ss_cold with 1.0 V
        inputs. The tails' gates and sources never move.
-     - The decide bench over two frames with vb, vc and the outputs saved at
-       tt, ss_cold and ff_hot, and the trim bench's row 0 lead from its
-       operating-point start against the same frame after a full frame (run
-       for the tail switch, see the design notes).
+     - The release deck (``make release``, two decide frames on the
+       schematic rows with vb, vc, the outputs and row 0's switch current
+       saved at tt, ss_cold and ff_hot), which prints the tail current 2 ns
+       after release against its settled value, and the trim bench's
+       start_lead_error_mv (row 0's lead from the operating-point start
+       against the same frame after a full frame).
    * - NR2
      - Spending the saved current on 1.5 I_B shrinks the trim step by about
        1.29, because the input device's g_m grows about as I^0.6 (1.0 to

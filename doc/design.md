@@ -26,18 +26,20 @@ array, after the margin work below).
 
 | Device | Size | Why |
 |---|---|---|
-| Input NMOS, nfet_01v8 | W = 14, L = 1, nf = 2 | 14 um2 for about 1 mV of V_T sigma. Regular V_T keeps V_L low for the slicer, and W/L = 14 leaves vc at 0.24 V with 1.0 V inputs at ss, -40 C |
-| Tail, nfet_01v8 | 8 units of W = 10, L = 4 | 20 uA a row, 2:1 from the 10 uA reference. Weak inversion and L = 4 keep the tail saturated down to 0.15 V. The layout draws each row's tail as one device of four fingers with the same area |
-| Loads, pfet_01v8_lvt | W = 6, L = 0.5, nf = 2 | Low V_T keeps v* near 1.0 V at ss, -40 C, 1.62 V. The small area keeps the gate load on the other rows' outputs down, which sets the decision time at ff, 85 C |
-| Preset, pfet_01v8 | W = 4, L = 0.15 | Holds out within 20 mV of vdd against the row's 20 uA and its trim sinks during preset |
-| Trim unit, nfet_01v8 | W = 1, L = 4, repeated | 0.31 uA a unit from a diode of 16 units, about 1 mV input-referred. Each bit is made of the same unit so that every step is equal |
-| Slicer | pull-up pfet_01v8 W = 0.42, L = 0.18; pull-down nfet_01v8_lvt W = 0.42, L = 3.5 | Threshold inside the window at every corner. 0.5 um2 of gate on out, against 3.4 um2 before. The long pull-down slows win's fall at preset for the hold loop |
+| Input NMOS, nfet_01v8 | W = 14, L = 1, nf = 2 | 14 um2 for about 1 mV of V_T sigma. Regular V_T keeps V_L low for the slicer, and W/L = 14 leaves vc at about 0.2 V with 1.0 V inputs at ss, -40 C |
+| Tail, nfet_01v8 | 12 units of W = 0.5, L = 0.5 | 30 uA a row from four diode units at the 10 uA reference (27 uA settled at tt, because the tail sits at about 0.2 V of V_DS). Short units in moderate inversion carry little channel charge, which would kick vb when the switch closes (failure note on the tail switch's kick) |
+| Tail switch, nfet_01v8 | W = 4, L = 0.5 | Between the tail drains and vc, open while preset_b is low, so the tails draw nothing during preset and vb and the sources never move. About 20 mV of drop at ss, -40 C with 1.0 V inputs |
+| vb decoupling, pfet_01v8 | 20 of W = L = 10 | About 16 pF from vb to vdd in bias_mirror. The kick at release stays near 1 to 2.4 mV |
+| Loads, pfet_01v8_lvt | W = 7.5, L = 0.4, one finger | Low V_T keeps v* near 1.0 V at ss, -40 C, 1.62 V. W/L = 18.75 holds the two-spot trough up, where one load carries about four times I_B. One finger, because the kit's models bin by finger width and fingers under 7 um regenerate more slowly at ff, 85 C (failure note on the load finger width) |
+| Preset, pfet_01v8 | W = 1, L = 0.15 | Holds out near vdd against the trim sinks only, since the tails are off during preset. A small drain on out and a slow rise at preset help the hold loop |
+| Trim unit, nfet_01v8 | W = 1, L = 4, repeated | One sixteenth of the DAC bias, about 1 mV input-referred at tt. Each bit is made of the same unit so that every step is equal |
+| Slicer | pull-up pfet_01v8 W = 0.42, L = 0.18; pull-down nfet_01v8_lvt W = 0.42, L = 3.5 | Threshold inside the window at every corner. 0.5 um2 of gate on out. The long pull-down slows win's fall at preset for the hold loop |
 | Input switches, LVT | W = 8 each half | 1.84 kOhm worst (ss, -40 C, 1.62 V, 1.0 V input), against a 2 kOhm budget |
 
 wta_array is drawn (see the layout notes), and every bench simulates its
 extraction, which puts about 59 fF of wiring and shields on every out. The
-rest of dapsel_core keeps estimated wiring as plain capacitance (40 fF on
-vbdac, 30 fF on cal and vcal). The schematic of wta_array carries no wiring
+rest of dapsel_core keeps estimated wiring as plain capacitance (13 fF on
+every out, 40 fF on vbdac, 30 fF on cal and vcal, see Estimated wiring). The schematic of wta_array carries no wiring
 estimate, because the extraction replaces it and LVS compares against it.
 
 The tails are the largest users of power. The first cut had 15 uA a row,
@@ -180,8 +182,9 @@ bundle's 1.2 um pitch between grounded shields that is about 0.2 fF/um (the
 extracted tracks carry 29 fF to vss over about 150 um), so 13 fF, the same on
 every out because the drawn core must keep the out nets matched.
 
-With this estimate the decide bench at ff_hot gives 20.36 ns at vcm = 1.0 V
-and 20.15 ns at 1.29 V (`signoff sim signoff/dapsel.toml decide --corner
-ff_hot --samples 0`, nominal devices, extracted array), which is over the
-specification's 20 ns. The decision time above and in the margin table
-(19.19 ns) was measured without it.
+Every figure of the current design in these notes includes this estimate.
+On the design before the switched tails it alone took the decide bench at
+ff_hot from 19.19 to 20.36 ns (`signoff sim signoff/dapsel.toml decide
+--corner ff_hot --samples 0`, nominal devices, extracted array), over the
+specification's 20 ns, which is one reason the design below had to get
+faster.
