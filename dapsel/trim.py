@@ -28,6 +28,7 @@ SOURCE_FARADS = 50e-15
 
 PRESET_NS = 200
 FRAME_NS = 400
+CHIP_FRAME_NS = 1000
 # The decision is a difference of a few mV riding on a fast common fall, and
 # ngspice's step control follows the fall, not the difference. On one mismatch
 # sample at tt a 5 ns maximum step moved a row's threshold by 0.19 mV and a
@@ -68,6 +69,43 @@ def check_frame(wins):
     if len({array.size for array in arrays}) != 1:
         raise ValueError("win waveforms differ in length")
     return arrays
+
+
+def clock_pulse(vdd, lead_in):
+    """PULSE values of the bench clock, with or without a chip frame ahead of the bench's frame.
+
+    The chip frame is preset for its first half and decides for the second,
+    as the frame benches' clock does. Its period is set so that the bench's
+    own preset starts where the chip frame ends.
+    """
+    if not lead_in:
+        return [vdd, 0, PRESET_NS * 1e-9, 1e-9, 1e-9, 1, 2]
+    half = CHIP_FRAME_NS / 2
+    return [vdd, 0, half * 1e-9, 1e-9, 1e-9, (half - 1) * 1e-9, (half + PRESET_NS) * 1e-9]
+
+
+def judge_after_lead_in(time_s, waves, vdd, row):
+    """The bench's judgement of the frame that follows a chip frame in the same record."""
+    time_s = check_waveform(time_s, "time")
+    start = CHIP_FRAME_NS * 1e-9
+    end = start + FRAME_NS * 1e-9
+    if abs(time_s[-1] - end) > 1e-12:
+        raise ValueError(f"record ends at {time_s[-1] * 1e9:.3f} ns, not {end * 1e9:.0f} ns")
+    if "preset_b" not in waves:
+        raise ValueError("record has no preset_b")
+    releases = crossings(time_s, check_waveform(waves["preset_b"], "preset_b"), vdd / 2, +1)
+    if np.count_nonzero(releases < start) != 1:
+        raise ValueError(f"{np.count_nonzero(releases < start)} releases in the chip frame, not one")
+    return judge_frame(time_s, waves, vdd, start, end, row, sample=time_s[-1])
+
+
+def start_lead_error(plain, preceded):
+    """Lead after a chip frame less the lead from the operating point, or None when either is missing."""
+    if plain is None or preceded is None:
+        return None
+    if not (math.isfinite(plain) and math.isfinite(preceded)):
+        raise ValueError("a lead is not finite")
+    return preceded - plain
 
 
 def end_pattern(wins, vdd):
@@ -296,6 +334,7 @@ class Bench:
         for line in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"):
             self.spice.command(line)
         self.spice.command(f"source {deck}")
+        self.lead_in = False
         self.levels = {f"vsrc{row}": VCAL for row in range(ROWS)}
         self.levels["vcal"] = 0.0
         for row in range(ROWS):
@@ -319,12 +358,20 @@ class Bench:
                 self.spice.command(f"alter {source} dc = {level:.9g}")
                 self.levels[source] = level
 
-    def frame(self, inputs, codes, cal=False, step_ns=FRAME_STEP_NS):
+    def set_clock(self, lead_in):
+        if self.lead_in != lead_in:
+            values = " ".join(f"{value:.9g}" for value in clock_pulse(self.vdd, lead_in))
+            self.spice.command(f"alter @vclk[pulse] = [ {values} ]")
+            self.lead_in = lead_in
+
+    def frame(self, inputs, codes, cal=False, step_ns=FRAME_STEP_NS, lead_in=False):
         self.set_levels(inputs, codes, cal)
-        self.spice.command(f"tran 1n {FRAME_NS}n 0 {step_ns}n")
+        self.set_clock(lead_in)
+        stop_ns = FRAME_NS + (CHIP_FRAME_NS if lead_in else 0)
+        self.spice.command(f"tran 1n {stop_ns}n 0 {step_ns}n")
         self.frames += 1
         time_s = check_waveform(self.spice.vector("time"), "time")
-        if abs(time_s[-1] - FRAME_NS * 1e-9) > 1e-12:
+        if abs(time_s[-1] - stop_ns * 1e-9) > 1e-12:
             raise SimulationError(f"transient stopped at {time_s[-1] * 1e9:.3f} ns")
         waves = {"preset_b": self.spice.vector("preset_b")}
         for row in range(ROWS):
@@ -337,17 +384,22 @@ class Bench:
         """The frame benches' judgement, sampled at the end of the frame."""
         return judge_frame(time_s, waves, self.vdd, time_s[0], time_s[-1], row, sample=time_s[-1])
 
-    def wins_with_lead(self, row, lead, vcm, codes):
+    def wins_with_lead(self, row, lead, vcm, codes, lead_in=False):
         inputs = [vcm + (lead if other == row else 0.0) for other in range(ROWS)]
-        return self.judge(*self.frame(inputs, codes), row).correct
+        time_s, waves = self.frame(inputs, codes, lead_in=lead_in)
+        if lead_in:
+            return judge_after_lead_in(time_s, waves, self.vdd, row).correct
+        return self.judge(time_s, waves, row).correct
 
-    def lead_search(self, row, vcm, codes, low, high):
+    def lead_search(self, row, vcm, codes, low, high, lead_in=False):
         start = self.frames
-        lead = least_winning_lead(lambda lead: self.wins_with_lead(row, lead, vcm, codes), low, high)
+        lead = least_winning_lead(lambda lead: self.wins_with_lead(row, lead, vcm, codes, lead_in), low, high)
         found = "none" if lead is None else f"{lead * 1e3:.3f} mV"
-        self.log.write(f"row {row} at {vcm} V, codes {codes}, from {low * 1e3:.3f} to {high * 1e3:.3f} mV: "
+        ahead = ", after a chip frame" if lead_in else ""
+        self.log.write(f"row {row} at {vcm} V, codes {codes}{ahead}, from {low * 1e3:.3f} to {high * 1e3:.3f} mV: "
                        f"{found} in {self.frames - start} frames\n")
         self.log.flush()
+        self.set_clock(False)
         return lead
 
     def two_spot(self, codes):
@@ -525,6 +577,9 @@ def run(bench, report):
     report.figure("two_spot_fraction", spots["correct_fraction"])
     report.maybe("two_spot_trough_v", spots["lowest_loser_v"], "a two-spot frame has no release")
 
+    # start from the operating point
+    measure_start(bench, report, offsets[0])
+
     # noise estimate over the decision window
     block = None
     if tau is not None:
@@ -546,6 +601,24 @@ def run(bench, report):
                  "a row has no lead after trim, or the noise has no estimate")
 
     model_agreement(report, bench.folder, offsets, lsb, regeneration, block, detectability)
+
+
+def measure_start(bench, report, plain):
+    """Row 0's untrimmed lead again, each frame after a chip frame of the same inputs.
+
+    Every other frame starts from the operating point with preset asserted,
+    where vb, vbdac and vc may differ from what a decided frame leaves. The
+    figure is the lead after a chip frame less the lead from the operating
+    point.
+    """
+    name = "start_lead_error_mv"
+    if plain is None:
+        report.maybe(name, None, "row 0 has no untrimmed lead from the operating point")
+        return
+    preceded = bench.lead_search(0, VCAL, [MID_CODE] * ROWS, *UNTRIMMED_BRACKET, lead_in=True)
+    error = start_lead_error(plain, preceded)
+    report.maybe(name, None if error is None else error * 1e3,
+                 "row 0 did not win inside the widened bracket after a chip frame")
 
 
 def model_agreement(report, folder, offsets, lsb, regeneration, block, detectability):

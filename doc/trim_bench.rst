@@ -29,7 +29,10 @@ other frames, which gave the same lead to the last digit.
 Each frame is one 400 ns transient. The clock is high for 200 ns (preset),
 then falls with a 1 ns edge and the rows have 200 ns to decide. The
 operating point at the start of every frame is taken with preset asserted,
-so every frame starts from the same state.
+so every frame starts from the same state. On the chip a frame follows a
+decided frame instead, and with the switched tails the bias nodes (vb with its
+decoupling capacitor, vbdac and vc) need not be where the operating point puts
+them. The start check (item 7 below) measures what that does to a lead.
 
 The maximum time step is 2 ns, which is tighter than the 5 to 10 ns that we first
 budgeted frames with. The decision is a difference of a few mV on a fast
@@ -101,15 +104,25 @@ that says why.
    a frame is correct when the brighter row wins. ``two_spot_fraction`` is
    the share of correct frames, and ``two_spot_trough_v`` the lowest out of
    any loser over the 14 frames, which is the dimmer bright row's dip.
-7. Noise estimate, described below.
-8. ``detectability_mv`` is the largest lead after trim, over every row and
+7. Start check, row 0's search of item 1 again, with every frame preceded
+   in the same transient by one chip frame of the same inputs. The chip frame
+   is 1 us long with preset for its first 500 ns, as in the frame benches,
+   and the bench's own 400 ns frame follows it, so the judged frame starts
+   from the state that a decided frame leaves. Only that second frame is
+   judged, from 1 us to 1.4 us, and a record whose chip frame does not
+   release exactly once fails the run. ``start_lead_error_mv`` is this lead
+   less the lead of item 1 (8 frames of 1.4 us). Both leads lie on the same
+   0.05 mV grid, so a figure of -0.05 to 0.05 mV holds the true difference
+   within 0.1 mV.
+8. Noise estimate, described below.
+9. ``detectability_mv`` is the largest lead after trim, over every row and
    both common modes, plus three times ``noise_block_uv``.
-9. The model's own trim run. The bench writes the model's parameters from
-   the figures above into ``model.txt`` in its run folder, runs the
-   sequencer around dapsel_model in Icarus (calibration, then the leads
-   after trim at both common modes to 0.05 mV), and prints the model's
-   detectability and its difference from the transistors'. The model notes
-   (Real-number model) describe the extraction.
+10. The model's own trim run. The bench writes the model's parameters from
+    the figures above into ``model.txt`` in its run folder, runs the
+    sequencer around dapsel_model in Icarus (calibration, then the leads
+    after trim at both common modes to 0.05 mV), and prints the model's
+    detectability and its difference from the transistors'. The model notes
+    (Real-number model) describe the extraction.
 
 The brackets after trim are centred on the other rows' leads rather than
 predicted from the codes and the measured step. On the first DAC, whose
@@ -172,6 +185,7 @@ lead_1v29_rowN_mv       mV     As above at 1.29 V
 lead_1v29_max_mv        mV     Largest of the eight at 1.29 V
 two_spot_fraction              Share of the 14 two-spot frames that the brighter row won
 two_spot_trough_v       V      Lowest loser out in the two-spot frames
+start_lead_error_mv     mV     Row 0's untrimmed lead after a chip frame less its lead from the operating point
 noise_bandwidth_mhz     MHz    Upper end of the noise band
 noise_block_uv          uV     Block's own input-referred noise (estimate)
 noise_source_uv         uV     The same with the source resistors (estimate)
@@ -238,6 +252,17 @@ mismatch at tt (``signoff sim signoff/dapsel.toml trim --corner tt --samples
 the lowest loser out was 0.914 V and 0.954 V. Seed 2 is the sample on which
 the untrimmed twospot bench lost a frame. Detectability came out at 1.711 and
 1.365 mV, inside the tt range of the table above.
+
+The start check was added with the switched tails. In ``signoff sim
+signoff/dapsel.toml trim --corner tt --samples 2`` it gave 0.000 mV with
+nominal devices and -0.050 mV on seeds 1 and 2. A search to 2.5 uV on seed 1
+put row 0's lead at 1.875 mV from the operating point and 1.814 mV after a
+chip frame. The two starts differ mostly in vc. With the tail switch open,
+vc is charged only by the input devices, whose current falls as vc rises, so
+it creeps towards the 0.89 V of the operating point and had reached only
+0.68 V at the end of the 200 ns preset that followed the chip frame. Within
+2 ns of release the tails pull vc down to about 0.34 V from either start,
+and vb and vbdac differ by less than 0.3 mV, so the lead moves by 0.06 mV.
 
 Array bench
 -----------
