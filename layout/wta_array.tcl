@@ -215,9 +215,24 @@ proc slice {x0 row} {
     set preset_drain [lindex $preset_strips 0]
     rect m1 [expr {$preset_drain - 0.115}] $out_bar [expr {$preset_drain + 0.115}] [expr {$preset_y - $preset_finger / 2 + 0.1}]
 
+    # Drains take the strips of one parity, which puts a one-finger load's
+    # drain on its left strip, nearest the preset, and keeps the out bar short.
+    # With an even finger count the drains are the inner strips.
+    set drain_parity [expr {$load_nf % 2 == 0}]
+    set load_drains {}
+    for {set c 1} {$c < $rows} {incr c} {
+        set k 0
+        foreach sx [strips [lindex $columns $c] $load_l $load_nf] {
+            if {$k % 2 == $drain_parity} {
+                lappend load_drains $sx
+            }
+            incr k
+        }
+    }
+
     # drains on the local out bar, sources up to vdd
     set bar_left [expr {[lindex $preset_strips 0] - 0.165}]
-    set bar_right [expr {[lindex $columns end] + 0.165}]
+    set bar_right [expr {[lindex $load_drains end] + 0.165}]
     rect m3 $bar_left [expr {$out_bar - 0.25}] $bar_right [expr {$out_bar + 0.25}]
     set k 0
     foreach sx $preset_strips {
@@ -233,11 +248,11 @@ proc slice {x0 row} {
         set lx [lindex $columns $c]
         set k 0
         foreach sx [strips $lx $load_l $load_nf] {
-            if {$k % 2 == 0} {
+            if {$k % 2 == $drain_parity} {
+                stack $sx $out_bar
+            } else {
                 via1 $sx $vdd_via
                 rect m2 [expr {$sx - 0.15}] $vdd_via [expr {$sx + 0.15}] [expr {$well_tie + 0.15}]
-            } else {
-                stack $sx $out_bar
             }
             incr k
         }
@@ -251,7 +266,9 @@ proc slice {x0 row} {
         rect m1 [expr {$lx - $load_half}] [expr {$gate_via - 0.165}] [expr {$lx + $load_half}] [expr {$load_y - $load_finger / 2 - 0.205}]
         via1 $lx $gate_via
         if {$dummy} {
+            set drain [lindex [strips $lx $load_l $load_nf] $drain_parity]
             rect m2 [expr {$lx - 0.15}] $gate_via [expr {$lx + 0.15}] $out_bar
+            rect m2 [expr {min($lx, $drain) - 0.15}] [expr {$out_bar - 0.185}] [expr {max($lx, $drain) + 0.15}] [expr {$out_bar + 0.185}]
         }
     }
 
