@@ -76,7 +76,11 @@ proc strips {x l nf} {
     return $result
 }
 
-# vias on a 0.23 um strip or bar, with the metal grown to enclose them
+# contacts and vias on a strip or bar, with the metal grown to enclose them
+proc mcon {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
 proc via1 {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -105,7 +109,11 @@ proc tap_strip {diffusion contact x1 x2 y} {
 
 # devices
 device_cell wta_array_preset pfet_01v8 pfet $preset_w $preset_l $preset_nf topc 1 botc 0
-device_cell wta_array_load pfet_01v8_lvt pfetlvt $load_w $load_l $load_nf topc 0 botc 1
+# The loads' strips stay on local interconnect, with one contact each under
+# the vias, because metal 1 along the 7.5 um strips put 6.8 fF more on every
+# out, mostly to the n-well. The strips add about 0.2 kohm that the
+# capacitance-only extraction does not show.
+device_cell wta_array_load pfet_01v8_lvt pfetlvt $load_w $load_l $load_nf topc 0 botc 1 viasrc 0 viadrn 0
 device_cell wta_array_input nfet_01v8 nfet $input_w $input_l $input_nf topc 1 botc 0
 device_cell wta_array_tail nfet_01v8 nfet $tail_w $tail_l $tail_nf topc 0 botc 1
 device_cell wta_array_switch nfet_01v8 nfet $switch_w $switch_l $switch_nf topc 1 botc 0
@@ -249,8 +257,10 @@ proc slice {x0 row} {
         set k 0
         foreach sx [strips $lx $load_l $load_nf] {
             if {$k % 2 == $drain_parity} {
+                mcon $sx $out_bar
                 stack $sx $out_bar
             } else {
+                mcon $sx $vdd_via
                 via1 $sx $vdd_via
                 rect m2 [expr {$sx - 0.15}] $vdd_via [expr {$sx + 0.15}] [expr {$well_tie + 0.15}]
             }
