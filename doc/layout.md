@@ -4,7 +4,7 @@ wta_array is drawn by layout/wta_array.tcl, a Magic script that places the
 kit's generated devices and draws every wire itself. The array is ten slices
 side by side at a pitch of 18.6 um: the eight rows of wta_row in the middle
 and a dummy slice at each end, so every row has a slice of the same kind on
-both sides. It measures 190.6 x 45.5 um (8675 um2). Only the array is drawn.
+both sides. It measures 190.6 x 48.5 um (9247 um2). Only the array is drawn.
 The other blocks of dapsel_core stay schematic.
 
 ![wta_array as drawn](wta_array.png)
@@ -20,7 +20,7 @@ Each slice holds one row, bottom to top in these bands.
 | Band | Contents |
 |---|---|
 | Substrate tie, vss | p+ tie strip with its metal 1 rail, stacked up to the metal 3 vss plate |
-| Tail | One nfet_01v8 of 11 fingers, W = 0.5 and L = 0.5 each, the schematic's eleven units with every finger as wide as a unit of the bias mirror. The gates sit on the vb bar below, sources go up to the vss plate, which covers the tails, and drains join on a short metal 1 vt bar just above |
+| Tail | One nfet_01v8 of 12 fingers, W = 0.5 and L = 0.5 each, the schematic's twelve units with every finger as wide as a unit of the bias mirror. The gates sit on the vb bar below, sources go up to the vss plate, which covers the tails, and drains join on a short metal 1 vt bar just above |
 | Tail switch | nfet_01v8, W = 4, L = 0.5, right of the tail, with its lower edge level with the tail's. Its source strip meets the vt bar, its gate contact is on the preset_b bar above, and its drain crosses that bar on metal 2 into the vc strap |
 | preset_b bar | Metal 1 over the switch gates, along the eight rows |
 | vc strap | Metal 1, 2 um wide, the whole length of the array |
@@ -28,8 +28,18 @@ Each slice holds one row, bottom to top in these bands.
 | Substrate tie | Second p+ tie strip above the inputs |
 | Landings | Metal 2 pads where the gate taps end, 0.6 um below the bottom shield |
 | Bundle | Eight out tracks and nine shields on metal 3 |
-| PMOS | The preset (pfet_01v8, W = 1, L = 0.15) at the left, then the seven loads (pfet_01v8_lvt, W = 7.5, L = 0.4, nf = 2) at a 2.25 um step, all in one n-well strip that runs the whole length of the array. Drains join on a short metal 3 bar inside the slice |
+| PMOS | The preset (pfet_01v8, W = 1, L = 0.15) at the left, then the seven loads (pfet_01v8_lvt, W = 7.5, L = 0.4, one finger) at a 2.25 um step, all in one n-well strip that runs the whole length of the array. Each load has its drain on the left strip and its source on the right. Drains join on a short metal 3 bar inside the slice, which ends at the last load's drain |
 | preset_b, vdd | preset_b bus on metal 1 over the preset gates, n+ well tie and the metal 3 vdd rail |
+
+The loads are drawn as single 7.5 um fingers because the models bin by finger
+width, and 3.75 um fingers simulated 5 ns slower at ff, 85 C than the
+schematic. Their strips carry no metal 1. Each strip is on local interconnect
+only, with one contact under its via (the drain's at the out bar, the
+source's near the top of the row). Metal 1 along the strips put 6.8 fF more on
+every out, mostly to the n-well. In exchange each strip has about 0.2 kohm
+along its length, which the capacitance-only extraction does not include.
+With the 30 uA tail shared by seven loads the drop is under 1 mV, and it is
+the same in every row.
 
 The tail band is about 5 um tall, set by the switch, so the two tie strips
 keep every n-diffusion well inside the latch-up distance. The tie columns
@@ -44,8 +54,8 @@ The preset_b bar near the switches and the bus above the PMOS are joined by
 two straps on metal 2 beyond the ends of the array, 0.4 um outside the
 substrate strips, so preset_b crosses neither the tracks nor the shields. From
 each strap a metal 2 run passes through the dummy slice between the switches
-and the inputs to the bar, and another through the middle of the dummy's PMOS
-row to a metal 1 drop onto the bus. On the left that drop stands beside the
+and the inputs to the bar, and another through the dummy's PMOS row, 2 um below
+its top edge, to a metal 1 drop onto the bus. On the left that drop stands beside the
 dummy's preset, and the bus runs on over the dummy's loads. A drop next to
 row 0's preset had put 0.07 fF more preset_b coupling on out0 than on the
 other outputs.
@@ -77,7 +87,9 @@ tracks the same number of times.
 
 The dummy slices have the same devices and columns with no via 2, and every
 device in them has its gate, source and drain on its own rail (vdd for the
-PMOS, vss for the NMOS), which LVS drops as shorted dummies. The dummy
+PMOS, vss for the NMOS), which LVS drops as shorted dummies. A dummy load's
+gate column runs on up to the out bar and joins its drain with a short metal 2
+bridge there, and the dummy's out bar goes up to the vdd rail on metal 3. The dummy
 switch has a metal 1 patch over its top that joins both strips to its gate,
 and its vt bar lands on the tail drains, which go to the vss plate like the
 sources.
@@ -100,25 +112,37 @@ All 21 ports are labelled in the top cell and carry the schematic's order.
 
 The array bench sums every capacitor on each net of the extracted netlist
 (capacitance only). These figures are from `signoff run
-signoff/wta_array.toml` at commit 534c94f, which gives the same values at all
+signoff/wta_array.toml` at commit eeba57a, which gives the same values at all
 three corners.
 
 | Net | Least | Greatest | Spread |
 |---|---|---|---|
-| out0 to out7 | 61.91 fF (out3) | 62.08 fF (out0) | 0.17 fF |
+| out0 to out7 | 54.40 fF (out3) | 54.57 fF (out0) | 0.17 fF |
 | g0 to g7 | 2.590 fF | 2.591 fF | 0.001 fF |
 
-The two outer tracks carry a little more than the inner ones. What lies beyond
-their outer shields differs (the landings below out0, the PMOS row above out7),
-and row 0's drain column has the dummy's last column, tied to vdd, beside it
-where every other row has a gate tap of its neighbour. Of the 61.9 fF on out3,
-29.6 fF is to vss (mainly the shields), 13.2 fF to vdd, 17.0 fF to the seven
-other outputs and 2.2 fF to g3, vc and preset_b. Most of the rise from 59.4 fF
-in the first drawing is coupling to vdd, from the longer and closer strips of
-the W = 7.5, L = 0.4 loads.
-The total is 17 fF above the 45 fF estimate in the architecture's budget
-(dapsel architecture, Budgets). The decision times in the failure note on the
-out capacitance were taken on the first drawing.
+The split of out3, an inner track, is given below.
+
+| To | Capacitance |
+|---|---|
+| vss, mainly the shields | 29.4 fF |
+| The seven other outputs | 14.2 fF |
+| vdd | 8.8 fF |
+| g3, vc and preset_b | 2.0 fF |
+
+The nets at the ends of the column pattern carry a little more. Row 0's drain
+column (out0) and row 7's last gate column (out6) each have a dummy's column,
+tied to vdd, beside them where every other column has a tap of the
+neighbouring row. That moves about 0.4 fF from the other outputs to vdd. out0
+also lies next to the landings below the bundle, which adds 0.15 fF to vss.
+
+With metal 1 on the load strips every out had 61.9 fF in the two-finger
+drawing and 61.2 fF with single fingers. Local interconnect alone brings that
+down to 54.4 fF, below the 59.4 fF of the first drawing, although the PMOS row
+is now 3.75 um taller and the preset's drain strip down to the out bar is as
+much longer. The total is 9.4 fF above
+the 45 fF estimate in the architecture's budget (dapsel architecture,
+Budgets). The decision times in the failure note on the out capacitance were
+taken on the first drawing.
 
 ## Building and checking
 
@@ -129,8 +153,8 @@ out capacitance were taken on the first drawing.
 | `signoff extract signoff/wta_array.toml wta_array` | Writes build/extracted/wta_array.spice with the schematic's port order |
 | `make layout-png` | Remakes doc/wta_array.png (needs $PYTHON_EXE with the klayout module) |
 
-`signoff run signoff/wta_array.toml` at commit 534c94f ended SIGNOFF PASS,
-with no DRC error in either deck and "168 devices and 21 ports match". The
+`signoff run signoff/wta_array.toml` at commit eeba57a ended SIGNOFF PASS,
+with no DRC error in either deck and "176 devices and 21 ports match". The
 array bench's row_offset_spread was 0.10 mV at tt, 0.15 mV at ss_cold and
 0.00 mV at ff_hot, against 0.5 mV. The planted fault
 tests/faults/tap_track_offset.patch lands every tap one track too far, and
