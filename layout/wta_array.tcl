@@ -109,11 +109,11 @@ proc tap_strip {diffusion contact x1 x2 y} {
 
 # devices
 device_cell wta_array_preset pfet_01v8 pfet $preset_w $preset_l $preset_nf topc 1 botc 0
-# The loads' strips stay on local interconnect, with one contact each under
-# the vias, because metal 1 along the 7.5 um strips put 6.8 fF more on every
-# out, mostly to the n-well. The strips add about 0.2 kohm that the
-# capacitance-only extraction does not show.
-device_cell wta_array_load pfet_01v8_lvt pfetlvt $load_w $load_l $load_nf topc 0 botc 1 viasrc 0 viadrn 0
+# The loads' drain strips stay on local interconnect, because metal 1 along
+# the 7.5 um strips put 6.8 fF more on every out. The source strips carry
+# metal 1 for the two-spot current, and the generator's mid-strip contact on
+# the drain gets a metal 1 pad of legal area.
+device_cell wta_array_load pfet_01v8_lvt pfetlvt $load_w $load_l $load_nf topc 0 botc 1 viasrc 0 viadrn 1
 device_cell wta_array_input nfet_01v8 nfet $input_w $input_l $input_nf topc 1 botc 0
 device_cell wta_array_tail nfet_01v8 nfet $tail_w $tail_l $tail_nf topc 0 botc 1
 device_cell wta_array_switch nfet_01v8 nfet $switch_w $switch_l $switch_nf topc 1 botc 0
@@ -259,6 +259,7 @@ proc slice {x0 row} {
             if {$k % 2 == $drain_parity} {
                 mcon $sx $out_bar
                 stack $sx $out_bar
+                rect m1 [expr {$sx - 0.145}] [expr {$load_y - 0.2}] [expr {$sx + 0.145}] [expr {$load_y + 0.2}]
             } else {
                 mcon $sx $vdd_via
                 via1 $sx $vdd_via

@@ -33,13 +33,14 @@ Each slice holds one row, bottom to top in these bands.
 
 The loads are drawn as single 7.5 um fingers because the models bin by finger
 width, and 3.75 um fingers simulated 5 ns slower at ff, 85 C than the
-schematic. Their strips carry no metal 1. Each strip is on local interconnect
-only, with one contact under its via (the drain's at the out bar, the
-source's near the top of the row). Metal 1 along the strips put 6.8 fF more on
-every out, mostly to the n-well. In exchange each strip has about 0.2 kohm
-along its length, which the capacitance-only extraction does not include.
-With the 30 uA tail shared by seven loads the drop is under 1 mV, and it is
-the same in every row.
+schematic. Each source strip carries metal 1 along its whole length up to
+its via near the top of the row, because it carries the load's whole current,
+about 110 uA in the two-spot state. Each drain strip is on local
+interconnect only, with its contact at the out bar, because metal 1 along
+the drain strips put 6.8 fF more on every out, mostly to the n-well. The
+drain strip's resistance, about 0.2 kohm and not in the capacitance-only
+extraction, only lowers the load's V_SD by a few mV, which a saturated load
+does not notice.
 
 The tail band is about 5 um tall, set by the switch, so the two tie strips
 keep every n-diffusion well inside the latch-up distance. The tie columns
@@ -135,9 +136,9 @@ tied to vdd, beside them where every other column has a tap of the
 neighbouring row. That moves about 0.4 fF from the other outputs to vdd. out0
 also lies next to the landings below the bundle, which adds 0.15 fF to vss.
 
-With metal 1 on the load strips every out had 61.9 fF in the two-finger
-drawing and 61.2 fF with single fingers. Local interconnect alone brings that
-down to 54.4 fF, below the 59.4 fF of the first drawing, although the PMOS row
+With metal 1 on every load strip each out had 61.9 fF in the two-finger
+drawing and 61.2 fF with single fingers. Local interconnect on the drain
+strips brings that down to 54.5 fF, below the 59.4 fF of the first drawing, although the PMOS row
 is now 3.75 um taller and the preset's drain strip down to the out bar is as
 much longer. The total is 9.4 fF above
 the 45 fF estimate in the architecture's budget (dapsel architecture,
