@@ -113,12 +113,12 @@ All 21 ports are labelled in the top cell and carry the schematic's order.
 
 The array bench sums every capacitor on each net of the extracted netlist
 (capacitance only). These figures are from `signoff run
-signoff/wta_array.toml` at commit eeba57a, which gives the same values at all
+signoff/wta_array.toml` at commit 447dfc3, which gives the same values at all
 three corners.
 
 | Net | Least | Greatest | Spread |
 |---|---|---|---|
-| out0 to out7 | 54.40 fF (out3) | 54.57 fF (out0) | 0.17 fF |
+| out0 to out7 | 54.53 fF (out3) | 54.70 fF (out0) | 0.17 fF |
 | g0 to g7 | 2.590 fF | 2.591 fF | 0.001 fF |
 
 The split of out3, an inner track, is given below.
@@ -126,8 +126,8 @@ The split of out3, an inner track, is given below.
 | To | Capacitance |
 |---|---|
 | vss, mainly the shields | 29.4 fF |
-| The seven other outputs | 14.2 fF |
-| vdd | 8.8 fF |
+| The seven other outputs | 14.3 fF |
+| vdd | 8.9 fF |
 | g3, vc and preset_b | 2.0 fF |
 
 The nets at the ends of the column pattern carry a little more. Row 0's drain
@@ -154,7 +154,7 @@ taken on the first drawing.
 | `signoff extract signoff/wta_array.toml wta_array` | Writes build/extracted/wta_array.spice with the schematic's port order |
 | `make layout-png` | Remakes doc/wta_array.png (needs $PYTHON_EXE with the klayout module) |
 
-`signoff run signoff/wta_array.toml` at commit eeba57a ended SIGNOFF PASS,
+`signoff run signoff/wta_array.toml` at commit 447dfc3 ended SIGNOFF PASS,
 with no DRC error in either deck and "176 devices and 21 ports match". The
 array bench's row_offset_spread was 0.10 mV at tt, 0.15 mV at ss_cold and
 0.00 mV at ff_hot, against 0.5 mV. The planted fault
