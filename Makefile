@@ -73,7 +73,7 @@ crossings: build
 # The record is written from the logs of the last crossings run.
 crossings-record:
 	@mkdir -p doc/records
-	@{ echo "# Written by make crossings (sweeps/crossings.toml) with the netlists of signoff/dapsel.toml, wta_array extracted."; \
+	@{ echo "# Written by make crossings (sweeps/crossings.toml) at commit $$(git rev-parse --short HEAD) with the netlists of signoff/dapsel.toml, wta_array extracted."; \
 	   echo "# Frame benches with nominal devices; trim and calibrate on two mismatch samples, then every row over all crossings."; \
 	   for corner in $(CROSSING_CORNERS); do \
 	     for bench in $(CROSSING_BENCHES) $(CROSSING_SAMPLED); do \

@@ -253,10 +253,12 @@ the lowest loser out was 0.914 V and 0.954 V. Seed 2 is the sample on which
 the untrimmed twospot bench lost a frame. Detectability came out at 1.711 and
 1.365 mV, inside the tt range of the table above.
 
-The start check was added with the switched tails. In ``signoff sim
-signoff/dapsel.toml trim --corner tt --samples 2`` it gave 0.000 mV with
-nominal devices and -0.050 mV on seeds 1 and 2. A search to 2.5 uV on seed 1
-put row 0's lead at 1.875 mV from the operating point and 1.814 mV after a
+The start check was added with the switched tails. ``make crossings`` at
+commit cc8bdbd gave 0 to -0.050 mV at every crossing, with nominal devices
+and on seeds 1 and 2. An earlier ``signoff sim signoff/dapsel.toml trim
+--corner tt --samples 2`` at commit e7b8187, whose drawing of the array did
+not yet pass LVS, gave 0.000 mV with nominal devices and -0.050 mV on seeds
+1 and 2, and a search to 2.5 uV on seed 1 there put row 0's lead at 1.875 mV from the operating point and 1.814 mV after a
 chip frame. The two starts differ mostly in vc. With the tail switch open,
 vc is charged only by the input devices, whose current falls as vc rises, so
 it creeps towards the 0.89 V of the operating point and had reached only

@@ -5,8 +5,10 @@
 Eight rows share one tail current through the common source bus vc. Each row
 has an input NMOS (gate g[i], drain out[i]) and seven low-VT PMOS loads from
 vdd to out[i], whose gates are the seven other rows' outputs. While clk is
-high a PMOS preset holds every out at vdd, so every load is off. At the
-falling clk edge the preset lets go and all eight outputs fall together at
+high a PMOS preset holds every out at vdd, so every load is off, and a
+switch between each row's tail and vc is open, so the tails draw nothing
+while nothing is decided. At the falling clk edge the preset lets go, the
+switches close, and all eight outputs fall together at
 about (I_B + I_trim) / C_out, until the loads carry the row current at the
 trough v* = vdd - V_SG(load) with (I_B + I_trim) / 7 in each load. The row
 with the highest input falls fastest. It turns on the load that it gates in
@@ -16,11 +18,13 @@ monostable state of Pedroni's eq. 4 ("Low-Offset Neural Winner-Take-All
 Network", section II), so the decision holds until the next preset. A static
 inverter on every out gives win[i].
 
-For example, at tt with inputs at 1.0 V and one row 5 mV ahead, the outputs
-fall from 1.8 V towards v* = 1.34 V, the split grows with a time constant of
-about 3 ns, and the winner's win crosses 0.9 V 13.4 ns after release
-(`signoff sim signoff/dapsel.toml decide --corner tt --samples 0`, extracted
-array, after the margin work below).
+For example, at ss_cold with inputs at 1.0 V and one row 5 mV ahead, the
+outputs fall from 1.62 V towards v* = 0.99 V and the winner's win crosses
+0.81 V 10.6 ns after release. At ff_hot the loads are far stronger, v* sits at
+1.74 V, and the same decision takes 19.8 ns, most of it in the slow split
+near v* and the winner's slew from there to the slicer threshold (`signoff
+sim signoff/dapsel.toml decide --corner ss_cold,ff_hot --samples 0`, one
+corner a run, extracted array at commit cc8bdbd).
 
 ## Sizes
 
@@ -42,10 +46,12 @@ rest of dapsel_core keeps estimated wiring as plain capacitance (13 fF on
 every out, 40 fF on vbdac, 30 fF on cal and vcal, see Estimated wiring). The schematic of wta_array carries no wiring
 estimate, because the extraction replaces it and LVS compares against it.
 
-The tails are the largest users of power. The first cut had 15 uA a row,
-which left the decision at ff_hot over 20 ns (see the failure notes). With
-20 uA the circuit draws 0.391 mW at tt on the extracted array (`signoff sim
-signoff/dapsel.toml power --corner tt --samples 0`).
+The tails are the largest users of power. Since they are switched, they
+draw only in the 500 ns after release, so 30 uA a row costs about as much as
+15 uA drawn all the time. The circuit draws 0.308 mW at tt (`signoff sim
+signoff/dapsel.toml power --corner tt --samples 0`, extracted array at commit
+cc8bdbd), against 0.391 mW for the earlier 20 uA tails that ran through
+preset.
 
 ## Slicer window
 
@@ -61,71 +67,113 @@ deeper than v*. The dark rows' trim current pulls their outputs down part of
 the way during the fall, which turns on some of the bright rows' other
 loads and keeps v*_2 from falling as far as one load alone would set it.
 
-The figures below are runs with nominal devices on the extracted array:
-`signoff sim signoff/dapsel.toml decide power twospot lead --corner
-tt,ss_cold,ff_hot --samples 0`, `make crossings` for ff, 85 C, 1.62 V (see
-doc/records/crossings.txt), and V_M from the slicer bench (`signoff sim
-signoff/dapsel.toml slicer --corner C --samples 0`, a DC sweep of one slicer
-loaded by a kit inverter, which prints vm_v).
+The figures below are runs with nominal devices on the extracted array at
+commit cc8bdbd: `signoff sim signoff/dapsel.toml lead --corner C --samples
+0` for v* and V_L, the twospot bench for the trough, `make crossings` for
+ff, 85 C, 1.62 V (see doc/records/crossings.txt), and V_M from the slicer
+bench (`signoff sim signoff/dapsel.toml slicer --corner C --samples 0`, a DC
+sweep of one slicer loaded by a kit inverter, which prints vm_v).
 
 | Corner | V_M | V_L at 1.0 V | V_L at 1.29 V | v* | Window | Two-spot trough |
 |---|---|---|---|---|---|---|
-| tt | 0.89 V | 0.27 V | 0.51 V | 1.34 V | 0.66 to 1.24 V | 0.99 V |
-| ss_cold | 0.68 V | 0.21 V | 0.45 V | 0.95 V | 0.60 to 0.85 V | 0.68 V |
-| ff_hot | 1.12 V | 0.34 V | 0.57 V | 1.70 V | 0.72 to 1.60 V | 1.30 V |
-| ff, 85 C, 1.62 V | 0.88 V | 0.31 V | 0.55 V | 1.34 V | 0.70 to 1.24 V | 0.94 V |
+| tt | 0.90 V | 0.23 V | 0.47 V | 1.38 V | 0.62 to 1.28 V | 1.06 V |
+| ss_cold | 0.68 V | 0.19 V | 0.43 V | 0.98 V | 0.58 to 0.88 V | 0.75 V |
+| ff_hot | 1.12 V | 0.27 V | 0.51 V | 1.74 V | 0.66 to 1.64 V | 1.37 V |
+| ff, 85 C, 1.62 V | 0.88 V | 0.27 V | 0.51 V | 1.38 V | 0.66 to 1.28 V | 1.01 V |
 
 V_M lies inside the window at every corner and at both ends of the input
-range. At ff, -40 C, 1.98 V the slicer bench gives 0.95 V.
+range. At ff, -40 C, 1.98 V the slicer bench gives 0.95 V, inside 0.60 to
+1.43 V.
 
-The two-spot trough must sit 0.1 V above V_M. It does at ff_hot (0.18 V)
-and nearly at tt (0.10 V) but not at ss_cold, where the losing bright row
-dips to 0.68 V, level with V_M. Its win did not reach vdd/2 in any frame,
-because the dip is short, but the margin is missing. V_M cannot go lower
-there because V_L + 0.15 V is already 0.60 V. The failure notes keep the
-attempts, and the case stands on the pending list.
+The two-spot trough must sit 0.1 V above V_M. It does at tt and ff_hot but
+not at ss_cold, where the losing bright row dips to 0.75 V against V_M of
+0.68 V. Its win never reaches vdd/2, because the dip is short, but the
+margin is missing. V_M cannot go much lower there, because V_L + 0.15 V is
+0.58 V, and an inverter whose V_M falls at ss_cold falls further at ff_hot,
+where the winner slews down to it. Room to decide below gives the attempts, and the
+case stands on the pending list.
 
-## Margins before layout
+## Room to decide
 
-Before the array was drawn the schematic was to leave room for the
-extracted wiring. The targets, each at tt, ss_cold and ff_hot, were a
-decision time of 16 ns or less (also at ff, 85 C, 1.62 V), 0.38 mW or less
-at tt, an untrimmed offset sigma of at most 2.0 trim steps, a two-spot
-trough 0.1 V above V_M, a hold loop of 1 ns or more at ff_hot and at ff,
--40 C, 1.98 V, and a detectability no worse than the first whole circuit's
-1.86 mV.
+With the array drawn, every row was met but with almost no room: 19.19 ns
+against 20 ns at ff_hot, 0.391 mW against 0.4 mW, a two-spot trough level
+with V_M at ss_cold and a hold loop of 0.62 ns at ff, -40 C, 1.98 V. The
+targets are 20 % of room on every row. They pull against each other through
+three facts. The decision time at ff_hot is C_out times the split near v*
+and the winner's slew from v* to V_M, over I_B. In the two-spot state one
+load holds each bright row with about 4 I_B, so more current deepens the
+trough (design review, NR3). And the trough and v* move together with the
+loads' strength, so the slicer threshold, an inverter whose V_M spreads
+about 0.45 V over the corners against the trough's 0.63 V, cannot follow
+both.
 
-These pull against each other. Speed wants little capacitance on out and
-more current in the decision half. The rounds want a larger trim step
-against the loads' mismatch, while the detectability wants a small one. The
-hold loop wants a weak preset and a slow slicer pull-down. We kept one step
-and withdrew one:
+We made three changes. The tails are switched off during preset (tail
+switch on their drains, short tail units and decoupling on vb, see the
+failure note on the tail switch's kick), which pays for 30 uA a row at
+0.308 mW. The loads went to W/L = 18.75 at the same area for the trough.
+The loads are single 7.5 um fingers, because the kit's models bin by finger
+width and the drawn 3.75 um fingers were 5 ns slower at ff_hot than the
+schematic (failure note on the load finger width). The preset shrank to
+W = 1, since it no longer holds the tail current.
 
-- The slicer's input went from 3.4 to 0.5 um2 of gate. A short pull-up and
-  a long low-VT pull-down keep V_M in the window. This took about 1 ns off
-  the decision at ff_hot and paid for most of the extracted wiring.
-- Switching the trim sinks off during preset saved 0.015 mW and paid for a
-  larger trim unit, but the units follow the slow vbdac node, and the trim
-  step and one sample's regeneration fit went wrong in the trim bench. It
-  was withdrawn (failure note on switching the trim sinks), and the preset
-  PMOS, which had shrunk to W = 2 with it, went back to W = 4.
+The candidates below were all run on the extracted array with nominal
+devices and the 13 fF out estimate. The trough margin is the twospot
+bench's losing bright row's lowest out less V_M of its spare slicer. "Not
+run" marks figures that were not measured for a candidate that was
+dropped.
 
-| Target | Now | Where | Status |
+| Candidate | Decision, ff_hot | Trough margin, ss_cold / tt / ff_hot | Power, tt | Run |
+|---|---|---|---|---|
+| 20 uA tails through preset, loads 6/0.5 in 3 um fingers | 19.19 ns (20.36 ns with the out estimate) | 0.004 / 0.10 / 0.18 V | 0.391 mW | .ci/run of commit 31f8ce8 |
+| Switched 27.5 uA tails, loads 7.5/0.4 in 3.75 um fingers | 24.72 ns | 0.079 / 0.171 / 0.256 V | 0.291 mW | signoff sim, one bench a corner, commit 73e5840 |
+| The same with one 7.5 um load finger | 20.52 ns | 0.075 / 0.171 / 0.267 V | not run | decks of commit 73e5840, load fingers edited |
+| The same with one 9 um load finger | 22.09 ns | 0.107 V at ss_cold | not run | as above |
+| One 9.4 um load finger at L = 0.5 | 19.61 ns | 0.020 V at ss_cold | not run | as above |
+| One 7.5 um load finger, 32.5 uA tails | 18.54 ns | 0.040 V at ss_cold | not run | as above, tail units scaled |
+| One 7.5 um load finger, 30 uA tails (chosen, drawn) | 19.80 ns | 0.068 / 0.163 / 0.250 V | 0.308 mW | signoff sim, one bench a corner, commit cc8bdbd |
+
+The chosen design meets the power target and the specification's decision
+time, but neither the 16 ns target nor the trough margin at ss_cold. The
+only candidate with 0.1 V of trough margin breaks the specification's
+20 ns, and the faster ones give up the power target or the margin. The
+missed targets stand on the pending list with these attempts.
+
+`make crossings` gives the rest. At ff, 85 C, 1.62 V the decision takes
+18.91 ns and the trough margin is 0.138 V. At ff, -40 C, 1.98 V the decision
+takes 12.30 ns and the hold loop is 1.60 ns (lead bench, vcm 1.29 V), the
+shortest of any corner, against 1.83 ns at ff_hot.
+
+| Target | Figure | Where | Status |
 |---|---|---|---|
-| Decision time, 5 mV lead, 16 ns or less | 19.19 ns on the extracted array | ff_hot, vcm 1.0 V | missed, the specification's 20 ns is met |
-| Power at tt, 0.38 mW or less | 0.391 mW | tt | missed, the specification's 0.4 mW is met |
-| offset_sigma_mv / lsb_mv, 2.0 or less | 0.89 to 2.14 mV over 0.75 to 0.85 mV | ss_cold, five samples | missed on some samples |
-| Two-spot trough 0.1 V above V_M | 0.004 V | ss_cold | missed |
-| Hold loop, 1 ns or more | 0.75 ns at ff_hot, 0.62 ns at ff, -40 C, 1.98 V | vcm 1.29 V | missed |
-| Detectability, 1.86 mV or less | 1.69 mV | ss_cold sample 1 | met at ss_cold |
-| Slicer window | inside | every corner | met |
+| Decision time, 5 mV lead, 16 ns or less | 19.80 ns | ff_hot, vcm 1.0 V | missed, the specification's 20 ns is met |
+| Power at tt, 0.32 mW or less | 0.308 mW | tt | met |
+| Two-spot trough 0.1 V or more above V_M | 0.068 V | ss_cold | missed |
+| V_M inside V_L + 0.15 V to v* - 0.1 V | inside | tt, ss_cold, ff_hot, every crossing | met |
+| Hold loop, 1 ns or more | 1.60 ns (1.83 ns at ff_hot) | ff, -40 C, 1.98 V, vcm 1.29 V | met |
+| Out within 50 mV of vdd at the end of preset | 21.7 mV below vdd | ss_cold | met |
+| Tail current within 5 % of settled 2 ns after release | -0.60 % to +0.30 % | tt, ss_cold, ff_hot, schematic rows | met |
+| Row 0 lead from the operating-point start against after a full frame, within 0.1 mV | -0.05 to 0 mV | every crossing, nominal and two samples | met |
+| Trim step 0.75 to 1.3 mV | 0.80 to 0.85 mV nominal, 0.80 to 1.25 mV on the samples | every crossing | met |
+| Offset sigma over trim step, 2.0 or less | 1.40 to 2.07 | 2.07 at ff, 85 C, 1.62 V, sample 1 | missed |
+| Detectability, 1.82 mV or less | 1.26 to 1.91 mV | 1.91 mV at ss_cold, sample 1 | missed, the specification's 3 mV is met |
+| Calibration rounds, 64 or less, and codes 1 to 30 | 25 to 42 rounds, codes 4 to 15 | every crossing, two samples | met |
 
-The nominal figures come from `signoff sim signoff/dapsel.toml decide power
-twospot lead --corner tt,ss_cold,ff_hot --samples 0` and the trim figures
-from `signoff sim signoff/dapsel.toml trim --corner ss_cold`, both on the
-extracted array. The sign-off run in the README gives every corner. The
-failure notes keep the attempts on each missed target, and each stands on
-the pending list with its best figure.
+The nominal figures come from `signoff sim signoff/dapsel.toml BENCH
+--corner C --samples 0` at commit cc8bdbd, one bench and one corner a run,
+and from `make crossings` at the same commit (doc/records/crossings.txt),
+which also gives the trim and calibration figures on two mismatch samples.
+The preset figure is the largest drop of any out below vdd 2 ns before
+release in that decide run at ss_cold. The README gives the trim bench's
+figures on five samples at tt, ss_cold and ff_hot. The release figures come from `make release` (schematic rows with
+the out estimate, because the deck reads row 0's switch current by its
+schematic name).
+
+![vb, vc, the eight outputs and row 0's tail current over the first 5 ns after release](release.png)
+
+The plot shows the common fall of the outputs, the kick on vb (a few mV) and
+vc dropping from its preset level, where only the input devices hold it, to
+its operating level within about 2 ns. The tail current overshoots while vc
+falls and is within 1 % of its settled value 2 ns after release.
 
 ## Things that do not apply
 
