@@ -62,6 +62,7 @@ LABELS = {
     "flow_setup_slack": "Flow setup slack",
     "flow_hold_slack": "Flow hold slack",
     "two_spot": "Two-spot, nominal devices",
+    "two_spot_margin": "Two-spot trough above V_M, nominal devices",
     "two_spot_mismatch": "Two-spot, untrimmed mismatch",
     "two_spot_trimmed": "Two-spot after trim",
     "trim_step_nominal": "Trim step, nominal devices",

@@ -20,59 +20,61 @@ sequencer at start-up, takes out the rows' offsets.
 ## Results
 
 The figures below come from `signoff run signoff/dapsel.toml` and `signoff run
-signoff/wta_array.toml` inside `.ci/run` on a clean clone of commit 32e998c.
-wta_array is drawn (layout/wta_array.tcl, doc/layout.md), and every bench
-simulates its extraction (capacitance only). The other four blocks
-(bias_mirror, trim_dac, cal_switch, slicer) stay schematic with estimated
-wiring, which is why signoff labels every row "on the schematic". The last
-column says what each figure comes from: the extracted array, the real-number
-model against it, the sequencer's RTL in Icarus, or the gate netlist of the
-OpenROAD flow. Every row of the specification is measured; what is open stands
-on signoff/pending.
+signoff/wta_array.toml` inside `.ci/run` on a clean clone of commit eaa5ae9,
+with an empty HOME. wta_array is drawn (layout/wta_array.tcl, doc/layout.md),
+and every bench simulates its extraction (capacitance only). The other four
+blocks (bias_mirror, trim_dac, cal_switch, slicer) stay schematic with
+estimated wiring, including 13 fF on every out, which is why signoff labels
+every row "on the schematic". The last column says what each figure comes
+from: the extracted array, the real-number model against it, the sequencer's
+RTL in Icarus, or the gate netlist of the OpenROAD flow. Every row of the
+specification is measured; what is open stands on signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Range | Status | Netlist |
 |---|---|---|---|---|---|---|---|
 | Staircase of 10 mV from vlow, share of correct frames (typical) | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
 | The same at every corner | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
 | One input 1 mV ahead, share of correct frames | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
-| One input 1 mV ahead, decision time | at most 100 | 33.34 | ns | ff_hot vcm=1.0 | 16.69 to 33.34 | met | extracted array |
-| Calibration rounds, sequencer in the loop | at most 64 | 32 | | ss_cold sample 5 | 15 to 32 | met | extracted array |
-| Lowest code left | at least 1 | 9 | | tt sample 5 | 9 to 13 | met | extracted array |
+| One input 1 mV ahead, decision time | at most 100 | 37.14 | ns | ff_hot vcm=1.0 | 15.17 to 37.14 | met | extracted array |
+| Calibration rounds, sequencer in the loop | at most 64 | 45 | | ff_hot sample 4 | 22 to 45 | met | extracted array |
+| Lowest code left | at least 1 | 5 | | ff_hot sample 2 | 5 to 11 | met | extracted array |
 | Highest code left | at most 30 | 15 | | tt sample 1 | 15 to 15 | met | extracted array |
-| Detectability after trim (least winning lead plus 3 sigma of the .noise estimate) | at most 3 | 1.82 | mV | ff_hot sample 2 | 1.12 to 1.82 | met | extracted array |
-| Detectability, stretch | at most 1.5 | 1.82 | mV | ff_hot sample 2 | 1.12 to 1.82 | missed (stretch) | extracted array |
-| Model detectability against the transistors | at most 1 | 0.625 | mV | ss_cold sample 1 | 0.05 to 0.625 | met | model against the extracted array |
-| Decision time, 5 mV lead | at most 20 | 19.19 | ns | ff_hot vcm=1.0 | 10.50 to 19.19 | met | extracted array |
-| Decision time, stretch | at most 10 | 19.19 | ns | ff_hot vcm=1.0 | 10.50 to 19.19 | missed (stretch) | extracted array |
-| Power with the reference current, 1 MHz | at most 0.4 | 0.391 | mW | tt | | met | extracted array |
+| Detectability after trim (least winning lead plus 3 sigma of the .noise estimate) | at most 3 | 2.004 | mV | ff_hot sample 4 | 1.224 to 2.004 | met | extracted array |
+| Detectability, stretch | at most 1.5 | 2.004 | mV | ff_hot sample 4 | 1.224 to 2.004 | missed (stretch) | extracted array |
+| Model detectability against the transistors | at most 1 | 0.475 | mV | ss_cold sample 2 | 0.012 to 0.475 | met | model against the extracted array |
+| Decision time, 5 mV lead | at most 20 | 19.80 | ns | ff_hot vcm=1.0 | 10.04 to 19.80 | met | extracted array |
+| Decision time, stretch | at most 10 | 19.80 | ns | ff_hot vcm=1.0 | 10.04 to 19.80 | missed (stretch) | extracted array |
+| Power with the reference current, 1 MHz | at most 0.4 | 0.308 | mW | tt | | met | extracted array |
 | Sequencer bench, failed checks | at most 0 | 0 | | no corner | | met | RTL and model, Icarus |
 | Reset test, unknown outputs | at most 0 | 0 | | no corner | | met | RTL, Icarus |
 | Flow violations | at most 0 | 0 | | slow and fast | | met | gate netlist, OpenROAD flow |
 | Flow setup slack | at least 0 | 97.32 | ns | slow | | met | gate netlist, OpenROAD flow |
 | Flow hold slack | at least 0 | 0.15 | ns | fast | | met | gate netlist, OpenROAD flow |
 | Two-spot, nominal devices (project row) | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
+| Two-spot trough above V_M, nominal devices (project row) | at least 0.1 | 0.068 | V | ss_cold | 0.068 to 0.250 | missed, listed | extracted array |
 | Two-spot, untrimmed mismatch (project row) | at least 1 | 0.889 | | tt sample 1 | 0.889 to 1 | missed, listed | extracted array |
-| Two-spot after trim (project row) | at least 1 | 0.929 | | tt sample 4 | 0.929 to 1 | out of reach, listed | extracted array |
-| Trim step, nominal devices (project row) | 0.75 to 1.3 | 1 | mV | tt | | met | extracted array |
-| wta_array: spread of the eight rows' least winning leads, nominal devices | at most 0.5 | 0.15 | mV | ss_cold | 0.05 to 0.15 | met | extracted array |
-| wta_array: spread of the extracted out[7:0] capacitance (goal) | at most 0.5 | 0.173 | fF | | | met | extracted array |
+| Two-spot after trim (project row) | at least 1 | 0.786 | | tt sample 4 | 0.786 to 1 | out of reach, listed | extracted array |
+| Trim step, nominal devices (project row) | 0.75 to 1.3 | 0.9 | mV | tt | | met | extracted array |
+| wta_array: spread of the eight rows' least winning leads, nominal devices | at most 0.5 | 0.15 | mV | ss_cold | 0 to 0.15 | met | extracted array |
+| wta_array: spread of the extracted out[7:0] capacitance (goal) | at most 0.5 | 0.171 | fF | | | met | extracted array |
 | wta_array: spread of the extracted g[7:0] capacitance (goal) | at most 0.5 | 0.001 | fF | | | met | extracted array |
 
-signoff/dapsel.toml ends SIGNOFF OPEN: two_spot_mismatch and two_spot_trimmed
-stand on signoff/pending, the second recorded as out of reach by the records
-of its three attempts, and all three planted faults are caught (dac3_on_out4
-by staircase_tt, dac_diode_half by trim_step_nominal at 1.9 mV,
-code_wraps_at_zero by the sequencer bench with 50 failed checks). The
-.ci/run of commit 31f8ce8, which adds those records, gave the same figure in
-every row and the same verdicts.
+signoff/dapsel.toml ends SIGNOFF OPEN: two_spot_margin, two_spot_mismatch and
+two_spot_trimmed stand on signoff/pending, the last recorded as out of reach
+by the records of its three attempts, and all three planted faults are caught
+(dac3_on_out4 by staircase_tt, dac_diode_half by trim_step_nominal at 1.9 mV,
+code_wraps_at_zero by the sequencer bench with 50 failed checks). The whole
+.ci/run took 29 min 18 s of wall time and 166 min of CPU time on 8 cores.
 
 signoff/wta_array.toml ends SIGNOFF PASS: zero DRC errors (KLayout deck and
-Magic's full rules), LVS match (136 devices, 21 ports), and both planted
+Magic's full rules), LVS match (176 devices, 21 ports), and both planted
 faults caught by LVS. The trim bench prints every row's offset before trim
-(offset_rowN_mv) and its least winning lead after trim at 1.0 V and 1.29 V
-(lead_1v00_rowN_mv, lead_1v29_rowN_mv). `make crossings` ran every bench at
+(offset_rowN_mv), its least winning lead after trim at 1.0 V and 1.29 V
+(lead_1v00_rowN_mv, lead_1v29_rowN_mv) and the start check
+(start_lead_error_mv). `make crossings` at commit cc8bdbd ran every bench at
 the corner crossings the specification's ranges allow, and every
-specification row held there (doc/records/crossings.txt).
+specification row held there (doc/records/crossings.txt). The design notes
+(Room to decide) give the margins against the 20 % targets.
 
 ## Use
 

@@ -115,32 +115,33 @@ flow's slacks are the worst over its slow and fast libraries. Every row of
 the specification was measured in this run.
 
 <!-- BEGIN generated results: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Worst value at each corner from the .ci/run of commit 32e998c (verdict SIGNOFF OPEN).
+Worst value at each corner from .ci/run of commit eaa5ae9 (verdict SIGNOFF OPEN).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|---|
 | Staircase of 10 mV, share of correct frames (typical) | at least 1 |  | 1 |  |  | met | extracted array |
 | Staircase of 10 mV, share of correct frames | at least 1 |  | 1 | 1 | 1 | met | extracted array |
 | One input 1 mV ahead, share of correct frames | at least 1 |  | 1 | 1 | 1 | met | extracted array |
-| One input 1 mV ahead, decision time | at most 100 | ns | 21.55 | 16.73 | 33.34 | met | extracted array |
-| Calibration rounds, sequencer in the loop | at most 64 |  | 30 | 32 | 31 | met | extracted array |
-| Lowest code left | at least 1 |  | 9 | 9 | 9 | met | extracted array |
+| One input 1 mV ahead, decision time | at most 100 | ns | 21.38 | 16.12 | 37.14 | met | extracted array |
+| Calibration rounds, sequencer in the loop | at most 64 |  | 38 | 39 | 45 | met | extracted array |
+| Lowest code left | at least 1 |  | 6 | 6 | 5 | met | extracted array |
 | Highest code left | at most 30 |  | 15 | 15 | 15 | met | extracted array |
-| Detectability after trim | at most 3 | mV | 1.801 | 1.689 | 1.819 | met | extracted array |
-| Detectability after trim, stretch | at most 1.5 | mV | 1.801 | 1.689 | 1.819 | missed (stretch) | extracted array |
-| Model detectability against the transistors | at most 1 | mV | 0.5 | 0.625 | 0.425 | met | model against the extracted array |
-| Decision time, 5 mV lead | at most 20 | ns | 13.36 | 10.51 | 19.19 | met | extracted array |
-| Decision time, 5 mV lead, stretch | at most 10 | ns | 13.36 | 10.51 | 19.19 | missed (stretch) | extracted array |
-| Power with the reference current, 1 MHz | at most 0.4 | mW | 0.3911 |  |  | met | extracted array |
+| Detectability after trim | at most 3 | mV | 1.894 | 1.905 | 2.004 | met | extracted array |
+| Detectability after trim, stretch | at most 1.5 | mV | 1.894 | 1.905 | 2.004 | missed (stretch) | extracted array |
+| Model detectability against the transistors | at most 1 | mV | 0.425 | 0.475 | 0.3 | met | model against the extracted array |
+| Decision time, 5 mV lead | at most 20 | ns | 13.24 | 10.58 | 19.8 | met | extracted array |
+| Decision time, 5 mV lead, stretch | at most 10 | ns | 13.24 | 10.58 | 19.8 | missed (stretch) | extracted array |
+| Power with the reference current, 1 MHz | at most 0.4 | mW | 0.3079 |  |  | met | extracted array |
 | Sequencer bench, failed checks | at most 0 |  | 0 |  |  | met | RTL and model, Icarus |
 | Reset test, unknown outputs | at most 0 |  | 0 |  |  | met | RTL, Icarus |
 | Flow violations | at most 0 |  | 0 |  |  | met | gate netlist, OpenROAD flow (slow and fast) |
 | Flow setup slack | at least 0 | ns | 97.32 |  |  | met | gate netlist, OpenROAD flow (slow and fast) |
 | Flow hold slack | at least 0 | ns | 0.15 |  |  | met | gate netlist, OpenROAD flow (slow and fast) |
 | Two-spot, nominal devices | at least 1 |  | 1 | 1 | 1 | met | extracted array |
+| Two-spot trough above V_M, nominal devices | at least 0.1 | V | 0.1631 | 0.06795 | 0.2503 | missed, pending | extracted array |
 | Two-spot, untrimmed mismatch | at least 1 |  | 0.8889 |  |  | missed, pending | extracted array |
-| Two-spot after trim | at least 1 |  | 0.929 |  |  | missed, pending | extracted array |
-| Trim step, nominal devices | at least 0.75, at most 1.3 | mV | 1 |  |  | met | extracted array |
+| Two-spot after trim | at least 1 |  | 0.786 |  |  | missed, pending | extracted array |
+| Trim step, nominal devices | at least 0.75, at most 1.3 | mV | 0.9 |  |  | met | extracted array |
 <!-- END generated results -->
 
 The detectability is the largest least winning lead after trim, over all
@@ -168,68 +169,68 @@ and 1.29 V, in mV.
 <!-- BEGIN generated offsets: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
 Before trim each figure is a least winning lead over seven equal inputs, so it is biased positive by the largest offset of the seven other rows. For normal offsets that bias is about 1.35 sigma on average, the mean of the largest of seven draws.
 
-**tt** (extracted array, the .ci/run of commit 32e998c)
+**tt** (extracted array, .ci/run of commit eaa5ae9)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
-| 0 | 2.35 / 0.25 / 0.30 | 1.00 / 0.88 / 0.82 | -0.70 / 0.57 / 0.47 | 0.55 / -0.10 / -0.10 | 1.90 / -0.05 / -0.05 |
-| 1 | 1.85 / 0.10 / 0.10 | -0.25 / 0.82 / 0.78 | 0.60 / 0.23 / 0.23 | 1.85 / 0.70 / 0.75 | 0.20 / 0.40 / 0.35 |
-| 2 | 4.65 / 0.62 / 0.68 | 1.95 / 0.85 / 0.85 | 1.70 / 0.05 / 0.05 | 3.70 / 0.85 / 0.90 | 0.55 / 0.28 / 0.28 |
-| 3 | 0.25 / -0.05 / -0.05 | 3.60 / 1.35 / 1.35 | 1.15 / 0.93 / 0.88 | -0.50 / 0.15 / 0.15 | 1.55 / 0.47 / 0.47 |
-| 4 | 2.25 / 0.47 / 0.53 | 0.80 / 0.56 / 0.56 | 2.10 / 0.45 / 0.40 | 3.95 / 0.88 / 0.93 | 2.70 / 0.09 / 0.14 |
-| 5 | 7.40 / 0.65 / 0.80 | 1.30 / 0.30 / 0.25 | 1.40 / 0.00 / 0.00 | 4.90 / 1.10 / 1.15 | 4.60 / 0.72 / 0.78 |
-| 6 | -0.20 / 0.36 / 0.36 | 1.10 / -0.31 / -0.31 | 3.60 / 0.79 / 0.79 | 4.75 / 0.38 / 0.47 | -0.05 / 0.19 / 0.14 |
-| 7 | 0.95 / 0.11 / 0.11 | 0.30 / 1.18 / 1.12 | 2.75 / 0.35 / 0.40 | 1.70 / 0.95 / 1.00 | 0.10 / 0.28 / 0.23 |
+| 0 | 4.25 / 0.95 / 1.10 | 2.10 / 1.35 / 1.25 | 4.05 / 0.57 / 0.78 | 1.05 / 0.23 / 0.12 | 1.35 / 0.50 / 0.60 |
+| 1 | 3.15 / -0.20 / 0.00 | 2.80 / 0.05 / 0.05 | 1.45 / -0.57 / -0.53 | 3.20 / -0.07 / 0.17 | 1.10 / 0.25 / 0.35 |
+| 2 | 1.90 / 0.62 / 0.53 | 4.85 / 0.30 / 0.40 | 3.05 / 0.80 / 0.80 | 4.20 / 0.53 / 0.62 | 1.35 / 0.23 / 0.28 |
+| 3 | 3.65 / 0.47 / 0.53 | 2.35 / 0.00 / 0.00 | 0.95 / 0.93 / 0.82 | 0.75 / 0.93 / 1.02 | 3.45 / 0.15 / 0.35 |
+| 4 | 5.60 / 0.65 / 0.90 | 2.05 / 0.28 / 0.17 | 1.40 / 0.74 / 0.69 | 6.20 / 0.97 / 1.32 | 3.70 / 0.24 / 0.44 |
+| 5 | -1.20 / 0.28 / 0.07 | -0.40 / 1.07 / 0.82 | 2.80 / 0.94 / 0.89 | 2.45 / 0.57 / 0.42 | 1.70 / 0.74 / 0.84 |
+| 6 | 1.80 / 0.35 / 0.15 | 0.90 / 0.74 / 0.59 | -1.10 / 1.47 / 1.27 | 2.55 / 0.30 / 0.40 | 1.80 / 0.74 / 0.69 |
+| 7 | 1.20 / 0.53 / 0.42 | 0.50 / 0.55 / 0.35 | 5.15 / 0.90 / 1.05 | -0.70 / 0.17 / -0.07 | -1.20 / -0.20 / -0.25 |
 
-**ss_cold** (extracted array, the .ci/run of commit 32e998c)
-
-| Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
-|---|---|---|---|---|---|
-| 0 | 1.90 / 0.40 / 0.50 | 0.35 / 0.12 / 0.12 | -0.25 / -0.05 / -0.10 | 0.50 / 0.53 / 0.53 | 1.55 / -0.12 / -0.12 |
-| 1 | 1.20 / -0.20 / -0.20 | -0.35 / 0.53 / 0.47 | 0.25 / 0.70 / 0.70 | 1.60 / 0.23 / 0.23 | -0.05 / 0.28 / 0.23 |
-| 2 | 3.70 / 0.75 / 0.85 | 1.15 / 0.38 / 0.38 | 1.40 / 0.07 / 0.12 | 2.90 / 0.78 / 0.78 | 0.40 / 0.23 / 0.17 |
-| 3 | 0.30 / 1.10 / 1.10 | 2.70 / 1.18 / 1.23 | 0.85 / 0.53 / 0.53 | -0.40 / 0.53 / 0.42 | 1.20 / 0.42 / 0.42 |
-| 4 | 2.05 / 1.18 / 1.27 | 0.70 / 0.45 / 0.45 | 1.60 / 0.25 / 0.30 | 2.90 / 0.38 / 0.42 | 2.30 / 0.35 / 0.40 |
-| 5 | 6.25 / 0.75 / 0.90 | 1.05 / 0.25 / 0.25 | 1.15 / 0.55 / 0.55 | 4.10 / 0.97 / 1.07 | 3.75 / 0.72 / 0.78 |
-| 6 | -0.25 / 0.55 / 0.60 | 1.10 / -0.09 / -0.09 | 3.15 / 0.64 / 0.69 | 3.85 / 0.33 / 0.38 | 0.10 / 0.31 / 0.26 |
-| 7 | 0.40 / 0.30 / 0.30 | 0.40 / 0.17 / 0.17 | 2.50 / 0.38 / 0.47 | 1.60 / -0.17 / -0.12 | 0.20 / 0.46 / 0.46 |
-
-**ff_hot** (extracted array, the .ci/run of commit 32e998c)
+**ss_cold** (extracted array, .ci/run of commit eaa5ae9)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
-| 0 | 2.85 / 0.75 / 0.70 | 1.65 / 0.57 / 0.53 | -1.20 / 0.45 / 0.40 | 0.70 / 0.82 / 0.82 | 2.50 / 0.23 / 0.23 |
-| 1 | 2.65 / 0.55 / 0.45 | -0.10 / 0.03 / 0.03 | 1.10 / 0.45 / 0.40 | 2.15 / 0.53 / 0.53 | 0.50 / 0.68 / 0.62 |
-| 2 | 5.80 / -0.15 / -0.10 | 2.80 / 0.75 / 0.75 | 2.10 / 0.05 / 0.05 | 4.60 / 1.07 / 1.12 | 0.90 / 0.60 / 0.55 |
-| 3 | 0.20 / 0.30 / 0.20 | 4.65 / 1.32 / 1.38 | 1.50 / 1.00 / 0.95 | -0.65 / -0.42 / -0.47 | 2.00 / 0.65 / 0.65 |
-| 4 | 2.65 / 0.93 / 0.82 | 0.95 / 0.01 / 0.06 | 2.65 / 0.55 / 0.55 | 5.15 / 1.02 / 1.02 | 3.15 / -0.07 / -0.03 |
-| 5 | 8.65 / 1.05 / 1.10 | 1.60 / 0.82 / 0.82 | 1.75 / 0.00 / 0.00 | 5.75 / 0.93 / 0.97 | 5.55 / 0.95 / 1.00 |
-| 6 | -0.15 / 0.65 / 0.60 | 1.10 / 0.01 / 0.06 | 4.10 / 0.75 / 0.75 | 5.60 / 0.57 / 0.62 | 0.00 / 0.23 / 0.17 |
-| 7 | 1.80 / 0.65 / 0.55 | 0.10 / 0.38 / 0.38 | 3.05 / 0.15 / 0.15 | 2.05 / 0.33 / 0.38 | 0.05 / 0.20 / 0.15 |
+| 0 | 3.80 / 1.27 / 1.52 | 1.80 / -0.17 / 0.07 | 3.15 / 0.28 / 0.72 | 1.05 / 0.60 / 0.70 | 1.20 / 0.55 / 0.20 |
+| 1 | 2.60 / 0.93 / 0.68 | 2.30 / 0.53 / 0.82 | 0.90 / -0.33 / -0.38 | 2.70 / 0.40 / 0.55 | 0.95 / 0.30 / 0.30 |
+| 2 | 1.65 / -0.20 / -0.15 | 4.25 / 0.23 / 0.53 | 1.85 / 0.38 / 0.53 | 3.30 / -0.05 / 0.15 | 1.15 / 0.47 / 0.28 |
+| 3 | 3.35 / 0.57 / 0.68 | 2.05 / 0.23 / 0.42 | 0.05 / 0.47 / 0.53 | 0.50 / 1.20 / 0.90 | 2.65 / -0.07 / 0.07 |
+| 4 | 4.55 / 0.85 / 1.10 | 2.00 / 0.33 / 0.47 | 0.95 / 0.68 / 0.72 | 4.95 / 0.90 / 1.15 | 2.85 / 0.49 / 0.69 |
+| 5 | -0.90 / 1.45 / 1.15 | -0.25 / 1.32 / 0.88 | 2.15 / 0.88 / 1.02 | 1.90 / 0.20 / -0.35 | 1.70 / 0.28 / -0.07 |
+| 6 | 1.70 / 0.29 / 0.24 | 0.50 / 0.62 / 0.47 | -0.05 / 0.68 / 0.72 | 1.75 / 1.35 / 1.05 | 1.55 / 0.34 / 0.14 |
+| 7 | 0.90 / 0.45 / 0.40 | 0.40 / 0.33 / -0.07 | 3.80 / 0.72 / 0.93 | -0.50 / 1.20 / 0.80 | -1.00 / 0.84 / 0.44 |
+
+**ff_hot** (extracted array, .ci/run of commit eaa5ae9)
+
+| Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|
+| 0 | 4.50 / 1.15 / 1.25 | 2.35 / 0.62 / 0.57 | 5.00 / 0.70 / 0.80 | 1.05 / 0.65 / 0.65 | 1.40 / 0.30 / 0.25 |
+| 1 | 3.35 / -0.25 / -0.20 | 3.05 / 0.93 / 0.93 | 2.25 / -0.10 / -0.20 | 3.75 / 0.60 / 0.75 | 1.30 / 0.50 / 0.45 |
+| 2 | 2.05 / 0.45 / 0.35 | 5.25 / 0.53 / 0.68 | 4.20 / 0.10 / 0.15 | 4.90 / 0.03 / 0.12 | 1.50 / 0.50 / 0.45 |
+| 3 | 3.70 / 0.35 / 0.35 | 2.65 / 0.07 / 0.12 | 1.75 / 0.90 / 0.80 | 0.80 / 1.00 / 1.00 | 4.00 / 0.90 / 0.95 |
+| 4 | 6.30 / 1.00 / 1.15 | 2.00 / -0.07 / -0.07 | 1.90 / 0.40 / 0.45 | 7.30 / 0.88 / 1.12 | 4.35 / 0.55 / 0.60 |
+| 5 | -1.30 / 0.80 / 0.60 | -0.55 / 0.47 / 0.33 | 3.45 / 0.85 / 0.90 | 2.90 / 1.55 / 1.30 | 1.55 / -0.20 / -0.20 |
+| 6 | 1.80 / 1.12 / 1.02 | 1.25 / 0.40 / 0.30 | -1.85 / 0.50 / 0.45 | 3.25 / 0.06 / 0.01 | 1.95 / 0.30 / 0.30 |
+| 7 | 1.30 / 0.35 / 0.25 | 0.65 / 0.47 / 0.38 | 6.40 / 0.65 / 0.75 | -0.75 / 0.05 / 0.00 | -1.35 / 0.55 / 0.40 |
 <!-- END generated offsets -->
 
 The trim bench also gives the figures that set calibration. Their meaning is
 given in the trim bench notes (Trim bench, Figures).
 
 <!-- BEGIN generated trim: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Range over the samples of every corner, trim bench of the .ci/run of commit 32e998c (extracted array).
+Range over the samples of every corner, trim bench of .ci/run of commit eaa5ae9 (extracted array).
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Untrimmed offset sigma | mV | 1.162 to 2.503 | 0.888 to 2.141 | 1.538 to 2.908 |
-| Largest untrimmed offset | mV | 3.6 to 7.4 | 2.7 to 6.25 | 4.1 to 8.65 |
-| Trim step, input-referred | mV | 0.85 to 1 | 0.75 to 0.85 | 0.95 to 1.15 |
-| Regeneration time constant | ns | 2.727 to 4.072 | 2.156 to 3.178 | 4.017 to 6.115 |
-| Common fall, release to trough | ns | 3.839 to 4.147 | 4.388 to 4.638 | 3.478 to 3.89 |
-| Rounds of the search |  | 18 to 46 | 20 to 47 | 18 to 45 |
-| Lowest code left |  | 7 to 12 | 7 to 12 | 7 to 12 |
+| Untrimmed offset sigma | mV | 1.515 to 2.154 | 1.186 to 1.749 | 1.734 to 2.546 |
+| Largest untrimmed offset | mV | 3.7 to 6.2 | 2.85 to 4.95 | 4.35 to 7.3 |
+| Trim step, input-referred | mV | 1 to 1.3 | 0.85 to 1.25 | 0.95 to 1.2 |
+| Regeneration time constant | ns | 2.59 to 3.464 | 1.823 to 2.651 | 4.345 to 5.804 |
+| Common fall, release to trough | ns | 4.089 to 4.7 | 4.546 to 5.294 | 3.762 to 4.171 |
+| Rounds of the search |  | 24 to 35 | 19 to 34 | 26 to 41 |
+| Lowest code left |  | 8 to 12 | 9 to 12 | 7 to 11 |
 | Highest code left |  | 15 | 15 | 15 |
-| Largest lead after trim, 1.0 V | mV | 0.65 to 1.35 | 0.7 to 1.175 | 0.95 to 1.325 |
-| Largest lead after trim, 1.29 V | mV | 0.775 to 1.35 | 0.7 to 1.275 | 0.95 to 1.375 |
-| Block noise, input-referred (estimate) | uV | 149.9 to 173.4 | 130.5 to 147 | 147 to 173.6 |
-| Noise with the 10 kOhm sources (estimate) | uV | 194.3 to 223.8 | 173.7 to 195 | 188.4 to 222.4 |
-| Noise bandwidth | MHz | 46.1 to 60.3 | 51 to 63.8 | 35.1 to 48.8 |
-| Detectability | mV | 1.225 to 1.801 | 1.124 to 1.689 | 1.441 to 1.819 |
+| Largest lead after trim, 1.0 V | mV | 0.744 to 1.469 | 0.837 to 1.45 | 0.9 to 1.55 |
+| Largest lead after trim, 1.29 V | mV | 0.838 to 1.325 | 0.688 to 1.525 | 0.9 to 1.3 |
+| Block noise, input-referred (estimate) | uV | 140.8 to 158 | 123.6 to 139.1 | 134.8 to 151.2 |
+| Noise with the 10 kOhm sources (estimate) | uV | 189.6 to 212.1 | 170.6 to 191.5 | 179.5 to 201.8 |
+| Noise bandwidth | MHz | 48.5 to 60.3 | 53.7 to 67.3 | 35.5 to 45.2 |
+| Detectability | mV | 1.276 to 1.894 | 1.224 to 1.905 | 1.321 to 2.004 |
 <!-- END generated trim -->
 
 ## Decision time against lead
@@ -242,15 +243,15 @@ each lead, and each point is the slowest of its nine frames.
 ![Decision time against lead](datasheet_decision.png)
 
 <!-- BEGIN generated decision: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Decision time in ns from the decide sweep of commit 32e998c (nominal devices, extracted array).
+Decision time in ns from the decide sweep of commit eaa5ae9 (nominal devices, extracted array).
 
 | Lead (mV) | tt, 1.00 V | tt, 1.29 V | ss_cold, 1.00 V | ss_cold, 1.29 V | ff_hot, 1.00 V | ff_hot, 1.29 V |
 |---|---|---|---|---|---|---|
-| 1 | 21.55 | 21.37 | 16.73 | 16.69 | 33.34 | 33.02 |
-| 2 | 17.65 | 17.56 | 13.77 | 13.74 | 26.49 | 26.33 |
-| 5 | 13.36 | 13.17 | 10.5 | 10.51 | 19.19 | 18.97 |
-| 10 | 10.53 | 10.42 | 8.372 | 8.426 | 14.59 | 14.48 |
-| 20 | 7.901 | 7.823 | 6.613 | 6.683 | 10.72 | 10.62 |
+| 1 | 21.38 | 20.52 | 16.12 | 15.17 | 37.14 | 35.84 |
+| 2 | 17.55 | 16.69 | 13.45 | 12.69 | 28.18 | 27.13 |
+| 5 | 13.24 | 12.63 | 10.58 | 10.04 | 19.8 | 18.97 |
+| 10 | 10.71 | 10.01 | 8.825 | 8.323 | 15.04 | 14.35 |
+| 20 | 8.443 | 7.909 | 7.365 | 6.981 | 11.29 | 10.84 |
 <!-- END generated decision -->
 
 We do not draw the model's decision time, fall + tau ln(swing / (gain lead)),
@@ -262,8 +263,9 @@ very points that it would be compared with.
 
 The power row is measured at tt alone, as the average of vdd times the
 supply current plus the reference current over six staircase frames at
-1 MHz. Most of it is the tail current (20 uA a row), which flows through the
-whole frame, preset included. The trim sinks add about 40 uA at mid-code.
+1 MHz. Most of it is the tail current (30 uA a row), which a switch lets
+flow only in the 500 ns after release. The trim sinks add about 40 uA at
+mid-code through the whole frame.
 
 ## Noise
 
@@ -293,16 +295,16 @@ described in the model notes (Real-number model).
 From doc/records/calibrations.txt (the model), whose header says:
 
 > Generated by make calibrations (dapsel/calibrations.py around benches/model_calibrations.sv in Icarus),
-> from the trim bench figures of the .ci/run of commit 32e998c (extracted array, samples 1 to 5).
+> from the trim bench figures of the .ci/run of commit eaa5ae9 (extracted array, samples 1 to 5).
 
 | Corner | Offsets | Sigma (mV) | Step (mV) | Sigma over step | Calibrations | Median rounds | Most rounds | Above 55 rounds | Above 64 rounds | Code below 3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | RMS of the samples | 1.786 | 0.94 | 1.9 | 5000 | 25 | 60 | 0.28 % | 0.00 % | 0.00 % |
-| tt | worst sample | 2.503 | 0.9 | 2.78 | 5000 | 35 | 65 | 5.68 % | 1.80 % | 1.74 % |
-| ss_cold | RMS of the samples | 1.475 | 0.81 | 1.82 | 5000 | 24 | 63 | 0.10 % | 0.00 % | 0.00 % |
-| ss_cold | worst sample | 2.141 | 0.8 | 2.68 | 5000 | 34 | 65 | 3.90 % | 0.70 % | 1.08 % |
-| ff_hot | RMS of the samples | 2.136 | 1.09 | 1.96 | 5000 | 26 | 65 | 0.34 % | 0.02 % | 0.00 % |
-| ff_hot | worst sample | 2.908 | 1.1 | 2.64 | 5000 | 34 | 65 | 4.34 % | 1.06 % | 1.32 % |
+| tt | RMS of the samples | 1.883 | 1.14 | 1.65 | 5000 | 23 | 54 | 0.00 % | 0.00 % | 0.00 % |
+| tt | worst sample | 2.154 | 1.25 | 1.72 | 5000 | 23 | 64 | 0.06 % | 0.00 % | 0.00 % |
+| ss_cold | RMS of the samples | 1.505 | 1.05 | 1.43 | 5000 | 20 | 51 | 0.00 % | 0.00 % | 0.00 % |
+| ss_cold | worst sample | 1.413 | 0.85 | 1.66 | 5000 | 23 | 63 | 0.02 % | 0.00 % | 0.00 % |
+| ff_hot | RMS of the samples | 2.198 | 1.09 | 2.02 | 5000 | 27 | 65 | 0.42 % | 0.02 % | 0.00 % |
+| ff_hot | worst sample | 2.506 | 1.1 | 2.28 | 5000 | 30 | 65 | 1.28 % | 0.10 % | 0.10 % |
 
 ![Calibration rounds of the model](datasheet_rounds.png)
 <!-- END generated calibration -->
@@ -310,12 +312,12 @@ From doc/records/calibrations.txt (the model), whose header says:
 ## Layout
 
 wta_array is drawn by a Magic Tcl script as ten slices at an 18.6 um pitch,
-the eight rows with a dummy slice at each end, and measures 189.8 x 60.5 um.
+the eight rows with a dummy slice at each end, and measures 190.6 x 48.5 um.
 The out tracks run on metal 3 between grounded shields, and every out net
 crosses the same shields and tracks, so the rows see equal capacitance. In
-the .ci/run of commit 32e998c, `signoff run signoff/wta_array.toml` ended
+the .ci/run of commit eaa5ae9, `signoff run signoff/wta_array.toml` ended
 SIGNOFF PASS with no DRC error (the KLayout deck and Magic's full rules) and
-an LVS match. The other blocks are not drawn yet. The layout notes (wta_array
+an LVS match of 176 devices. The other blocks are not drawn yet. The layout notes (wta_array
 layout) give the slice, the tracks and the ports.
 
 ![wta_array as drawn](wta_array.png)
@@ -329,8 +331,11 @@ metal 1 blue, poly red, diffusion green and the n-well pale green.
 These are the gaps in the run that the results table comes from. The pending
 list in signoff/pending keeps every open row with its reason.
 
+- With nominal devices, the two-spot trough at ss_cold sits only 0.068 V
+  above the slicer threshold against the project's 0.1 V. No frame is lost.
 - With mismatch, the two-spot case loses a frame on four of five untrimmed
-  samples (best 0.889), and after trim on one sample at tt (0.929). The
+  samples (best 0.889), and after trim on three samples at tt (best 0.786).
+  The
   trimmed case is out of reach with the current-sink trim: the fixed trim
   current is worth only about 40 % of its weight when two bright rows carry
   four times their current, and three attempts with larger loads left the
@@ -353,5 +358,5 @@ CALIBRATIONS leaves the calibration section saying that no record was given.
 For example
 
 ```
-make datasheet DATASHEET_RUN=path/to/build/signoff/dapsel RUN_NAME="the .ci/run of commit 32e998c"
+make datasheet DATASHEET_RUN=path/to/build/signoff/dapsel RUN_NAME="the .ci/run of commit eaa5ae9"
 ```

@@ -152,19 +152,20 @@ shortest of any corner, against 1.83 ns at ff_hot.
 | Hold loop, 1 ns or more | 1.60 ns (1.83 ns at ff_hot) | ff, -40 C, 1.98 V, vcm 1.29 V | met |
 | Out within 50 mV of vdd at the end of preset | 21.7 mV below vdd | ss_cold | met |
 | Tail current within 5 % of settled 2 ns after release | -0.60 % to +0.30 % | tt, ss_cold, ff_hot, schematic rows | met |
-| Row 0 lead from the operating-point start against after a full frame, within 0.1 mV | -0.05 to 0 mV | every crossing, nominal and two samples | met |
-| Trim step 0.75 to 1.3 mV | 0.80 to 0.85 mV nominal, 0.80 to 1.25 mV on the samples | every crossing | met |
-| Offset sigma over trim step, 2.0 or less | 1.40 to 2.07 | 2.07 at ff, 85 C, 1.62 V, sample 1 | missed |
-| Detectability, 1.82 mV or less | 1.26 to 1.91 mV | 1.91 mV at ss_cold, sample 1 | missed, the specification's 3 mV is met |
-| Calibration rounds, 64 or less, and codes 1 to 30 | 25 to 42 rounds, codes 4 to 15 | every crossing, two samples | met |
+| Row 0 lead from the operating-point start against after a full frame, within 0.1 mV | -0.05 to 0.05 mV | every corner and crossing, nominal and every sample | met |
+| Trim step 0.75 to 1.3 mV | 0.80 to 0.90 mV nominal, 0.80 to 1.30 mV on the samples | every corner and crossing | met |
+| Offset sigma over trim step, 2.0 or less | 1.32 to 2.28 | 2.28 at ff_hot, sample 3 | missed |
+| Detectability, 1.82 mV or less | 1.22 to 2.00 mV | 2.00 mV at ff_hot, sample 4 | missed, the specification's 3 mV is met |
+| Calibration rounds, 64 or less, and codes 1 to 30 | 22 to 45 rounds, codes 4 to 15 | every corner and crossing | met |
 
 The nominal figures come from `signoff sim signoff/dapsel.toml BENCH
 --corner C --samples 0` at commit cc8bdbd, one bench and one corner a run,
 and from `make crossings` at the same commit (doc/records/crossings.txt),
 which also gives the trim and calibration figures on two mismatch samples.
 The preset figure is the largest drop of any out below vdd 2 ns before
-release in that decide run at ss_cold. The README gives the trim bench's
-figures on five samples at tt, ss_cold and ff_hot. The release figures come from `make release` (schematic rows with
+release in that decide run at ss_cold. The trim and calibration figures at
+tt, ss_cold and ff_hot come from the five samples of the .ci/run of commit
+eaa5ae9 (see the README). The release figures come from `make release` (schematic rows with
 the out estimate, because the deck reads row 0's switch current by its
 schematic name).
 

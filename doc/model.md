@@ -159,20 +159,21 @@ offset_sigma_mv is the spread of the untrimmed leads, which we take as the
 spread of the offsets. The timing parameters play no part in rounds and are
 placeholders that keep every decision within a few ns.
 
-From the figures of the .ci/run of commit 32e998c (calibration record):
+From the figures of the .ci/run of commit eaa5ae9 (calibration record):
 
 | Corner | Setting | Sigma, mV | Step, mV | Sigma over step | Above 55 rounds | Above 64 rounds | Code below 3 |
 |---|---|---|---|---|---|---|---|
-| tt | rms | 1.786 | 0.940 | 1.90 | 0.28 % | 0 | 0 |
-| tt | worst | 2.503 | 0.900 | 2.78 | 5.7 % | 1.8 % | 1.7 % |
-| ss_cold | rms | 1.475 | 0.810 | 1.82 | 0.10 % | 0 | 0 |
-| ss_cold | worst | 2.141 | 0.800 | 2.68 | 3.9 % | 0.70 % | 1.1 % |
-| ff_hot | rms | 2.136 | 1.090 | 1.96 | 0.34 % | 0.02 % | 0 |
-| ff_hot | worst | 2.908 | 1.100 | 2.64 | 4.3 % | 1.1 % | 1.3 % |
+| tt | rms | 1.883 | 1.140 | 1.65 | 0 | 0 | 0 |
+| tt | worst | 2.154 | 1.250 | 1.72 | 0.06 % | 0 | 0 |
+| ss_cold | rms | 1.505 | 1.050 | 1.43 | 0 | 0 | 0 |
+| ss_cold | worst | 1.413 | 0.850 | 1.66 | 0.02 % | 0 | 0 |
+| ff_hot | rms | 2.198 | 1.090 | 2.02 | 0.42 % | 0.02 % | 0 |
+| ff_hot | worst | 2.506 | 1.100 | 2.28 | 1.3 % | 0.10 % | 0.10 % |
 
 At the rms settings the search almost never passes 55 rounds. At the worst
-sample's ratio (2.6 to 2.8, against the 2.0 target) about one calibration in
-a hundred hits the cap. This is the open margin on the offset over the step.
+sample's ratio (2.28 at ff_hot, against the 2.0 target) about one
+calibration in a thousand hits the cap. This is the open margin on the
+offset over the step.
 
 ## The model's fault
 

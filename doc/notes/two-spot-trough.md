@@ -31,6 +31,12 @@ conductance took the decide bench at ff_hot from 16.65 to 22.66 ns
 1.0 V), over the specification's 20 ns, so it was taken back.
 
 ## Status
-Open. The margin needs a stronger cross load in the two-spot state without a
-higher v* at ff_hot, which the loads' W/L alone cannot give. It stands on the
-pending list with its best figure from step 2.
+Open. Step 3 was later found to have paid a model-binning penalty, because
+its loads were drawn as 3.75 um fingers (failure note on the load finger
+width). With switched 30 uA tails and the loads as single 7.5 um fingers the
+margin is 0.068 V at ss_cold and the decision at ff_hot 19.80 ns (design
+notes, Room to decide). A single 9 um finger gave 0.107 V but 22.09 ns, and
+loads at L = 0.5 gave 0.020 V and -0.021 V, so the margin needs a stronger
+cross load in the two-spot state without a higher v* at ff_hot, which the
+loads' size alone cannot give. It stands on the pending list with its best
+figure.
