@@ -118,19 +118,21 @@ W = 1, since it no longer holds the tail current.
 
 The candidates below were all run on the extracted array with nominal
 devices and the 13 fF out estimate. The trough margin is the twospot
-bench's losing bright row's lowest out less V_M of its spare slicer. "Not
-run" marks figures that were not measured for a candidate that was
-dropped.
+bench's losing bright row's lowest out less V_M of its spare slicer. The
+slicer is the same in every candidate, with V_M of 0.68 V at ss_cold, 0.90 V
+at tt and 0.88 V at ff, 85 C, 1.62 V. The trim columns give the five
+samples' range of steps and the largest sigma over step. "Not run" marks
+figures that were not measured for a candidate that was dropped.
 
-| Candidate | Decision, ff_hot | Trough margin, ss_cold / tt / ff_hot | Power, tt | Run |
-|---|---|---|---|---|
-| 20 uA tails through preset, loads 6/0.5 in 3 um fingers | 19.19 ns (20.36 ns with the out estimate) | 0.004 / 0.10 / 0.18 V | 0.391 mW | .ci/run of commit 31f8ce8 |
-| Switched 27.5 uA tails, loads 7.5/0.4 in 3.75 um fingers | 24.72 ns | 0.079 / 0.171 / 0.256 V | 0.291 mW | signoff sim, one bench a corner, commit 73e5840 |
-| The same with one 7.5 um load finger | 20.52 ns | 0.075 / 0.171 / 0.267 V | not run | decks of commit 73e5840, load fingers edited |
-| The same with one 9 um load finger | 22.09 ns | 0.107 V at ss_cold | not run | as above |
-| One 9.4 um load finger at L = 0.5 | 19.61 ns | 0.020 V at ss_cold | not run | as above |
-| One 7.5 um load finger, 32.5 uA tails | 18.54 ns | 0.040 V at ss_cold | not run | as above, tail units scaled |
-| One 7.5 um load finger, 30 uA tails (chosen, drawn) | 19.80 ns | 0.068 / 0.163 / 0.250 V | 0.308 mW | signoff sim, one bench a corner, commit cc8bdbd |
+| Candidate | Decision, ff_hot | Trough margin, ss_cold / tt / ff_hot | Hold, ff, -40 C, 1.98 V | Power, tt | Trim step and sigma over step, ss_cold / ff_hot | Run |
+|---|---|---|---|---|---|---|
+| 20 uA tails through preset, loads 6/0.5 in 3 um fingers | 19.19 ns (20.36 ns with the out estimate) | 0.004 / 0.10 / 0.18 V | 0.62 ns | 0.391 mW | 0.75 to 0.85 mV, 2.68 / 0.95 to 1.15 mV, 2.64 | .ci/run of commit 32e998c and its make crossings |
+| Switched 27.5 uA tails, loads 7.5/0.4 in 3.75 um fingers | 24.72 ns | 0.079 / 0.171 / 0.256 V | not run | 0.291 mW | not run | signoff sim, one bench a corner, commit 73e5840 |
+| The same with one 7.5 um load finger | 20.52 ns | 0.075 / 0.171 / 0.267 V | not run | not run | not run | decks of commit 73e5840, load fingers edited |
+| The same with one 9 um load finger | 22.09 ns | 0.107 V at ss_cold | not run | not run | not run | as above |
+| One 9.4 um load finger at L = 0.5 | 19.61 ns | 0.020 V at ss_cold | not run | not run | not run | as above |
+| One 7.5 um load finger, 32.5 uA tails | 18.54 ns | 0.040 V at ss_cold | not run | not run | not run | as above, tail units scaled |
+| One 7.5 um load finger, 30 uA tails (chosen, drawn) | 19.80 ns | 0.068 / 0.163 / 0.250 V | 1.60 ns | 0.308 mW | 0.85 to 1.25 mV, 1.66 / 0.95 to 1.20 mV, 2.28 | signoff sim, one bench a corner, and make crossings, commit cc8bdbd; trim from the .ci/run of commit eaa5ae9 |
 
 The chosen design meets the power target and the specification's decision
 time, but neither the 16 ns target nor the trough margin at ss_cold. The
