@@ -9,7 +9,7 @@ import numpy as np
 from dapsel.waves import RecordError, crossings, read_wrdata, value_at
 
 ROWS = 8
-NAMES = ["preset_b", "vb", "vc", "vbdac", "tail"] + [f"out{row}" for row in range(ROWS)]
+NAMES = ["preset_b", "vb", "vc", "vbdac", "tail"] + [f"out{row}" for row in range(ROWS)] + ["vt"]
 
 # The tail settles within the decision, so its settled value is taken late
 # in the frame, before the sampling edge.
@@ -33,6 +33,7 @@ def release_figures(time, waves, vdd, frame=1, after=2e-9):
     if np.count_nonzero(inside) < 2:
         raise RecordError("too few points in the settled window")
     settled = float(np.mean(waves["tail"][inside]))
+    drop = float(np.mean(waves["vc"][inside] - waves["vt"][inside]))
     if settled <= 0:
         raise RecordError(f"settled tail current {settled:g} A is not positive")
     early = value_at(time, waves["tail"], release + after)
@@ -42,6 +43,7 @@ def release_figures(time, waves, vdd, frame=1, after=2e-9):
         "tail_error_pct": (early / settled - 1) * 100,
         "vb_kick_mv": (value_at(time, waves["vb"], release + after) - before) * 1e3,
         "vc_after_v": value_at(time, waves["vc"], release + after),
+        "switch_drop_mv": drop * 1e3,
     }
 
 

@@ -15,7 +15,8 @@ def record(early=30e-6, settled=27.5e-6, kick=2e-3):
     tail = np.where(after < 0, 0.0, np.where(after < 5e-9, early, settled))
     vb = 0.76 + np.where((after >= 0) & (after < 5e-9), kick, 0.0)
     waves = {name: np.zeros_like(time) for name in NAMES}
-    waves.update(preset_b=preset_b, tail=tail, vb=vb, vc=np.full_like(time, 0.25))
+    waves.update(preset_b=preset_b, tail=tail, vb=vb, vc=np.full_like(time, 0.25),
+                 vt=np.full_like(time, 0.23))
     return time, waves
 
 
@@ -24,11 +25,18 @@ def test_known_answer():
     assert figures["tail_settled_ua"] == pytest.approx(27.5, rel=1e-3)
     assert figures["tail_error_pct"] == pytest.approx(9.09, abs=0.05)
     assert figures["vb_kick_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["switch_drop_mv"] == pytest.approx(20.0, abs=0.01)
 
 
 def test_low_tail_gives_negative_error():
     figures = release_figures(*record(early=13.75e-6), VDD)
     assert figures["tail_error_pct"] == pytest.approx(-50, abs=0.1)
+
+
+def test_switch_drop_is_vc_above_the_tail_node():
+    time, waves = record()
+    waves["vt"] = np.full_like(time, 0.27)
+    assert release_figures(time, waves, VDD)["switch_drop_mv"] == pytest.approx(-20.0, abs=0.01)
 
 
 def test_one_release_is_not_enough():
