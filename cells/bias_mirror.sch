@@ -33,7 +33,7 @@ C {lab_pin.sym} 770 120 0 1 {name=l14 lab=vb}
 C {lab_pin.sym} 770 180 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 770 150 0 1 {name=l16 lab=vss}
 T {Diode, four tail units at 2.5 uA each,
-11:4 to every row.} -20 230 0 0 0.3 0.3 {}
+12:4 to every row.} -20 230 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1050 150 0 0 {name=Ms W=0.5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 T {One unit, 2.5 uA into

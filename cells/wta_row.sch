@@ -44,8 +44,8 @@ C {lab_pin.sym} 520 220 0 1 {name=l10 lab=vc}
 C {lab_pin.sym} 520 280 0 1 {name=l11 lab=vt}
 C {lab_pin.sym} 520 250 0 1 {name=l12 lab=vss}
 T {Tail switch, open during preset. It sits on the
-drains so vb and the sources never move. About
-20 mV drop at ss, -40 C with 1.0 V inputs.} 650 230 0 0 0.3 0.3 {}
+drains so vb and the sources never move. 15 to
+20 mV of drop with 1.0 V inputs.} 650 230 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=Mpre W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 T {Holds out within 30 mV of vdd against the trim

@@ -196,7 +196,8 @@ the pending list that CI prints.
      - The release deck (``make release``, two decide frames on the
        schematic rows with vb, vc, the outputs and row 0's switch current
        saved at tt, ss_cold and ff_hot), which prints the tail current 2 ns
-       after release against its settled value, and the trim bench's
+       after release against its settled value and the switch's drop, and
+       the trim bench's
        start_lead_error_mv (row 0's lead from the operating-point start
        against the same frame after a full frame).
    * - NR2

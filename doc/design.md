@@ -32,8 +32,8 @@ corner a run, extracted array at commit cc8bdbd).
 |---|---|---|
 | Input NMOS, nfet_01v8 | W = 14, L = 1, nf = 2 | 14 um2 for about 1 mV of V_T sigma. Regular V_T keeps V_L low for the slicer, and W/L = 14 leaves vc at about 0.2 V with 1.0 V inputs at ss, -40 C |
 | Tail, nfet_01v8 | 12 units of W = 0.5, L = 0.5 | 30 uA a row from four diode units at the 10 uA reference (27 uA settled at tt, because the tail sits at about 0.2 V of V_DS). Short units in moderate inversion carry little channel charge, which would kick vb when the switch closes (failure note on the tail switch's kick) |
-| Tail switch, nfet_01v8 | W = 4, L = 0.5 | Between the tail drains and vc, open while preset_b is low, so the tails draw nothing during preset and vb and the sources never move. About 20 mV of drop at ss, -40 C with 1.0 V inputs |
-| vb decoupling, pfet_01v8 | 20 of W = L = 10 | About 16 pF from vb to vdd in bias_mirror. The kick at release stays near 1 to 2.4 mV |
+| Tail switch, nfet_01v8 | W = 4, L = 0.5 | Between the tail drains and vc, open while preset_b is low, so the tails draw nothing during preset and vb and the sources never move. It drops 15.5 mV at ss_cold and 19.7 mV at ff_hot with 1.0 V inputs (`make release` at commit 7869cec, schematic rows) |
+| vb decoupling, pfet_01v8 | 20 of W = L = 10 | About 16 pF from vb to vdd in bias_mirror. The kick at release is 0.9 to 2.4 mV (`make release`) |
 | Loads, pfet_01v8_lvt | W = 7.5, L = 0.4, one finger | Low V_T keeps v* near 1.0 V at ss, -40 C, 1.62 V. W/L = 18.75 holds the two-spot trough up, where one load carries about four times I_B. One finger, because the kit's models bin by finger width and fingers under 7 um regenerate more slowly at ff, 85 C (failure note on the load finger width) |
 | Preset, pfet_01v8 | W = 1, L = 0.15 | Holds out near vdd against the trim sinks only, since the tails are off during preset. A small drain on out and a slow rise at preset help the hold loop |
 | Trim unit, nfet_01v8 | W = 1, L = 4, repeated | One sixteenth of the DAC bias, about 1 mV input-referred at tt. Each bit is made of the same unit so that every step is equal |
@@ -154,6 +154,7 @@ shortest of any corner, against 1.83 ns at ff_hot.
 | Hold loop, 1 ns or more | 1.60 ns (1.83 ns at ff_hot) | ff, -40 C, 1.98 V, vcm 1.29 V | met |
 | Out within 50 mV of vdd at the end of preset | 21.7 mV below vdd | ss_cold | met |
 | Tail current within 5 % of settled 2 ns after release | -0.60 % to +0.30 % | tt, ss_cold, ff_hot, schematic rows | met |
+| Tail switch drop, 30 mV or less at ss_cold with 1.0 V inputs | 15.5 mV (18.0 mV at tt, 19.7 mV at ff_hot) | ss_cold, schematic rows | met |
 | Row 0 lead from the operating-point start against after a full frame, within 0.1 mV | -0.05 to 0.05 mV | every corner and crossing, nominal and every sample | met |
 | Trim step 0.75 to 1.3 mV | 0.80 to 0.90 mV nominal, 0.80 to 1.30 mV on the samples | every corner and crossing | met |
 | Offset sigma over trim step, 2.0 or less | 1.32 to 2.28 | 2.28 at ff_hot, sample 3 | missed |
@@ -167,7 +168,7 @@ which also gives the trim and calibration figures on two mismatch samples.
 The preset figure is the largest drop of any out below vdd 2 ns before
 release in that decide run at ss_cold. The trim and calibration figures at
 tt, ss_cold and ff_hot come from the five samples of the .ci/run of commit
-eaa5ae9 (see the README). The release figures come from `make release` (schematic rows with
+eaa5ae9 (see the README). The release figures come from `make release` at commit 7869cec (schematic rows with
 the out estimate, because the deck reads row 0's switch current by its
 schematic name).
 
