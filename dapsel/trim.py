@@ -49,6 +49,12 @@ NOISE_LOW_HZ = 1e3
 SPOT_BRIGHT = 1.300
 SPOT_SPLIT = 3e-3
 SPOT_DARK = 1.0
+# The pair's split is searched from its leads after trim, and the reverse
+# order of the same pair from minus the first order's split.
+SPLIT_RESOLUTION = 0.1e-3
+SPLIT_WIDTH = 1.6e-3
+SPLIT_REVERSE_WIDTH = 0.4e-3
+SPLIT_REVERSE_WIDENINGS = 4
 
 
 # Pure measures
@@ -240,13 +246,47 @@ def two_spot_frames():
     return pairs
 
 
-def two_spot_inputs(bright, dim):
+def two_spot_inputs(bright, dim, split=SPOT_SPLIT):
     if bright == dim or not (0 <= bright < ROWS and 0 <= dim < ROWS):
         raise ValueError(f"rows {bright} and {dim} make no spot")
     inputs = [SPOT_DARK] * ROWS
     inputs[bright] = SPOT_BRIGHT
-    inputs[dim] = SPOT_BRIGHT - SPOT_SPLIT
+    inputs[dim] = SPOT_BRIGHT - split
     return inputs
+
+
+def split_centre(leads, bright, dim):
+    """Expected least split of bright above dim from the rows' leads after trim, 0 without them."""
+    if leads is None or leads[bright] is None or leads[dim] is None:
+        return 0.0
+    centre = leads[bright] - leads[dim]
+    if not math.isfinite(centre):
+        raise ValueError("a lead after trim is not finite")
+    return centre
+
+
+def two_spot_splits(wins_at, leads=None):
+    """Least split that the brighter row of each neighbouring pair needs, in both orders.
+
+    wins_at(bright, dim, split) runs one frame. The first order of a pair is
+    bracketed around the difference of the two rows' leads after trim, and
+    the reverse order narrowly around minus the first one's split, because a
+    pair's offset changes sign with the order. Gives {(bright, dim): split or
+    None}.
+    """
+    splits = {}
+    for row in range(ROWS - 1):
+        pair = (row, row + 1)
+        centre = split_centre(leads, *pair)
+        first = least_winning_lead(lambda split: wins_at(*pair, split), centre - SPLIT_WIDTH / 2,
+                                   centre + SPLIT_WIDTH / 2, resolution=SPLIT_RESOLUTION)
+        splits[pair] = first
+        reverse = pair[::-1]
+        centre = -centre if first is None else -first
+        splits[reverse] = least_winning_lead(lambda split: wins_at(*reverse, split),
+                                             centre - SPLIT_REVERSE_WIDTH / 2, centre + SPLIT_REVERSE_WIDTH / 2,
+                                             resolution=SPLIT_RESOLUTION, widenings=SPLIT_REVERSE_WIDENINGS)
+    return splits
 
 
 def calibration_round(codes, won, pattern):
@@ -413,6 +453,19 @@ class Bench:
         self.log.flush()
         return judged
 
+    def two_spot_wins(self, bright, dim, split, codes):
+        frame = self.judge(*self.frame(two_spot_inputs(bright, dim, split), codes), bright)
+        state = "ok" if frame.correct else "lost, " + frame.why
+        self.log.write(f"two spot, row {bright} above row {dim} by {split * 1e3:.3f} mV: {state}\n")
+        return frame.correct
+
+    def two_spot_splits(self, codes, leads):
+        start = self.frames
+        splits = two_spot_splits(lambda bright, dim, split: self.two_spot_wins(bright, dim, split, codes), leads)
+        self.log.write(f"two-spot splits at codes {codes} in {self.frames - start} frames\n")
+        self.log.flush()
+        return splits
+
     def regeneration(self, lead):
         inputs = [VCAL + lead] + [VCAL] * (ROWS - 1)
         time_s, waves = self.frame(inputs, [MID_CODE] * ROWS, step_ns=TAU_STEP_NS)
@@ -576,6 +629,14 @@ def run(bench, report):
     spots = frame_figures(bench.two_spot(codes))
     report.figure("two_spot_fraction", spots["correct_fraction"])
     report.maybe("two_spot_trough_v", spots["lowest_loser_v"], "a two-spot frame has no release")
+    # centred on the leads at 1.29 V, the level nearest the spot's
+    splits = bench.two_spot_splits(codes, leads)
+    for (bright, dim), split in splits.items():
+        report.maybe(f"split_row{bright}_over_row{dim}_mv", None if split is None else split * mv,
+                     f"row {bright} did not win above row {dim} inside the widened bracket")
+    split_worst = worst(splits.values())
+    report.maybe("two_spot_split_mv", None if split_worst is None else split_worst * mv,
+                 "a pair has no least split")
 
     # start from the operating point
     measure_start(bench, report, offsets[0])

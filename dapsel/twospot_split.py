@@ -5,22 +5,15 @@ import sys
 from pathlib import Path
 
 from dapsel.ngspice import SimulationError
-from dapsel.trim import ROWS, SPOT_BRIGHT, Bench, least_winning_lead, two_spot_inputs
+from dapsel.trim import ROWS, SPLIT_RESOLUTION, Bench, least_winning_lead, two_spot_inputs
 
-RESOLUTION = 0.1e-3
 BRACKET = (-6e-3, 10e-3)
-
-
-def spot_inputs(bright, dim, split):
-    inputs = two_spot_inputs(bright, dim)
-    inputs[dim] = SPOT_BRIGHT - split
-    return inputs
 
 
 def least_split(wins_at, bright, dim):
     """Least split (bright above dim, V) at which the bright row wins, or None outside the bracket."""
-    return least_winning_lead(lambda split: wins_at(spot_inputs(bright, dim, split), bright),
-                              *BRACKET, resolution=RESOLUTION)
+    return least_winning_lead(lambda split: wins_at(two_spot_inputs(bright, dim, split), bright),
+                              *BRACKET, resolution=SPLIT_RESOLUTION)
 
 
 def parse_codes(text):
@@ -42,7 +35,7 @@ def main(argv=None):
     pairs = []
     for text in arguments.pairs:
         bright, dim = (int(row) for row in text.split(":"))
-        spot_inputs(bright, dim, 0.0)
+        two_spot_inputs(bright, dim, 0.0)
         pairs.append((bright, dim))
     for name in ("header.spice", "cells.spice"):
         if not (arguments.run / name).is_file():

@@ -286,3 +286,73 @@ def test_two_spot_inputs():
         trim.two_spot_inputs(4, 4)
     with pytest.raises(ValueError):
         trim.two_spot_inputs(7, 8)
+
+
+def test_two_spot_inputs_take_a_split():
+    inputs = trim.two_spot_inputs(2, 3, 4e-3)
+    assert inputs[2] == trim.SPOT_BRIGHT
+    assert inputs[3] == pytest.approx(trim.SPOT_BRIGHT - 4e-3)
+    assert inputs[0] == trim.SPOT_DARK
+
+
+# Two-spot split
+
+def pair_offsets(offsets):
+    """Bright row wins when its lead over the dim row beats the pair's offset; counts the frames."""
+    calls = []
+
+    def wins_at(bright, dim, split):
+        calls.append((bright, dim, split))
+        return split >= offsets[(bright, dim)]
+
+    return wins_at, calls
+
+
+def offsets_of(handicaps):
+    return {(a, b): handicaps[a] - handicaps[b] for a in range(trim.ROWS) for b in range(trim.ROWS) if a != b}
+
+
+def test_split_known_answer_in_both_orders():
+    handicaps = [0.0, 2.41e-3, -0.73e-3, 1.0e-3, 1.0e-3, -3.62e-3, 0.2e-3, 0.0]
+    wins_at, calls = pair_offsets(offsets_of(handicaps))
+    splits = trim.two_spot_splits(wins_at)
+    assert len(splits) == 14
+    for (bright, dim), split in splits.items():
+        offset = handicaps[bright] - handicaps[dim]
+        assert offset <= split <= offset + trim.SPLIT_RESOLUTION + 1e-12, (bright, dim)
+    assert splits[(0, 1)] < 0 < splits[(1, 0)]
+    assert trim.worst(splits.values()) == splits[(4, 5)]
+    assert splits[(4, 5)] == pytest.approx(4.62e-3, abs=trim.SPLIT_RESOLUTION)
+
+
+def test_split_worst_in_either_order():
+    wins_at, _ = pair_offsets(offsets_of([0.0, 1.5e-3, 0, 0, 0, 0, 0, 0]))
+    forward = trim.worst(trim.two_spot_splits(wins_at).values())
+    wins_at, _ = pair_offsets(offsets_of([1.5e-3, 0.0, 0, 0, 0, 0, 0, 0]))
+    backward = trim.worst(trim.two_spot_splits(wins_at).values())
+    assert forward == pytest.approx(1.5e-3, abs=trim.SPLIT_RESOLUTION)
+    assert backward == pytest.approx(1.5e-3, abs=trim.SPLIT_RESOLUTION)
+
+
+def test_split_centred_on_the_leads_costs_few_frames():
+    handicaps = [0.3e-3, 1.1e-3, -0.2e-3, 0.9e-3, 0.0, 0.5e-3, -0.6e-3, 0.4e-3]
+    wins_at, calls = pair_offsets(offsets_of(handicaps))
+    splits = trim.two_spot_splits(wins_at, leads=handicaps)
+    assert len(calls) == 7 * (4 + 2)
+    assert trim.worst(splits.values()) == pytest.approx(1.3e-3, abs=trim.SPLIT_RESOLUTION)
+
+
+def test_split_is_void_when_a_pair_never_wins():
+    offsets = offsets_of([0.0] * trim.ROWS)
+    offsets[(3, 4)] = 50e-3
+    wins_at, _ = pair_offsets(offsets)
+    splits = trim.two_spot_splits(wins_at)
+    assert splits[(3, 4)] is None
+    assert trim.worst(splits.values()) is None
+
+
+def test_split_rejects_a_garbled_lead():
+    wins_at, _ = pair_offsets(offsets_of([0.0] * trim.ROWS))
+    with pytest.raises(ValueError):
+        trim.two_spot_splits(wins_at, leads=[0.0, math.nan, 0, 0, 0, 0, 0, 0])
+    assert trim.split_centre([0.0, None, 0, 0, 0, 0, 0, 0], 0, 1) == 0.0

@@ -1,7 +1,6 @@
 import pytest
 
 from dapsel import twospot_split
-from dapsel.trim import SPOT_BRIGHT, SPOT_DARK
 
 
 def pair_bench(offset_of):
@@ -17,15 +16,6 @@ def test_least_split_known_answer_and_sign():
     assert twospot_split.least_split(wins_at, 7, 6) == pytest.approx(3.15e-3, abs=0.1e-3)
     assert twospot_split.least_split(wins_at, 6, 7) == pytest.approx(-3.15e-3, abs=0.1e-3)
     assert twospot_split.least_split(wins_at, 5, 4) == pytest.approx(1.2e-3, abs=0.1e-3)
-
-
-def test_spot_inputs():
-    inputs = twospot_split.spot_inputs(2, 3, 4e-3)
-    assert inputs[2] == SPOT_BRIGHT
-    assert inputs[3] == pytest.approx(SPOT_BRIGHT - 4e-3)
-    assert inputs[0] == SPOT_DARK
-    with pytest.raises(ValueError):
-        twospot_split.spot_inputs(3, 3, 1e-3)
 
 
 def test_garbled_codes_fail():
