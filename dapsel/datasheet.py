@@ -36,6 +36,7 @@ TRIM_SUMMARY = [
     ("code_max", "Highest code left", ""),
     ("lead_1v00_max_mv", "Largest lead after trim, 1.0 V", "mV"),
     ("lead_1v29_max_mv", "Largest lead after trim, 1.29 V", "mV"),
+    ("two_spot_split_mv", "Two-spot split after trim, neighbouring pair near 1.3 V", "mV"),
     ("noise_block_uv", "Block noise, input-referred (estimate)", "uV"),
     ("noise_source_uv", "Noise with the 10 kOhm sources (estimate)", "uV"),
     ("noise_bandwidth_mhz", "Noise bandwidth", "MHz"),
@@ -65,6 +66,7 @@ LABELS = {
     "two_spot_margin": "Two-spot trough above V_M, nominal devices",
     "two_spot_mismatch": "Two-spot, untrimmed mismatch",
     "two_spot_trimmed": "Two-spot after trim",
+    "two_spot_split": "Two-spot split after trim, least split that the brighter needs",
     "trim_step_nominal": "Trim step, nominal devices",
 }
 

@@ -145,11 +145,22 @@ def test_trim_summary_gives_the_range_over_samples():
     assert rows["Trim step, input-referred"][2] == "0.9"
 
 
+def test_two_spot_split_is_stated_at_every_corner_in_both_orders():
+    low = datasheet.read_trim_log(CASES / "datasheet_trim.log")
+    high = dict(low, two_spot_split_mv=2.6)
+    label = "Two-spot split after trim, neighbouring pair near 1.3 V"
+    for first, second in ((high, low), (low, high)):
+        runs = {corner: {1: first, 2: second} for corner in datasheet.CORNERS}
+        rows = {row[0]: row for row in datasheet.trim_summary_rows(runs)}
+        assert rows[label][1:] == ["mV"] + ["1.4 to 2.6"] * 3
+
+
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("offset_row4_mv = 2.250\n", ""),
     lambda text: text.replace("lead_1v29_row7_mv = 0.112", "lead_1v29_row7_mv = 0.1x2"),
     lambda text: text.replace("noise_block_uv = 161.7", "noise_block_uv = nan"),
     lambda text: text[: len(text) // 2],
+    lambda text: text.replace("two_spot_split_mv = 1.400\n", ""),
 ])
 def test_garbled_trim_log_fails(tmp_path, edit):
     log = tmp_path / "command.log"
