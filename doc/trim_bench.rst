@@ -104,6 +104,21 @@ that says why.
    a frame is correct when the brighter row wins. ``two_spot_fraction`` is
    the share of correct frames, and ``two_spot_trough_v`` the lowest out of
    any loser over the 14 frames, which is the dimmer bright row's dip.
+   Then the two-spot split: for each pair, the least split of the brighter
+   row above the dimmer one that wins, found by the same bisection to
+   0.1 mV with the searched codes. The first order of a pair (row N above
+   row N+1) is bracketed 1.6 mV wide around the difference of the two rows'
+   leads after trim at 1.29 V, the level nearest the spot's. The reverse
+   order is bracketed 0.4 mV wide around minus the first order's split,
+   because the pair's offset changes sign with the order, and widens up to
+   four times when the bracket does not hold it. About 4 frames a pair in
+   the first order and 2 to 3 in the reverse. ``split_rowA_over_rowB_mv`` is
+   each order's split and ``two_spot_split_mv`` the largest of the 14, the
+   figure that a user of a spot sensor reads: a pair of neighbouring
+   columns further apart than it is always named right, on that sample.
+   A negative split means the brighter row wins even a little below its
+   neighbour. A pair without a split in the widened brackets leaves the
+   figure out, which fails its row.
 7. Start check, row 0's search of item 1 again, with every frame preceded
    in the same transient by one chip frame of the same inputs. The chip frame
    is 1 us long with preset for its first 500 ns, as in the frame benches,
@@ -167,40 +182,42 @@ same run, with mismatch.
 Figures
 -------
 
-======================  =====  ====================================================
-Figure                  Unit   Meaning
-======================  =====  ====================================================
-offset_rowN_mv          mV     Row N's least winning lead, untrimmed, 1.15 V
-offset_max_mv           mV     Largest of the eight
-offset_sigma_mv         mV     Sample standard deviation of the eight
-lsb_mv                  mV     Row 0's lead at code 15 less its lead at code 16
-tau_ns                  ns     Regeneration time constant
-fall_ns                 ns     Preset release to the losers' trough
-rounds                         Rounds used, 65 when the cap stopped the search
-code_min, code_max             Lowest and highest code left
-code_rowN                      Row N's code after the search
-lead_1v00_rowN_mv       mV     Row N's least winning lead after trim, 1.0 V
-lead_1v00_max_mv        mV     Largest of the eight at 1.0 V
-lead_1v29_rowN_mv       mV     As above at 1.29 V
-lead_1v29_max_mv        mV     Largest of the eight at 1.29 V
-two_spot_fraction              Share of the 14 two-spot frames that the brighter row won
-two_spot_trough_v       V      Lowest loser out in the two-spot frames
-start_lead_error_mv     mV     Row 0's untrimmed lead after a chip frame less its lead from the operating point
-noise_bandwidth_mhz     MHz    Upper end of the noise band
-noise_block_uv          uV     Block's own input-referred noise (estimate)
-noise_source_uv         uV     The same with the source resistors (estimate)
-detectability_mv        mV     Largest lead after trim plus 3 times noise_block_uv
-trough_split_mv         mV     Split at the trough in the regeneration frame
-model_swing_mv          mV     Split when the winner's win crosses vdd/2, the model's swing
-model_gain                     The model's gain, which gives the frame's own decision time
-model_rounds                   The model's rounds, 65 when the cap stopped the search
-model_code_rowN                Row N's code after the model's search
-model_lead_max_mv       mV     The model's largest lead after trim, both common modes
-model_detectability_mv  mV     The same plus 3 times noise_block_uv
-model_error_mv          mV     Model detectability less the transistors', absolute
-frames                         Transient frames simulated in the run
-cpu_s                   s      CPU time of the run
-======================  =====  ====================================================
+========================  =====  ====================================================
+Figure                    Unit   Meaning
+========================  =====  ====================================================
+offset_rowN_mv            mV     Row N's least winning lead, untrimmed, 1.15 V
+offset_max_mv             mV     Largest of the eight
+offset_sigma_mv           mV     Sample standard deviation of the eight
+lsb_mv                    mV     Row 0's lead at code 15 less its lead at code 16
+tau_ns                    ns     Regeneration time constant
+fall_ns                   ns     Preset release to the losers' trough
+rounds                           Rounds used, 65 when the cap stopped the search
+code_min, code_max               Lowest and highest code left
+code_rowN                        Row N's code after the search
+lead_1v00_rowN_mv         mV     Row N's least winning lead after trim, 1.0 V
+lead_1v00_max_mv          mV     Largest of the eight at 1.0 V
+lead_1v29_rowN_mv         mV     As above at 1.29 V
+lead_1v29_max_mv          mV     Largest of the eight at 1.29 V
+two_spot_fraction                Share of the 14 two-spot frames that the brighter row won
+two_spot_trough_v         V      Lowest loser out in the two-spot frames
+split_rowA_over_rowB_mv   mV     Least split of row A above its neighbour B that wins after trim
+two_spot_split_mv         mV     Largest of the 14, every neighbouring pair in both orders
+start_lead_error_mv       mV     Row 0's untrimmed lead after a chip frame less its lead from the operating point
+noise_bandwidth_mhz       MHz    Upper end of the noise band
+noise_block_uv            uV     Block's own input-referred noise (estimate)
+noise_source_uv           uV     The same with the source resistors (estimate)
+detectability_mv          mV     Largest lead after trim plus 3 times noise_block_uv
+trough_split_mv           mV     Split at the trough in the regeneration frame
+model_swing_mv            mV     Split when the winner's win crosses vdd/2, the model's swing
+model_gain                       The model's gain, which gives the frame's own decision time
+model_rounds                     The model's rounds, 65 when the cap stopped the search
+model_code_rowN                  Row N's code after the model's search
+model_lead_max_mv         mV     The model's largest lead after trim, both common modes
+model_detectability_mv    mV     The same plus 3 times noise_block_uv
+model_error_mv            mV     Model detectability less the transistors', absolute
+frames                           Transient frames simulated in the run
+cpu_s                     s      CPU time of the run
+========================  =====  ====================================================
 
 The bench exits non-zero when ngspice reports an error, a transient stops
 short, or a waveform is empty or not finite. A row without a lead is not a
