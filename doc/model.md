@@ -140,6 +140,13 @@ needed 0.85 mV.
   preset itself, supply and power.
 - Frames with two winners. The model never names more than one, so the
   sequencer's bench drives win itself for those cases.
+- The two-spot state. The model's offsets and trim step are those of seven
+  equal inputs. With two bright rows the trim weighs about 0.7 of its step
+  (tt sample 2 of a trim run at commit 12b6271), and each bright row sees
+  the threshold error of one load rather than the mean of seven, which can
+  move a neighbouring pair by several mV (failure note on two-spot frames
+  after trim). The trim bench measures the two-spot split on the
+  transistors; the model has no figure for it.
 
 ## Calibration records
 

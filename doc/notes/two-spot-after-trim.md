@@ -33,9 +33,12 @@ and not a bench effect, and the 3 mV split of the case is just inside it.
 A first guess was the mismatch of the single load that pulls each bright row
 up in the two-spot state, which the trim at equal inputs averages over seven
 loads. The three attempts below made the loads up to four times larger and
-left the failure where it was, so that guess is wrong.
+left the failure where it was, so that guess was set aside; the measurements
+below show that it was right, and that larger loads shrank the offset but
+not below the split.
 
-The cause is the weight of the trim. The untrimmed offset of a pair is
+The cause was first read as the weight of the trim (the sections after the
+attempts below measure it again and find the loads). The untrimmed offset of a pair is
 nearly the same at equal inputs and in the two-spot state, because it comes
 from threshold mismatch. The trim is a fixed sink current on the row output,
 and its input-referred weight is that current over the row's
@@ -84,8 +87,82 @@ smallest by about 1.9 ns). All three were withdrawn. Each has a record of its ch
 ("Two-spot after trim, attempt 1" to "attempt 3" in the records), which the
 row's out-of-reach entry names.
 
+## The trim weight measured, and the loads
+The weight above was read from one pair whose codes (15 and 9) both lie
+below mid-scale, with every other row at its own trimmed code. Searching the
+least split of one pair with one row's code alone changed gives the weight
+directly. On tt sample 2 of the trim run of commit 12b6271 (extracted array),
+row 4 above row 5 needed 3.56 mV with every code at 16 and 0.81 mV with row
+4 at code 20: 0.69 mV a step in the two-spot state, against a trim step of
+1.00 mV on that sample. The fixed sink weighs about 0.7 of its step there,
+not 0.41, so with any trim of weight one the pair would keep at least the
+offset that the two states do not share.
+
+That offset is the larger part. With every code at 16, the least split of
+each neighbouring pair was compared with the difference of the two rows'
+untrimmed leads at 1.15 V (trim bench, same netlists, same session). On tt
+sample 4, then again with the mismatch of the 56 low-VT PMOS loads of the
+array set to zero (a copy of the kit's pfet_01v8_lvt subcircuit with the
+mismatch term multiplied by 0, so every other device keeps its draw):
+
+| Pair | Split, two-spot | Difference of leads, trim point | Two-spot only | Same, loads without mismatch |
+|---|---|---|---|---|
+| row 0 above row 1 | 3.69 mV | -2.15 mV | 5.84 mV | 0.08 mV |
+| row 1 above row 2 | -1.69 mV | -1.00 mV | -0.69 mV | -0.05 mV |
+| row 2 above row 3 | 0.19 mV | 3.45 mV | -3.26 mV | 0.16 mV |
+| row 3 above row 4 | -3.56 mV | -5.45 mV | 1.89 mV | 0.03 mV |
+| row 4 above row 5 | -0.12 mV | 3.75 mV | -3.87 mV | 0.02 mV |
+| row 5 above row 6 | -0.69 mV | -0.10 mV | -0.59 mV | -0.94 mV |
+
+The untrimmed leads of that sample spread from -0.70 to 6.20 mV with the
+loads' mismatch and from -0.95 to 1.90 mV without it.
+
+So the fact that binds the row is the loads' mismatch, and the way the two
+states weigh it. At the trim point a row's out is held by its seven loads
+together, each gated by another row's out, and the trim takes out their
+mean. In the two-spot state the six dark outs stay high, so each bright row
+is held by the one load gated by the other bright row's out, and that single
+load's threshold error enters whole. The loads are pfet_01v8_lvt of 3 um2,
+and the kit gives that device a threshold mismatch coefficient of
+10.9 mV um (against 5.9 for pfet_01v8 and 3.4 for nfet_01v8): 6.3 mV a load.
+Worked back through the splits above, about 0.4 of it reaches the input.
+No code chosen at the trim point can remove it, whatever the DAC's weight.
+
+## Attempts at the cause
+Three more attempts are recorded, one file each ("Two-spot after trim,
+attempt 4" to "attempt 6" in the records):
+
+| Attempt | Change | Two-spot weight of a step (row 4, sample 2) | Worst split, tt | Trough above V_M, ss_cold / ff, 85 C, 1.62 V | Other rows |
+|---|---|---|---|---|---|
+| Design before | fixed sink, 0.31 uA a unit | 0.69 mV | 5.45 mV | 0.068 / 0.138 V | all met |
+| 4 | a replica of the input device beside every unit | 0.21 mV | 3.30 mV | 0.141 / 0.199 V | decision time 20.25 ns, trim step 0.70 mV |
+| 5 | one replica, a 31-unit splitter and a fold | 0.48 mV | not run (trim bench too slow) | 0.092 / 0.150 V | decision time 19.70 ns |
+| 6 | regular-VT loads at three sizes; a shorter input device (L 0.5) | not changed | not run | regular VT: two winners at both; L 0.5: 0.070 / 0.123 V (schematic, against 0.064 / 0.127 V) | regular VT: two winners at ss_cold; L 0.5: largest two-spot-only offset 4.96 mV against 5.99 mV |
+
+The first two follow the row's current as the plan asked and show its
+price. A unit that matches to a few per cent at 0.14 uA needs several um2 of
+gate, and 31 of them on a node that must follow the row within the frame
+put about 1 pF there, charged by a few uA: on the gate (attempt 4) it pulls
+the input down at release by an amount that depends on the code, and away
+from it (attempt 5) the node settles too late for the decision and the
+small, fast nodes hold ngspice to short steps. Neither raised the weight,
+and the weight was not the binding fact.
+
+The third went at the loads. Regular-VT loads lose the two-spot state
+outright where the supply is low and cold, and the low VT is what holds v*
+there; a shorter input device raises the input's transconductance and took
+only 17 to 33 % off the largest two-spot-only offsets. Area on the loads
+halves their error for four times the gate on every other row's out, which
+the earlier attempts above showed costs 2 to 17 ns of decision time at
+ff_hot, where 0.2 ns is in hand.
+
 ## Status
-Out of reach with the current-sink trim that the specification sets, and
-printed as unmet with its best figure (0.929). A trim whose weight follows
-the row's operating point, or untrimmed offsets small enough that
-neighbouring rows differ by less than about 5 mV, would be needed.
+Out of reach on this array: the 3 mV split needs the single-load offsets
+about three times smaller, which takes about nine times the load area or a
+different way of holding a bright row in the two-spot state, and either
+costs more decision time than the specification's 20 ns leaves. Printed as
+unmet with its best figure, and its out-of-reach entry names attempts 4 to 6.
+The split that a user reads is a project row of its own (two_spot_split),
+also open. The next step that the measurements point to is in the array,
+not the trim: loads whose gates see more than one other row in the
+two-spot state, or room at ff_hot bought elsewhere and spent on load area.

@@ -1,15 +1,15 @@
-# Two-spot after trim, following DAC, attempt 1: replica units beside every fixed unit
+# Two-spot after trim, attempt 4: replica units beside every fixed unit
 
-Record of the first of three attempts at the cause that the failure note
-"Two-spot frames after trim" names: a fixed sink is worth only about 0.41 of
-its trim-point weight in the two-spot state, where each bright row carries
-four times its current. The plan (dapsel architecture, The trim in the
-two-spot state) gives the arithmetic for a unit that follows the row's
-current. This attempt put a replica of the row's input device beside every
-fixed unit of the DAC, on the same bit node, and halved the fixed unit
-current, so that about half of each step would follow the row. It was
-withdrawn: the replicas' gate area undid the trim in the two-spot state and
-slowed the decision.
+Record of the first of three further attempts that the failure note
+"Two-spot frames after trim" sums up, at the cause that it first named: a
+fixed sink is worth only about 0.41 of its trim-point weight in the
+two-spot state, where each bright row carries four times its current. The
+plan (dapsel architecture, The trim in the two-spot state) gives the
+arithmetic for a unit that follows the row's current. This attempt put a
+replica of the row's input device beside every fixed unit of the DAC, on the
+same bit node, and halved the fixed unit current, so that about half of
+each step would follow the row. It was withdrawn: the replicas' gate area
+undid the trim in the two-spot state and slowed the decision.
 
 ## Change
 

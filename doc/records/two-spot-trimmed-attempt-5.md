@@ -1,7 +1,7 @@
-# Two-spot after trim, following DAC, attempt 2: one replica, a splitter and a fold
+# Two-spot after trim, attempt 5: one replica, a splitter and a fold
 
-Record of the second of three attempts on the row two_spot_trimmed that the
-failure note "Two-spot frames after trim" sums up. Attempt 1 showed that
+Record of the second of three further attempts on the row two_spot_trimmed
+that the failure note "Two-spot frames after trim" sums up. Attempt 4 showed that
 replicas of the input device on every unit load the row's gate with a
 code-dependent capacitance. This attempt kept the following current but
 took it from a single replica of the input device, whose gate load is small
@@ -13,7 +13,7 @@ bench several times slower.
 ## Change
 
 Against commit 12b6271, cells/trim_dac.sch redrawn (66 devices in place of
-36), with the bias mirror 1:1 (2.5 uA, 0.16 uA a fixed unit) as in attempt 1
+36), with the bias mirror 1:1 (2.5 uA, 0.16 uA a fixed unit) as in attempt 4
 and ports vdd, g and vc added (cells/trim_dac.sym, spice/dapsel_core.sp):
 
 - Fixed part as before: 1, 2, 4, 8 and 16 units of W 1, L 4 on vbdac, each
@@ -49,7 +49,7 @@ devices, with the trim bench's session.
 
 ## Figures
 
-| Figure | Before (12b6271) | Attempt 1 | This attempt |
+| Figure | Before (12b6271) | Attempt 4 | This attempt |
 |---|---|---|---|
 | Row 4 above row 5, sample 2: least split at code 16 / code 20 | 3.56 / 0.81 mV | 2.94 / 2.12 mV | 4.12 / 2.19 mV |
 | Weight of one step in the two-spot state, row 4 | 0.69 mV | 0.21 mV | 0.48 mV |
