@@ -54,14 +54,22 @@ specification is measured; what is open stands on signoff/pending.
 | Two-spot trough above V_M, nominal devices (project row) | at least 0.1 | 0.068 | V | ss_cold | 0.068 to 0.250 | missed, listed | extracted array |
 | Two-spot, untrimmed mismatch (project row) | at least 1 | 0.889 | | tt sample 1 | 0.889 to 1 | missed, listed | extracted array |
 | Two-spot after trim (project row) | at least 1 | 0.786 | | tt sample 4 | 0.786 to 1 | out of reach, listed | extracted array |
+| Two-spot split after trim, least split that the brighter needs (project row) | at most 3 | 5.45 | mV | tt sample 4 | 1.45 to 5.45 | out of reach, listed | extracted array |
 | Trim step, nominal devices (project row) | 0.75 to 1.3 | 0.9 | mV | tt | | met | extracted array |
 | wta_array: spread of the eight rows' least winning leads, nominal devices | at most 0.5 | 0.15 | mV | ss_cold | 0 to 0.15 | met | extracted array |
 | wta_array: spread of the extracted out[7:0] capacitance (goal) | at most 0.5 | 0.171 | fF | | | met | extracted array |
 | wta_array: spread of the extracted g[7:0] capacitance (goal) | at most 0.5 | 0.001 | fF | | | met | extracted array |
 
-signoff/dapsel.toml ends SIGNOFF OPEN: two_spot_margin, two_spot_mismatch and
-two_spot_trimmed stand on signoff/pending, the last recorded as out of reach
-by the records of its three attempts, and all three planted faults are caught
+The two-spot split row was added after that run. Its figure comes from
+`signoff run signoff/dapsel.toml` at commit ae2d130, whose other dapsel rows gave
+the same figures as the table (the trim bench also prints the split at
+ss_cold, 1.73 to 5.05 mV, and ff_hot, 2.30 to 6.50 mV; the datasheet's trim
+summary).
+
+signoff/dapsel.toml ends SIGNOFF OPEN: two_spot_margin, two_spot_mismatch,
+two_spot_trimmed and two_spot_split stand on signoff/pending, the last two
+recorded as out of reach by the records of three attempts at their causes
+(failure note, Two-spot frames after trim), and all three planted faults are caught
 (dac3_on_out4 by staircase_tt, dac_diode_half by trim_step_nominal at 1.9 mV,
 code_wraps_at_zero by the sequencer bench with 50 failed checks). The whole
 .ci/run took 29 min 18 s of wall time and 166 min of CPU time on 8 cores.

@@ -115,7 +115,7 @@ flow's slacks are the worst over its slow and fast libraries. Every row of
 the specification was measured in this run.
 
 <!-- BEGIN generated results: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Worst value at each corner from .ci/run of commit eaa5ae9 (verdict SIGNOFF OPEN).
+Worst value at each corner from signoff run signoff/dapsel.toml at commit ae2d130 (verdict SIGNOFF OPEN).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -141,6 +141,7 @@ Worst value at each corner from .ci/run of commit eaa5ae9 (verdict SIGNOFF OPEN)
 | Two-spot trough above V_M, nominal devices | at least 0.1 | V | 0.1631 | 0.06795 | 0.2503 | missed, pending | extracted array |
 | Two-spot, untrimmed mismatch | at least 1 |  | 0.8889 |  |  | missed, pending | extracted array |
 | Two-spot after trim | at least 1 |  | 0.786 |  |  | missed, pending | extracted array |
+| Two-spot split after trim, least split that the brighter needs | at most 3 | mV | 5.45 |  |  | missed, pending | extracted array |
 | Trim step, nominal devices | at least 0.75, at most 1.3 | mV | 0.9 |  |  | met | extracted array |
 <!-- END generated results -->
 
@@ -150,7 +151,11 @@ Decision times run from preset release at the array to the winner's slicer
 output crossing vdd/2. The two-spot rows put two neighbouring inputs at
 1.300 V and 1.297 V with the other six at 1.0 V. The specification does
 not name this case. We hold it because a laser spot across two columns
-makes it.
+makes it. The two-spot split (trim summary below, every corner) is the
+figure to read for it: the least split by which the brighter of two
+neighbouring columns near 1.3 V must lead to be named, after trim, worst
+over the seven pairs in both orders. Two columns further apart than that are
+always told apart on that sample.
 
 ## Offsets before and after trim
 
@@ -169,7 +174,7 @@ and 1.29 V, in mV.
 <!-- BEGIN generated offsets: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
 Before trim each figure is a least winning lead over seven equal inputs, so it is biased positive by the largest offset of the seven other rows. For normal offsets that bias is about 1.35 sigma on average, the mean of the largest of seven draws.
 
-**tt** (extracted array, .ci/run of commit eaa5ae9)
+**tt** (extracted array, signoff run signoff/dapsel.toml at commit ae2d130)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
@@ -182,7 +187,7 @@ Before trim each figure is a least winning lead over seven equal inputs, so it i
 | 6 | 1.80 / 0.35 / 0.15 | 0.90 / 0.74 / 0.59 | -1.10 / 1.47 / 1.27 | 2.55 / 0.30 / 0.40 | 1.80 / 0.74 / 0.69 |
 | 7 | 1.20 / 0.53 / 0.42 | 0.50 / 0.55 / 0.35 | 5.15 / 0.90 / 1.05 | -0.70 / 0.17 / -0.07 | -1.20 / -0.20 / -0.25 |
 
-**ss_cold** (extracted array, .ci/run of commit eaa5ae9)
+**ss_cold** (extracted array, signoff run signoff/dapsel.toml at commit ae2d130)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
@@ -195,7 +200,7 @@ Before trim each figure is a least winning lead over seven equal inputs, so it i
 | 6 | 1.70 / 0.29 / 0.24 | 0.50 / 0.62 / 0.47 | -0.05 / 0.68 / 0.72 | 1.75 / 1.35 / 1.05 | 1.55 / 0.34 / 0.14 |
 | 7 | 0.90 / 0.45 / 0.40 | 0.40 / 0.33 / -0.07 | 3.80 / 0.72 / 0.93 | -0.50 / 1.20 / 0.80 | -1.00 / 0.84 / 0.44 |
 
-**ff_hot** (extracted array, .ci/run of commit eaa5ae9)
+**ff_hot** (extracted array, signoff run signoff/dapsel.toml at commit ae2d130)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
@@ -213,7 +218,7 @@ The trim bench also gives the figures that set calibration. Their meaning is
 given in the trim bench notes (Trim bench, Figures).
 
 <!-- BEGIN generated trim: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Range over the samples of every corner, trim bench of .ci/run of commit eaa5ae9 (extracted array).
+Range over the samples of every corner, trim bench of signoff run signoff/dapsel.toml at commit ae2d130 (extracted array).
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -227,6 +232,7 @@ Range over the samples of every corner, trim bench of .ci/run of commit eaa5ae9 
 | Highest code left |  | 15 | 15 | 15 |
 | Largest lead after trim, 1.0 V | mV | 0.744 to 1.469 | 0.837 to 1.45 | 0.9 to 1.55 |
 | Largest lead after trim, 1.29 V | mV | 0.838 to 1.325 | 0.688 to 1.525 | 0.9 to 1.3 |
+| Two-spot split after trim, neighbouring pair near 1.3 V | mV | 1.45 to 5.45 | 1.725 to 5.05 | 2.3 to 6.5 |
 | Block noise, input-referred (estimate) | uV | 140.8 to 158 | 123.6 to 139.1 | 134.8 to 151.2 |
 | Noise with the 10 kOhm sources (estimate) | uV | 189.6 to 212.1 | 170.6 to 191.5 | 179.5 to 201.8 |
 | Noise bandwidth | MHz | 48.5 to 60.3 | 53.7 to 67.3 | 35.5 to 45.2 |
@@ -243,7 +249,7 @@ each lead, and each point is the slowest of its nine frames.
 ![Decision time against lead](datasheet_decision.png)
 
 <!-- BEGIN generated decision: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Decision time in ns from the decide sweep of commit eaa5ae9 (nominal devices, extracted array).
+Decision time in ns from the decide sweep of commit ae2d130 (nominal devices, extracted array).
 
 | Lead (mV) | tt, 1.00 V | tt, 1.29 V | ss_cold, 1.00 V | ss_cold, 1.29 V | ff_hot, 1.00 V | ff_hot, 1.29 V |
 |---|---|---|---|---|---|---|
@@ -334,12 +340,15 @@ list in signoff/pending keeps every open row with its reason.
 - With nominal devices, the two-spot trough at ss_cold sits only 0.068 V
   above the slicer threshold against the project's 0.1 V. No frame is lost.
 - With mismatch, the two-spot case loses a frame on four of five untrimmed
-  samples (best 0.889), and after trim on three samples at tt (best 0.786).
-  The
-  trimmed case is out of reach with the current-sink trim: the fixed trim
-  current is worth only about 40 % of its weight when two bright rows carry
-  four times their current, and three attempts with larger loads left the
-  failing frame where it was (failure note, Two-spot frames after trim).
+  samples (best 0.889), and after trim on three samples at tt, one at
+  ss_cold and three at ff_hot (best 0.786, at tt and ff_hot on sample 4).
+  The two-spot split after trim runs from 1.45 to 6.50 mV over the corners
+  (trim summary above) against the project's 3 mV. Both are recorded as
+  out of reach on this array: in the two-spot state each bright row is
+  held by the one low-VT load gated by the other bright row's out, whose
+  threshold error the trim at seven equal inputs cannot see alone. Trim
+  units that follow the row, regular-VT loads and a shorter input device
+  were tried (failure note, Two-spot frames after trim).
 - Neither stretch goal (detectability of 1.5 mV, decision time of 10 ns) is
   met at any corner.
 - Only wta_array is drawn. The other analog blocks are simulated from their

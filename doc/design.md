@@ -179,6 +179,34 @@ vc dropping from its preset level, where only the input devices hold it, to
 its operating level within about 2 ns. The tail current overshoots while vc
 falls and is within 1 % of its settled value 2 ns after release.
 
+## Two spots after trim
+
+A spot across two neighbouring columns puts two rows near 1.3 V and six at
+1.0 V. The trim bench searches, after its calibration, the least split by
+which the brighter of each neighbouring pair must lead to win, in both
+orders (the two-spot split, doc/trim_bench.rst), and the project holds it at
+3 mV. It is not met: 1.45 to 5.45 mV over the five samples at tt
+(`signoff sim signoff/dapsel.toml trim --corner tt --samples 5` at commit
+12b6271).
+
+The binding fact is the loads' mismatch and how the two states weigh it. At
+the trim point each out is held by its seven loads together, each gated by
+another row's out, and the trim removes their mean error. With two bright
+rows the six dark outs stay high, so each bright row is held by the one load
+gated by the other bright out, and that load's threshold error enters whole:
+6.3 mV of sigma for a 3 um2 pfet_01v8_lvt (mismatch coefficient 10.9 mV um),
+about 0.4 of it at the input. With the loads' mismatch set to zero on one
+sample, every pair's two-spot offset equalled the difference of the two
+rows' trim-point offsets within 0.16 mV; with it, they differed by up to
+5.8 mV. The trim itself weighs about 0.7 of its step in the two-spot state.
+
+The low VT is what holds v* and the trough at ss_cold and at ff, 85 C,
+1.62 V (regular-VT loads gave two winners there), and load area costs gate
+capacitance on every other row's out, where the decision time at ff_hot has
+0.2 ns in hand. The failure note on two-spot frames after trim gives the
+measurements and the six recorded attempts (larger loads, trim units that
+follow the row's current, regular-VT loads, a shorter input device).
+
 ## Things that do not apply
 
 dapsel has no feedback amplifier and no self-biased block. The bias mirror is
