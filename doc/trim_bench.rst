@@ -270,6 +270,15 @@ the lowest loser out was 0.914 V and 0.954 V. Seed 2 is the sample on which
 the untrimmed twospot bench lost a frame. Detectability came out at 1.711 and
 1.365 mV, inside the tt range of the table above.
 
+The two-spot split was added at commit 12b6271. In ``signoff run
+signoff/dapsel.toml`` at commit ae2d130 (the same five seeds a corner) it
+came out at 1.45 to 5.45 mV at tt, 1.73 to 5.05 mV at ss_cold and 2.30 to
+6.50 mV at ff_hot, over the 3 mV of its row (the cause is in the failure
+note, Two-spot frames after trim). Its search took 62 to 89 frames a run, about 5 a pair, and the runs grew to 262
+to 297 frames and 409 to 521 s of CPU (215 frames and 319 s with nominal
+devices at tt). Every other figure of the trim summary in the datasheet
+equals that of the .ci/run of commit eaa5ae9.
+
 The start check was added with the switched tails. ``make crossings`` at
 commit cc8bdbd gave 0 to -0.050 mV at every crossing, with nominal devices
 and on seeds 1 and 2. An earlier ``signoff sim signoff/dapsel.toml trim
