@@ -85,7 +85,7 @@ None of them moved the failing frame, and every one of them would put the
 extracted decision time at ff_hot over the specification's 20 ns (the
 smallest by about 1.9 ns). All three were withdrawn. Each has a record of its change, runs and figures
 ("Two-spot after trim, attempt 1" to "attempt 3" in the records), which the
-row's out-of-reach entry names.
+row's out-of-reach entry named until attempts 4 to 6 below.
 
 ## The trim weight measured, and the loads
 The weight above was read from one pair whose codes (15 and 9) both lie
@@ -113,9 +113,13 @@ mismatch term multiplied by 0, so every other device keeps its draw):
 | row 3 above row 4 | -3.56 mV | -5.45 mV | 1.89 mV | 0.03 mV |
 | row 4 above row 5 | -0.12 mV | 3.75 mV | -3.87 mV | 0.02 mV |
 | row 5 above row 6 | -0.69 mV | -0.10 mV | -0.59 mV | -0.94 mV |
+| row 6 above row 7 | -1.56 mV | 3.25 mV | -4.81 mV | 0.99 mV |
 
 The untrimmed leads of that sample spread from -0.70 to 6.20 mV with the
-loads' mismatch and from -0.95 to 1.90 mV without it.
+loads' mismatch and from -0.95 to 1.90 mV without it. Without it, five of
+the seven pairs keep no two-spot-only offset beyond the searches'
+resolution and the other two keep about 1 mV, from the mismatch of the
+devices left.
 
 So the fact that binds the row is the loads' mismatch, and the way the two
 states weigh it. At the trim point a row's out is held by its seven loads

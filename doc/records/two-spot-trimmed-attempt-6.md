@@ -50,7 +50,8 @@ session as in the failure note; the same on the design before.
 
 Regular-VT loads are too weak where the supply is low and cold: at ss_cold
 and at ff, 85 C, 1.62 V both bright rows fell to the winner's level (two
-winners), and at ff_hot the losers sat only 0.04 to 0.15 V above V_M. The
+winners), and at ff_hot the losers sat 0.01 V below V_M (6a, two winners)
+or only 0.04 to 0.15 V above it (6c, 6b). The
 low VT is what holds v* and the trough there (wta_row's note on the loads),
 and making a regular-VT load as strong would take several times its gate
 area on every other row's out.
