@@ -153,7 +153,7 @@ small, fast nodes hold ngspice to short steps. Neither raised the weight,
 and the weight was not the binding fact.
 
 The third went at the loads. Regular-VT loads lose the two-spot state
-outright where the supply is low and cold, and the low VT is what holds v*
+outright cold and at the low supply, and the low VT is what holds v*
 there; a shorter input device raises the input's transconductance and took
 only 17 to 33 % off the largest two-spot-only offsets. Area on the loads
 halves their error for four times the gate on every other row's out, which

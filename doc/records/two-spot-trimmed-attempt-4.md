@@ -25,8 +25,9 @@ Against commit 12b6271:
 - cells/trim_dac.sym and spice/dapsel_core.sp: the two new ports, wired to
   g0 to g7 and vc.
 
-The whole diff (387 lines, most of it the schematic's device and label
-lines) is the uncommitted state that these runs used; the schematic's
+The diff of these files (284 lines, most of them the schematic's device
+and label lines, with the two planted-fault patches refreshed to the new
+port list) is the uncommitted state that these runs used; the schematic's
 comments gave the sizing arithmetic: a fixed sink worth 0.46 of its
 trim-point weight in the two-spot state and a replica 1.45, so about 45 %
 fixed and 55 % following.
@@ -36,6 +37,7 @@ fixed and 55 % following.
     signoff sim signoff/dapsel.toml trim --corner tt --samples 5 -j 5
     signoff sim signoff/dapsel.toml decide --corner ff_hot --samples 0
     signoff sim signoff/dapsel.toml twospot --corner ss_cold --samples 0
+    signoff sim sweeps/crossings.toml twospot --corner ff_hot_lowv --samples 0
 
 and the same trim and twospot runs on commit 12b6271 for the design before
 (extracted array, schematic DAC and slicer in both). On tt sample 2 the
@@ -56,6 +58,7 @@ A transient of the same deck with a 0.1 ns step (row 4 at 1.300 V, row 5
 | Detectability | 1.28 to 1.89 mV | 1.35 to 1.92 mV |
 | Decision time, 5 mV lead, ff_hot, vcm 1.0 V | 19.80 ns | 20.25 ns (over the 20 ns limit) |
 | Two-spot trough above V_M, ss_cold | 0.068 V | 0.141 V |
+| Two-spot trough above V_M, ff, 85 C, 1.62 V | 0.138 V | 0.199 V |
 | CPU time of one trim run | 390 to 450 s | 620 to 720 s |
 
 Row 4 above row 5 on sample 2 (least split, codes 16 on every other row):

@@ -1,9 +1,9 @@
 # Two-spot after trim, attempt 5: one replica, a splitter and a fold
 
 Record of the second of three further attempts on the row two_spot_trimmed
-that the failure note "Two-spot frames after trim" sums up. Attempt 4 showed that
-replicas of the input device on every unit load the row's gate with a
-code-dependent capacitance. This attempt kept the following current but
+that the failure note "Two-spot frames after trim" sums up. Attempt 4
+showed that replicas of the input device on every unit load the row's gate
+with a code-dependent capacitance. This attempt kept the following current but
 took it from a single replica of the input device, whose gate load is small
 and the same at every code, and divided it by the code on nodes away from
 the gate. It was withdrawn: the following part arrived late in the frame,
@@ -12,14 +12,14 @@ bench several times slower.
 
 ## Change
 
-Against commit 12b6271, cells/trim_dac.sch redrawn (66 devices in place of
-36), with the bias mirror 1:1 (2.5 uA, 0.16 uA a fixed unit) as in attempt 4
+Against commit 12b6271, cells/trim_dac.sch redrawn (100 devices in place
+of 36), with the bias mirror 1:1 (2.5 uA, 0.16 uA a fixed unit) as in attempt 4
 and ports vdd, g and vc added (cells/trim_dac.sym, spice/dapsel_core.sp):
 
 - Fixed part as before: 1, 2, 4, 8 and 16 units of W 1, L 4 on vbdac, each
   bit through an NMOS switch to out.
 - Mrep, W 2.2, L 1, gate g, source vc: a copy of the row's input device at
-  one sixth of its width, 4.2 uA at the trim point.
+  one sixth of its width, about 4 uA at the trim point.
 - Splitter: 31 units of W 0.5, L 0.5 with gates on vdd and sources on the
   replica's drain (node sp), 1, 2, 4, 8 and 16 to each bit. An on bit steers
   its units to node q through a PMOS switch (gate on the bit's inverse from
@@ -29,17 +29,33 @@ and ports vdd, g and vc added (cells/trim_dac.sym, spice/dapsel_core.sp):
   diode, whose 1:1 copy (W 1, L 0.7) sinks from out. Eight fixed units on
   vbdac hold 1.3 uA in q through preset (a keep-alive).
 
-Three versions were run before this one, each found by a probe transient:
-with the splitter units at W 1, L 4 the node sp (about 1 pF of splitter
-gates) was still settling 100 ns after release; with NMOS switches into q
-the on bits could not pass q's 1.3 V; without the keep-alive q and r woke
-only when the frame was deciding (4 ns after release at tt).
+Five versions were run before this one, each checked by a probe transient
+(0.1 ns step, tt sample 2, row 4 at 1.300 V and row 5 2.45 mV below, six
+rows at 1.0 V) and the split search above:
+
+- On bits straight into out through NMOS switches, no fold: the winner
+  stopped at 0.85 V, near the splitter's node, the decision at ff_hot took
+  23.43 ns and a step weighed 0.19 mV in the two-spot state (3.94 and
+  3.19 mV at codes 16 and 20).
+- The fold with NMOS switches into q: they could not pass q's level, so no
+  following current flowed (3.44 and 2.06 mV).
+- PMOS switches, but splitter units of W 1, L 4 (about 1 pF on sp): sp was
+  still settling 100 ns after release (3.38 and 2.00 mV).
+- Units of W 0.5, L 0.5 without the keep-alive: q and r woke only when the
+  frame was deciding, 4 ns after release at tt (3.44 and 2.00 mV).
+- With the keep-alive but a PMOS diode of W 1.5, L 0.7 at q: q sat so low
+  that the on units had 0.02 V across them (3.81 and 2.06 mV).
+
+Splitter fingers of W 0.42 drawn as one multi-finger device stopped
+ngspice on the kit's model check (a negative parameter after the mismatch
+draw) and were not used.
 
 ## Runs
 
     python3 -m dapsel.twospot_split RUN CODES 4:5     (tt sample 2, row 4 at code 16 and 20)
     signoff sim signoff/dapsel.toml decide --corner ff_hot --samples 0
     signoff sim signoff/dapsel.toml twospot --corner ss_cold --samples 0
+    signoff sim sweeps/crossings.toml twospot --corner ff_hot_lowv --samples 0
     signoff sim signoff/dapsel.toml trim --corner tt --samples 5 -j 6   (stopped, see below)
 
 The split runs used the netlists of tt sample 2 of the trim run with this
@@ -57,6 +73,7 @@ devices, with the trim bench's session.
 | Trim step, nominal devices, tt | 0.90 mV | 0.70 mV | 0.80 mV |
 | Decision time, 5 mV lead, ff_hot, vcm 1.0 V | 19.80 ns | 20.25 ns | 19.70 ns |
 | Two-spot trough above V_M, ss_cold | 0.068 V | 0.141 V | 0.092 V |
+| Two-spot trough above V_M, ff, 85 C, 1.62 V | 0.138 V | 0.199 V | 0.150 V |
 
 The step's two-spot weight against its trim-point weight stayed near 0.4,
 below the design before. The trim run at tt with five samples had finished

@@ -1,16 +1,16 @@
 # Two-spot after trim, attempt 6: the loads' mismatch in the two-spot state
 
 Record of the third of three further attempts on the row two_spot_trimmed
-that the failure note "Two-spot frames after trim" sums up. The note's measurements
-found that the part of a neighbouring pair's offset that only the two-spot
-state has comes from the low-VT PMOS loads: each bright row is held there by
-one load, whose threshold error (6.3 mV for a 3 um2 pfet_01v8_lvt) the trim
-at seven equal inputs cannot see alone. This attempt went at that cause
-without adding capacitance on the outs, where the decision time at ff_hot
-has 0.2 ns in hand: regular-VT loads, whose mismatch coefficient is 5.9 in
-place of 10.9 mV um, at three sizes, and a shorter input device, whose
-larger transconductance lowers the share of a load's error that reaches the
-input. All four were withdrawn.
+that the failure note "Two-spot frames after trim" sums up. The note's
+measurements found that the part of a neighbouring pair's offset that only
+the two-spot state has comes from the low-VT PMOS loads: each bright row is
+held there by one load, whose threshold error (6.3 mV for a 3 um2
+pfet_01v8_lvt) the trim at seven equal inputs cannot see alone. This attempt
+went at that cause without adding capacitance on the outs, where the
+decision time at ff_hot has 0.2 ns in hand: regular-VT loads, whose
+mismatch coefficient is 5.9 in place of 10.9 mV um, at three sizes, and a
+shorter input device, whose larger transconductance lowers the share of a
+load's error that reaches the input. All four were withdrawn.
 
 ## Change
 
@@ -48,13 +48,13 @@ session as in the failure note; the same on the design before.
 | two_spot, ff, 85 C, 1.62 V | 1 | 0 | 0 | 0 | 1 |
 | Trough above V_M, ff, 85 C, 1.62 V | 0.127 V | -0.461 V | -0.195 V | -0.355 V | 0.123 V |
 
-Regular-VT loads are too weak where the supply is low and cold: at ss_cold
-and at ff, 85 C, 1.62 V both bright rows fell to the winner's level (two
-winners), and at ff_hot the losers sat 0.01 V below V_M (6a, two winners)
-or only 0.04 to 0.15 V above it (6c, 6b). The
-low VT is what holds v* and the trough there (wta_row's note on the loads),
-and making a regular-VT load as strong would take several times its gate
-area on every other row's out.
+Regular-VT loads are too weak cold or at the low supply: at ss_cold and at
+ff, 85 C, 1.62 V both bright rows fell to the winner's level (two
+winners), and at ff_hot the losers sat 0.01 V below V_M (6a, two
+winners) or only 0.04 to 0.15 V above it (6c, 6b). The low VT is what holds
+v* and the trough there (wta_row's note on the loads), and making a
+regular-VT load as strong would take several times its gate area on every
+other row's out.
 
 The shorter input device cost nothing on these rows, so 6d was taken
 further. On tt sample 4 (schematic netlists, every code at 16), the part of
