@@ -61,10 +61,13 @@ specification is measured; what is open stands on signoff/pending.
 | wta_array: spread of the extracted g[7:0] capacitance (goal) | at most 0.5 | 0.001 | fF | | | met | extracted array |
 
 The two-spot split row was added after that run. Its figure comes from
-`signoff run signoff/dapsel.toml` at commit ae2d130, whose other dapsel rows gave
-the same figures as the table (the trim bench also prints the split at
+`signoff run signoff/dapsel.toml` at commit ae2d130, whose other dapsel rows
+gave the same figures as the table (the trim bench also prints the split at
 ss_cold, 1.73 to 5.05 mV, and ff_hot, 2.30 to 6.50 mV; the datasheet's trim
-summary).
+summary). In that run both two-spot rows after trim were judged at tt
+alone; they are now judged at all three corners that the trim bench runs,
+where the same run gives 0.786 (tt and ff_hot, sample 4) and 6.50 mV
+(ff_hot sample 4) as their worst figures.
 
 signoff/dapsel.toml ends SIGNOFF OPEN: two_spot_margin, two_spot_mismatch,
 two_spot_trimmed and two_spot_split stand on signoff/pending, the last two

@@ -195,10 +195,12 @@ another row's out, and the trim removes their mean error. With two bright
 rows the six dark outs stay high, so each bright row is held by the one load
 gated by the other bright out, and that load's threshold error enters whole:
 6.3 mV of sigma for a 3 um2 pfet_01v8_lvt (mismatch coefficient 10.9 mV um),
-about 0.4 of it at the input. With the loads' mismatch set to zero on one
-sample, five of seven pairs' two-spot offsets equalled the difference of
-the two rows' trim-point offsets within 0.16 mV and the other two within
-1 mV; with it, they differed by up to 5.8 mV. The trim itself weighs about 0.7 of its step in the two-spot state.
+about 0.4 of it at the input. With the loads' mismatch set to zero on tt
+sample 4 of that run, five of seven pairs' two-spot offsets equalled the
+difference of the two rows' trim-point offsets within 0.16 mV and the other
+two within 1 mV; with it, they differed by up to 5.8 mV. The trim itself
+weighs about 0.7 of its step in the two-spot state (tt sample 2 of that
+run, row 4 at codes 16 and 20).
 
 The low VT is what holds v* and the trough at ss_cold and at ff, 85 C,
 1.62 V (regular-VT loads gave two winners there), and load area costs gate

@@ -134,7 +134,9 @@ No code chosen at the trim point can remove it, whatever the DAC's weight.
 
 ## Attempts at the cause
 Three more attempts are recorded, one file each ("Two-spot after trim,
-attempt 4" to "attempt 6" in the records):
+attempt 4" to "attempt 6" in the records, which give each attempt's runs).
+The design before is the trim run at commit 12b6271 (tt, five samples) and
+the twospot runs at ss_cold and at ff, 85 C, 1.62 V at the same commit:
 
 | Attempt | Change | Two-spot weight of a step (row 4, sample 2) | Worst split, tt | Trough above V_M, ss_cold / ff, 85 C, 1.62 V | Other rows |
 |---|---|---|---|---|---|

@@ -46,9 +46,11 @@ rows at 1.0 V) and the split search above:
 - With the keep-alive but a PMOS diode of W 1.5, L 0.7 at q: q sat so low
   that the on units had 0.02 V across them (3.81 and 2.06 mV).
 
-Splitter fingers of W 0.42 drawn as one multi-finger device stopped
-ngspice on the kit's model check (a negative parameter after the mismatch
-draw) and were not used.
+Splitter units of W 0.42 and of W 0.5 at L 0.5, each bit drawn as one
+multi-finger device (nf 2 to 16), stopped ngspice in the model's parameter
+check on the probe's sample (a negative Dsub for the W 0.5 fingers), so
+repeated single-finger units were used (failure note on multi-finger
+splitter devices).
 
 ## Runs
 
