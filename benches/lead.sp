@@ -2,4 +2,10 @@
 .param lead=1m
 .include $ROOT/benches/lead_sources.inc
 .include $ROOT/benches/frame_run.inc
+.include $ROOT/benches/spare_slicer.inc
+
+.save v(threshold_in) v(threshold_win)
+.control
+wrdata threshold.txt v(threshold_in) v(threshold_win)
+.endc
 .end

@@ -5,7 +5,9 @@ and no other win crosses vdd/2 anywhere in the frame. Every worst figure is
 taken over every frame's own measure, so a frame whose measure is missing
 voids that figure instead of dropping out of it. The twospot bench writes a
 second record, with its inputs and a spare slicer on a ramp, from which the
-losing bright row's trough is held against the slicer threshold.
+losing bright row's trough is held against the slicer threshold. The lead
+bench writes the spare slicer alone, and its threshold is held inside the
+window between the winner's resting out and the losers' lowest out.
 """
 
 import argparse
@@ -21,7 +23,13 @@ ROWS = 8
 RECORD_NAMES = (["clk", "preset_b"] + [f"win{i}" for i in range(ROWS)]
                 + [f"out{i}" for i in range(ROWS)])
 TROUGH_RECORD = "twospot.txt"
-TROUGH_NAMES = [f"src{i}" for i in range(ROWS)] + ["threshold_in", "threshold_win"]
+THRESHOLD_NAMES = ["threshold_in", "threshold_win"]
+TROUGH_NAMES = [f"src{i}" for i in range(ROWS)] + THRESHOLD_NAMES
+WINDOW_RECORD = "threshold.txt"
+
+# V_M must clear the winner's resting out and the losers' lowest out by these
+WINDOW_ABOVE_WINNER = 0.15
+WINDOW_BELOW_LOSERS = 0.1
 
 
 @dataclass
@@ -176,6 +184,19 @@ def trough_figures(frames, time, waves, input_time, inputs):
     return {"bright_trough_v": trough, "vm_v": threshold, "trough_margin_v": margin}
 
 
+def window_figures(summary, input_time, inputs):
+    """The slicer threshold against the window that the frames leave it."""
+    check_waves(np.asarray(input_time, dtype=float), inputs, THRESHOLD_NAMES)
+    threshold = slicer_threshold(input_time, inputs["threshold_in"], inputs["threshold_win"])
+    winner_low, lowest_loser = summary["winner_low_v"], summary["lowest_loser_v"]
+    low = None if winner_low is None else winner_low + WINDOW_ABOVE_WINNER
+    high = None if lowest_loser is None else lowest_loser - WINDOW_BELOW_LOSERS
+    margin = None
+    if threshold is not None and low is not None and high is not None:
+        margin = min(threshold - low, high - threshold)
+    return {"vm_v": threshold, "window_low_v": low, "window_high_v": high, "window_margin_v": margin}
+
+
 def expected_rows(text, count):
     if text == "rotate":
         return [k % ROWS for k in range(count)]
@@ -191,6 +212,8 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=1e-6)
     parser.add_argument("--expect", default="rotate")
     parser.add_argument("--record", default="frames.txt")
+    parser.add_argument("--window", action="store_true",
+                        help=f"hold the spare slicer of {WINDOW_RECORD} inside the window")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -207,6 +230,9 @@ def main(argv=None):
     if os.path.exists(trough_path):
         input_time, inputs = read_wrdata(trough_path, TROUGH_NAMES)
         summary.update(trough_figures(frames, time, waves, input_time, inputs))
+    if args.window:
+        input_time, inputs = read_wrdata(os.path.join(folder, WINDOW_RECORD), THRESHOLD_NAMES)
+        summary.update(window_figures(summary, input_time, inputs))
 
     for k, frame in enumerate(frames):
         state = "ok" if frame.correct else "WRONG " + frame.why
