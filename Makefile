@@ -84,3 +84,22 @@ crossings-record:
 	   grep -hE "^row " build/crossings/frames.log build/crossings/sampled.log || echo "rows: no figures"; } > doc/records/crossings.txt
 	@cat doc/records/crossings.txt
 	@! grep -q "no figures" doc/records/crossings.txt
+
+# Time step check outside CI, kept in doc/records/step-check.txt: the first
+# decide and twospot frames at ss_cold and ff_hot with the decks' 1 ns maximum
+# step and with 50 ps. ngspice's own analysis time of each run is listed with
+# its figures.
+STEP_CORNERS := ss_cold,ff_hot
+
+.PHONY: step-check
+step-check: build
+	@mkdir -p build/step doc/records
+	signoff sim sweeps/step.toml step_decide step_twospot --corner $(STEP_CORNERS) --samples 0 \
+	    -j $(JOBS) --out build/step/runs > build/step/step.log 2>&1 || true
+	@{ echo "# Written by make step-check (sweeps/step.toml) at commit $$(git rev-parse --short HEAD) with the netlists of signoff/dapsel.toml, wta_array extracted."; \
+	   grep -E "^step_(decide|twospot) " build/step/step.log || echo "step: no figures"; \
+	   for log in build/step/runs/spec/step_*/*/run.log; do \
+	     echo "$$(basename $$(dirname $$log)) $$(basename $$(dirname $$(dirname $$log))): $$(grep -h 'Total analysis time' $$log || echo 'no analysis time')"; \
+	   done; } > doc/records/step-check.txt
+	@cat doc/records/step-check.txt
+	@! grep -q "no figures\|no analysis time" doc/records/step-check.txt

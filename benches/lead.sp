@@ -3,6 +3,7 @@
 .include $ROOT/benches/lead_sources.inc
 .include $ROOT/benches/frame_run.inc
 .include $ROOT/benches/spare_slicer.inc
+Vthreshold threshold_in 0 PWL(0 0 9.05u {vdd})
 
 .save v(threshold_in) v(threshold_win)
 .control

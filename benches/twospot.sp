@@ -3,9 +3,6 @@
 .include $ROOT/benches/twospot_sources.inc
 .include $ROOT/benches/frame_run.inc
 .include $ROOT/benches/spare_slicer.inc
-
-.save v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7) v(threshold_in) v(threshold_win)
-.control
-wrdata twospot.txt v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7) v(threshold_in) v(threshold_win)
-.endc
+Vthreshold threshold_in 0 PWL(0 0 9.05u {vdd})
+.include $ROOT/benches/twospot_record.inc
 .end
