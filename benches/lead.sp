@@ -1,5 +1,6 @@
 * lead: each row in turn 1 mV above seven inputs at vcm, trims at mid-code
 .param lead=1m
+.param frame_step=1n
 .include $ROOT/benches/lead_sources.inc
 .include $ROOT/benches/frame_run.inc
 .include $ROOT/benches/spare_slicer.inc
