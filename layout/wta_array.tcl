@@ -22,6 +22,7 @@ set pitch 18.6
 set rows 8
 set track_width 0.3
 set track_space 0.9
+set track_end 1.0
 set column_width 0.14
 
 proc grid {value} { return [expr {round($value * 200) / 200.0}] }
@@ -98,6 +99,15 @@ proc stack {x y} {
     via2 $x $y
 }
 
+# Tap from a metal 2 column onto a metal 4 track. Via 3 sits beside via 2
+# on one metal 3 pad, drawn to the layer's minimum area.
+proc tap {x y} {
+    via2 $x $y
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.62}] [expr {$y + 0.19}]
+    rect via3 [expr {$x + 0.24}] [expr {$y - 0.16}] [expr {$x + 0.56}] [expr {$y + 0.16}]
+    rect m4 [expr {$x + 0.235}] [expr {$y - 0.165}] [expr {$x + 0.565}] [expr {$y + 0.165}]
+}
+
 # Tap strip from diffusion to metal3, for substrate (psd) or well (nsd) ties.
 proc tap_strip {diffusion contact x1 x2 y} {
     rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
@@ -152,8 +162,7 @@ set input_top [expr {$input_y + $input_finger / 2}]
 set g_bottom [expr {$input_top + 0.16}]
 set g_top [expr {$input_top + 0.54}]
 set substrate_tie [grid [expr {$g_top + 0.65}]]
-set landing [grid [expr {$substrate_tie + 0.9}]]
-set bundle_bottom [grid [expr {$landing + 0.6}]]
+set bundle_bottom [grid [expr {$substrate_tie + 0.9}]]
 set line_pitch [expr {$track_width + $track_space}]
 set bundle_top [expr {$bundle_bottom + 2 * $rows * $line_pitch + $track_width}]
 set pmos_top [grid [expr {$bundle_top + 1.05 + max($preset_finger, $load_finger)}]]
@@ -196,7 +205,7 @@ proc slice {x0 row} {
     global input_w input_l input_nf tail_w tail_l tail_nf switch_l switch_nf preset_w preset_l preset_nf load_w load_l load_nf
     global input_finger tail_finger switch_finger preset_finger load_finger
     global tail_y vb_bottom vb_top vt_bottom vt_top switch_y switch_top preset_bar_bottom preset_bar_top
-    global tail_x switch_x vc_bottom vc_top input_y input_top g_bottom g_top substrate_tie landing
+    global tail_x switch_x vc_bottom vc_top input_y input_top g_bottom g_top substrate_tie
     global bundle_bottom bundle_top pmos_top load_y preset_y out_bar vdd_via preset_bus_bottom preset_bus_top
     global well_tie vdd_bottom vss_rail pitch preset_x load_x0 load_step column_width rows
     set dummy [expr {$row < 0}]
@@ -283,19 +292,21 @@ proc slice {x0 row} {
         }
     }
 
-    # taps: every column crosses the bundle, gate taps end on a landing
+    # The drain column crosses the whole bundle. Every gate column ends
+    # under the bottom track, where a tap onto that track would end, so all
+    # columns cross the same tracks and shields whichever track they take.
     set half [expr {$column_width / 2}]
     set input_x [lindex $columns 0]
     set drain_via [expr {$input_top - 0.3}]
+    set column_end [expr {[track_y 0] - 0.185}]
     rect m2 [expr {$input_x - $half}] $drain_via [expr {$input_x + $half}] $out_bar
     for {set c 1} {$c < $rows} {incr c} {
         set cx [lindex $columns $c]
-        rect m2 [expr {$cx - $half}] [expr {$landing - 0.25}] [expr {$cx + $half}] $gate_via
-        rect m2 [expr {$cx - 0.25}] [expr {$landing - 0.25}] [expr {$cx + 0.25}] [expr {$landing + 0.25}]
+        rect m2 [expr {$cx - $half}] $column_end [expr {$cx + $half}] $gate_via
     }
     if {!$dummy} {
         for {set c 0} {$c < $rows} {incr c} {
-            via2 [lindex $columns $c] [track_y [expr {($row + $c) % $rows}]]
+            tap [lindex $columns $c] [track_y [expr {($row + $c) % $rows}]]
         }
     }
 
@@ -387,7 +398,7 @@ rect m2 [expr {$comb_left + 0.1}] [expr {$vss_rail - 0.2}] [expr {$comb_right - 
 rect via2 [expr {$comb_left + 0.2}] [expr {$vss_rail - 0.14}] [expr {$comb_right - 0.2}] [expr {$vss_rail + 0.14}]
 tap_strip psd psc $comb_left $comb_right $substrate_tie
 foreach x [list $comb_left [expr {$comb_right - 0.6}]] {
-    rect m3 $x 0 [expr {$x + 0.6}] [expr {$bundle_bottom + 0.3}]
+    rect m3 $x 0 [expr {$x + 0.6}] [expr {$bundle_bottom + 0.34}]
     stack [expr {$x + 0.3}] $substrate_tie
 }
 
@@ -418,25 +429,31 @@ foreach {bar_end strap bus_joint} [list \
     rect m1 [expr {$bus_joint - 0.13}] $strap_y [expr {$bus_joint + 0.13}] [expr {$preset_bus_bottom + 0.1}]
 }
 
-# Shields and tracks end 2 um beyond the outermost columns of the rows. The
-# shields close into a comb, and only the bottom shield runs on to the vss
-# bars at the array ends, so no ground bar passes near an end row's input.
+# Tracks and shields are on metal 4, where a metal 2 column crossing them
+# couples about half as much as under metal 3. They end $track_end um beyond the
+# outermost columns of the rows. The shields close into a comb, and only the
+# bottom shield runs on to the vss bars at the array ends, so no ground bar
+# passes near an end row's input.
 set first_column [expr {$core_left + [lindex [strips $preset_x $preset_l $preset_nf] 0]}]
 set last_column [expr {$core_right - $pitch + $load_x0 + ($rows - 2) * $load_step}]
-set track_left [expr {$first_column - 2.0}]
-set track_right [expr {$last_column + 2.0}]
+set track_left [expr {$first_column - $track_end}]
+set track_right [expr {$last_column + 0.62 + $track_end}]
 for {set n 0} {$n <= 2 * $rows} {incr n} {
     set y [line_y $n]
     if {$n == 0} {
-        rect m3 $comb_left $y $comb_right [expr {$y + $track_width}]
+        rect m4 $comb_left $y $comb_right [expr {$y + $track_width}]
     } elseif {$n % 2 == 0} {
-        rect m3 [expr {$track_left - 1.0}] $y [expr {$track_right + 1.0}] [expr {$y + $track_width}]
+        rect m4 [expr {$track_left - 1.0}] $y [expr {$track_right + 1.0}] [expr {$y + $track_width}]
     } else {
-        rect m3 $track_left $y $track_right [expr {$y + $track_width}]
+        rect m4 $track_left $y $track_right [expr {$y + $track_width}]
     }
 }
-rect m3 [expr {$track_left - 1.0}] $bundle_bottom [expr {$track_left - 0.4}] $bundle_top
-rect m3 [expr {$track_right + 0.4}] $bundle_bottom [expr {$track_right + 1.0}] $bundle_top
+rect m4 [expr {$track_left - 1.0}] $bundle_bottom [expr {$track_left - 0.4}] $bundle_top
+rect m4 [expr {$track_right + 0.4}] $bundle_bottom [expr {$track_right + 1.0}] $bundle_top
+foreach x [list $comb_left [expr {$comb_right - 0.6}]] {
+    rect via3 [expr {$x + 0.14}] [expr {$bundle_bottom - 0.01}] [expr {$x + 0.46}] [expr {$bundle_bottom + 0.31}]
+    rect m4 [expr {$x + 0.135}] [expr {$bundle_bottom - 0.015}] [expr {$x + 0.465}] [expr {$bundle_bottom + 0.315}]
+}
 
 # preset_b bus, well and vdd
 rect m1 [expr {[lindex $bus_joints 0] - 0.15}] $preset_bus_bottom [expr {[lindex $bus_joints 1] + 0.15}] $preset_bus_top
@@ -463,8 +480,14 @@ for {set i 0} {$i < $rows} {incr i} {
     port_label g$i metal1 [expr {($i + 1) * $pitch + [lindex [strips $preset_x $preset_l $preset_nf] 0]}] [expr {($g_bottom + $g_top) / 2}] $index
     incr index
 }
+# Row 0 takes out j on its column j, so every out is labelled on metal 3
+# between the two vias of that tap.
+set row0_columns [list [expr {$core_left + [lindex [strips $preset_x $preset_l $preset_nf] 0]}]]
+for {set k 0} {$k < $rows - 1} {incr k} {
+    lappend row0_columns [expr {$core_left + $load_x0 + $k * $load_step}]
+}
 for {set j 0} {$j < $rows} {incr j} {
-    port_label out$j metal3 [expr {$track_left + 0.3}] [track_y $j] $index
+    port_label out$j metal3 [expr {[lindex $row0_columns $j] + 0.19}] [track_y $j] $index
     incr index
 }
 port_label vc metal1 [expr {$array_right / 2}] [expr {($vc_bottom + $vc_top) / 2}] $index
