@@ -430,13 +430,13 @@ foreach {bar_end strap bus_joint} [list \
 }
 
 # Tracks and shields are on metal 4, where a metal 2 column crossing them
-# couples about half as much as under metal 3. They end $track_end um beyond the
-# outermost columns of the rows. The shields close into a comb, and only the
-# bottom shield runs on to the vss bars at the array ends, so no ground bar
-# passes near an end row's input.
+# couples about half as much as under metal 3. They end beyond the outermost
+# columns of the rows, 1 um further on the left for the port pads. The
+# shields close into a comb, and only the bottom shield runs on to the vss
+# bars at the array ends, so no ground bar passes near an end row's input.
 set first_column [expr {$core_left + [lindex [strips $preset_x $preset_l $preset_nf] 0]}]
 set last_column [expr {$core_right - $pitch + $load_x0 + ($rows - 2) * $load_step}]
-set track_left [expr {$first_column - $track_end}]
+set track_left [expr {$first_column - $track_end - 1.0}]
 set track_right [expr {$last_column + 0.62 + $track_end}]
 for {set n 0} {$n <= 2 * $rows} {incr n} {
     set y [line_y $n]
@@ -480,14 +480,14 @@ for {set i 0} {$i < $rows} {incr i} {
     port_label g$i metal1 [expr {($i + 1) * $pitch + [lindex [strips $preset_x $preset_l $preset_nf] 0]}] [expr {($g_bottom + $g_top) / 2}] $index
     incr index
 }
-# Row 0 takes out j on its column j, so every out is labelled on metal 3
-# between the two vias of that tap.
-set row0_columns [list [expr {$core_left + [lindex [strips $preset_x $preset_l $preset_nf] 0]}]]
-for {set k 0} {$k < $rows - 1} {incr k} {
-    lappend row0_columns [expr {$core_left + $load_x0 + $k * $load_step}]
-}
+# out ports on a metal 3 pad under the left end of each track
+set pad_x [expr {$track_left + 0.265}]
 for {set j 0} {$j < $rows} {incr j} {
-    port_label out$j metal3 [expr {[lindex $row0_columns $j] + 0.19}] [track_y $j] $index
+    set y [track_y $j]
+    rect m3 [expr {$pad_x - 0.165}] [expr {$y - 0.19}] [expr {$pad_x + 0.62}] [expr {$y + 0.19}]
+    rect via3 [expr {$pad_x + 0.24}] [expr {$y - 0.16}] [expr {$pad_x + 0.56}] [expr {$y + 0.16}]
+    rect m4 [expr {$pad_x + 0.235}] [expr {$y - 0.165}] [expr {$pad_x + 0.565}] [expr {$y + 0.165}]
+    port_label out$j metal3 $pad_x $y $index
     incr index
 }
 port_label vc metal1 [expr {$array_right / 2}] [expr {($vc_bottom + $vc_top) / 2}] $index
