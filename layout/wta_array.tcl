@@ -20,7 +20,7 @@ set load_nf 1
 # floorplan, um
 set pitch 18.6
 set rows 8
-set track_width 0.3
+set track_width 0.14
 set track_space 0.9
 set track_end 1.0
 set column_width 0.14
@@ -99,13 +99,8 @@ proc stack {x y} {
     via2 $x $y
 }
 
-# Tap from a metal 2 column onto a metal 4 track. Via 3 sits beside via 2
-# on one metal 3 pad, drawn to the layer's minimum area.
 proc tap {x y} {
-    via2 $x $y
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.62}] [expr {$y + 0.19}]
-    rect via3 [expr {$x + 0.24}] [expr {$y - 0.16}] [expr {$x + 0.56}] [expr {$y + 0.16}]
-    rect m4 [expr {$x + 0.235}] [expr {$y - 0.165}] [expr {$x + 0.565}] [expr {$y + 0.165}]
+    via1 $x $y
 }
 
 # Tap strip from diffusion to metal3, for substrate (psd) or well (nsd) ties.
@@ -298,7 +293,7 @@ proc slice {x0 row} {
     set half [expr {$column_width / 2}]
     set input_x [lindex $columns 0]
     set drain_via [expr {$input_top - 0.3}]
-    set column_end [expr {[track_y 0] - 0.185}]
+    set column_end [expr {[track_y 0] - 0.16}]
     rect m2 [expr {$input_x - $half}] $drain_via [expr {$input_x + $half}] $out_bar
     for {set c 1} {$c < $rows} {incr c} {
         set cx [lindex $columns $c]
@@ -429,30 +424,29 @@ foreach {bar_end strap bus_joint} [list \
     rect m1 [expr {$bus_joint - 0.13}] $strap_y [expr {$bus_joint + 0.13}] [expr {$preset_bus_bottom + 0.1}]
 }
 
-# Tracks and shields are on metal 4, where a metal 2 column crossing them
-# couples about half as much as under metal 3. They end beyond the outermost
+# Tracks and shields are on metal 1, which is thinner than the upper metals
+# and couples less to the shields beside it. They end beyond the outermost
 # columns of the rows, 1 um further on the left for the port pads. The
 # shields close into a comb, and only the bottom shield runs on to the vss
 # bars at the array ends, so no ground bar passes near an end row's input.
 set first_column [expr {$core_left + [lindex [strips $preset_x $preset_l $preset_nf] 0]}]
 set last_column [expr {$core_right - $pitch + $load_x0 + ($rows - 2) * $load_step}]
 set track_left [expr {$first_column - $track_end - 1.0}]
-set track_right [expr {$last_column + 0.62 + $track_end}]
+set track_right [expr {$last_column + $track_end}]
 for {set n 0} {$n <= 2 * $rows} {incr n} {
     set y [line_y $n]
     if {$n == 0} {
-        rect m4 $comb_left $y $comb_right [expr {$y + $track_width}]
+        rect m1 $comb_left $y $comb_right [expr {$y + $track_width}]
     } elseif {$n % 2 == 0} {
-        rect m4 [expr {$track_left - 1.0}] $y [expr {$track_right + 1.0}] [expr {$y + $track_width}]
+        rect m1 [expr {$track_left - 1.0}] $y [expr {$track_right + 1.0}] [expr {$y + $track_width}]
     } else {
-        rect m4 $track_left $y $track_right [expr {$y + $track_width}]
+        rect m1 $track_left $y $track_right [expr {$y + $track_width}]
     }
 }
-rect m4 [expr {$track_left - 1.0}] $bundle_bottom [expr {$track_left - 0.4}] $bundle_top
-rect m4 [expr {$track_right + 0.4}] $bundle_bottom [expr {$track_right + 1.0}] $bundle_top
+rect m1 [expr {$track_left - 1.0}] $bundle_bottom [expr {$track_left - 0.4}] $bundle_top
+rect m1 [expr {$track_right + 0.4}] $bundle_bottom [expr {$track_right + 1.0}] $bundle_top
 foreach x [list $comb_left [expr {$comb_right - 0.6}]] {
-    rect via3 [expr {$x + 0.14}] [expr {$bundle_bottom - 0.01}] [expr {$x + 0.46}] [expr {$bundle_bottom + 0.31}]
-    rect m4 [expr {$x + 0.135}] [expr {$bundle_bottom - 0.015}] [expr {$x + 0.465}] [expr {$bundle_bottom + 0.315}]
+    rect m1 [expr {$x + 0.1}] $substrate_tie [expr {$x + 0.5}] [expr {$bundle_bottom + $track_width}]
 }
 
 # preset_b bus, well and vdd
@@ -480,13 +474,12 @@ for {set i 0} {$i < $rows} {incr i} {
     port_label g$i metal1 [expr {($i + 1) * $pitch + [lindex [strips $preset_x $preset_l $preset_nf] 0]}] [expr {($g_bottom + $g_top) / 2}] $index
     incr index
 }
-# out ports on a metal 3 pad under the left end of each track
-set pad_x [expr {$track_left + 0.265}]
+# out ports on a metal 3 pad over the left end of each track
+set pad_x [expr {$track_left + 0.4}]
 for {set j 0} {$j < $rows} {incr j} {
     set y [track_y $j]
-    rect m3 [expr {$pad_x - 0.165}] [expr {$y - 0.19}] [expr {$pad_x + 0.62}] [expr {$y + 0.19}]
-    rect via3 [expr {$pad_x + 0.24}] [expr {$y - 0.16}] [expr {$pad_x + 0.56}] [expr {$y + 0.16}]
-    rect m4 [expr {$pad_x + 0.235}] [expr {$y - 0.165}] [expr {$pad_x + 0.565}] [expr {$y + 0.165}]
+    stack $pad_x $y
+    rect m3 [expr {$pad_x - 0.245}] [expr {$y - 0.245}] [expr {$pad_x + 0.245}] [expr {$y + 0.245}]
     port_label out$j metal3 $pad_x $y $index
     incr index
 }
