@@ -18,10 +18,9 @@ set load_l 0.4
 set load_nf 1
 
 # floorplan, um
-set pitch 18.6
 set rows 8
 set track_width 0.14
-set track_space 0.9
+set track_space 0.75
 set track_end 1.0
 set column_width 0.14
 
@@ -131,12 +130,21 @@ set switch_finger [expr {double($switch_w) / $switch_nf}]
 set preset_finger [expr {double($preset_w) / $preset_nf}]
 set load_finger [expr {double($load_w) / $load_nf}]
 
+# slice x offsets and pitch
+# The loads stand 0.81 um apart strip to strip, load 0 leaves room on its
+# left for the preset_b joint of the left dummy, and the slice ends 0.8 um
+# after the last load for the joint of the right end. The pitch is the wider
+# of that row and the tail beside its switch, so the bundle is no longer
+# than the devices need.
+set preset_x 1.9
+set preset_reach [expr {$preset_nf * ($preset_l + 0.29) / 2}]
+set load_reach [expr {$load_nf * ($load_l + 0.29) / 2}]
+set load_step [grid [expr {2 * $load_reach + 0.81}]]
+set load_x0 [grid [expr {$preset_x + $preset_reach + 0.9 + $load_reach}]]
 set tail_span [expr {$tail_nf * ($tail_l + 0.29) + 0.6}]
 set switch_span [expr {$switch_nf * ($switch_l + 0.29) + 0.6}]
-if {$tail_span + $switch_span + 1.3 > $pitch} {
-    puts stderr "tail and switch of [expr {$tail_span + $switch_span}] um do not fit the $pitch um pitch"
-    exit 1
-}
+set pitch [expr {max($load_x0 + ($rows - 2) * $load_step + $load_reach + 0.8, $tail_span + $switch_span + 1.3)}]
+set pitch [expr {ceil($pitch * 20) / 20.0}]
 
 # heights, bottom up
 set vss_rail 0.5
@@ -178,10 +186,6 @@ set comb_right [expr {$array_right + 1.6}]
 set core_left $pitch
 set core_right [expr {($rows + 1) * $pitch}]
 
-# slice x offsets
-set preset_x 1.9
-set load_x0 3.95
-set load_step 2.25
 set tail_x [expr {($pitch - $switch_span - 1.0) / 2}]
 set switch_x [expr {$tail_x + ($tail_span + $switch_span) / 2 + 1.0}]
 
