@@ -98,10 +98,6 @@ proc stack {x y} {
     via2 $x $y
 }
 
-proc tap {x y} {
-    via1 $x $y
-}
-
 # Tap strip from diffusion to metal3, for substrate (psd) or well (nsd) ties.
 proc tap_strip {diffusion contact x1 x2 y} {
     rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
@@ -284,6 +280,7 @@ proc slice {x0 row} {
         set lx [lindex $columns $c]
         rect m1 [expr {$lx - $load_half}] [expr {$gate_via - 0.165}] [expr {$lx + $load_half}] [expr {$load_y - $load_finger / 2 - 0.205}]
         via1 $lx $gate_via
+        if {$c % 2} { via2 $lx $gate_via }
         if {$dummy} {
             set drain [lindex [strips $lx $load_l $load_nf] $drain_parity]
             rect m2 [expr {$lx - 0.15}] $gate_via [expr {$lx + 0.15}] $out_bar
@@ -294,6 +291,8 @@ proc slice {x0 row} {
     # The drain column crosses the whole bundle. Every gate column ends
     # under the bottom track, where a tap onto that track would end, so all
     # columns cross the same tracks and shields whichever track they take.
+    # Odd columns are on metal 3, so neighbouring columns are on different
+    # metals, and every out net has four columns on each.
     set half [expr {$column_width / 2}]
     set input_x [lindex $columns 0]
     set drain_via [expr {$input_top - 0.3}]
@@ -301,11 +300,19 @@ proc slice {x0 row} {
     rect m2 [expr {$input_x - $half}] $drain_via [expr {$input_x + $half}] $out_bar
     for {set c 1} {$c < $rows} {incr c} {
         set cx [lindex $columns $c]
-        rect m2 [expr {$cx - $half}] $column_end [expr {$cx + $half}] $gate_via
+        if {$c % 2} {
+            rect m3 [expr {$cx - 0.15}] [expr {$column_end - 0.005}] [expr {$cx + 0.15}] $gate_via
+        } else {
+            rect m2 [expr {$cx - $half}] $column_end [expr {$cx + $half}] $gate_via
+        }
     }
     if {!$dummy} {
         for {set c 0} {$c < $rows} {incr c} {
-            tap [lindex $columns $c] [track_y [expr {($row + $c) % $rows}]]
+            if {$c % 2} {
+                stack [lindex $columns $c] [track_y [expr {($row + $c) % $rows}]]
+            } else {
+                via1 [lindex $columns $c] [track_y [expr {($row + $c) % $rows}]]
+            }
         }
     }
 
