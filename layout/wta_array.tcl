@@ -20,7 +20,7 @@ set load_nf 1
 # floorplan, um
 set rows 8
 set track_width 0.14
-set track_space 0.75
+set track_space 0.6
 set track_end 1.0
 set column_width 0.14
 
