@@ -93,6 +93,14 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# via 2 and via 3 on a metal 3 pad of the layer's minimum area
+proc via234 {x y} {
+    via2 $x $y
+    rect m3 [expr {$x - 0.245}] [expr {$y - 0.245}] [expr {$x + 0.245}] [expr {$y + 0.245}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
 proc stack {x y} {
     via1 $x $y
     via2 $x $y
@@ -280,7 +288,7 @@ proc slice {x0 row} {
         set lx [lindex $columns $c]
         rect m1 [expr {$lx - $load_half}] [expr {$gate_via - 0.165}] [expr {$lx + $load_half}] [expr {$load_y - $load_finger / 2 - 0.205}]
         via1 $lx $gate_via
-        if {$c % 2} { via2 $lx $gate_via }
+        if {$c % 2} { via234 $lx $gate_via }
         if {$dummy} {
             set drain [lindex [strips $lx $load_l $load_nf] $drain_parity]
             rect m2 [expr {$lx - 0.15}] $gate_via [expr {$lx + 0.15}] $out_bar
@@ -291,7 +299,7 @@ proc slice {x0 row} {
     # The drain column crosses the whole bundle. Every gate column ends
     # under the bottom track, where a tap onto that track would end, so all
     # columns cross the same tracks and shields whichever track they take.
-    # Odd columns are on metal 3, so neighbouring columns are on different
+    # Odd columns are on metal 4, so neighbouring columns are on different
     # metals, and every out net has four columns on each.
     set half [expr {$column_width / 2}]
     set input_x [lindex $columns 0]
@@ -301,18 +309,17 @@ proc slice {x0 row} {
     for {set c 1} {$c < $rows} {incr c} {
         set cx [lindex $columns $c]
         if {$c % 2} {
-            rect m3 [expr {$cx - 0.15}] [expr {$column_end - 0.005}] [expr {$cx + 0.15}] $gate_via
+            rect m4 [expr {$cx - 0.15}] [expr {$column_end - 0.005}] [expr {$cx + 0.15}] $gate_via
         } else {
             rect m2 [expr {$cx - $half}] $column_end [expr {$cx + $half}] $gate_via
         }
     }
     if {!$dummy} {
         for {set c 0} {$c < $rows} {incr c} {
-            if {$c % 2} {
-                stack [lindex $columns $c] [track_y [expr {($row + $c) % $rows}]]
-            } else {
-                via1 [lindex $columns $c] [track_y [expr {($row + $c) % $rows}]]
-            }
+            set cx [lindex $columns $c]
+            set y [track_y [expr {($row + $c) % $rows}]]
+            via1 $cx $y
+            if {$c % 2} { via234 $cx $y }
         }
     }
 
@@ -404,7 +411,7 @@ rect m2 [expr {$comb_left + 0.1}] [expr {$vss_rail - 0.2}] [expr {$comb_right - 
 rect via2 [expr {$comb_left + 0.2}] [expr {$vss_rail - 0.14}] [expr {$comb_right - 0.2}] [expr {$vss_rail + 0.14}]
 tap_strip psd psc $comb_left $comb_right $substrate_tie
 foreach x [list $comb_left [expr {$comb_right - 0.6}]] {
-    rect m3 $x 0 [expr {$x + 0.6}] [expr {$bundle_bottom + 0.34}]
+    rect m3 $x 0 [expr {$x + 0.6}] [expr {$substrate_tie + 0.3}]
     stack [expr {$x + 0.3}] $substrate_tie
 }
 
