@@ -135,11 +135,12 @@ set preset_finger [expr {double($preset_w) / $preset_nf}]
 set load_finger [expr {double($load_w) / $load_nf}]
 
 # slice x offsets and pitch
-# The loads stand 0.81 um apart strip to strip, load 0 leaves room on its
-# left for the preset_b joint of the left dummy, and the slice ends 0.8 um
-# after the last load for the joint of the right end. The pitch is the wider
-# of that row and the tail beside its switch, so the bundle is no longer
-# than the devices need.
+# The pitch follows the devices, so the bundle is no longer than they need.
+# The loads stand 0.81 um apart strip to strip, load 0 leaves room for the
+# left preset_b joint, and the slice ends 0.8 um after the last load for the
+# right one. Beside the tail and its switch the slice keeps 0.7 um more than
+# they need, so that the right end's preset_b via clears row 7's switch
+# drain, which carries vc.
 set preset_x 1.9
 set preset_reach [expr {$preset_nf * ($preset_l + 0.29) / 2}]
 set load_reach [expr {$load_nf * ($load_l + 0.29) / 2}]
@@ -147,7 +148,7 @@ set load_step [grid [expr {2 * $load_reach + 0.81}]]
 set load_x0 [grid [expr {$preset_x + $preset_reach + 0.9 + $load_reach}]]
 set tail_span [expr {$tail_nf * ($tail_l + 0.29) + 0.6}]
 set switch_span [expr {$switch_nf * ($switch_l + 0.29) + 0.6}]
-set pitch [expr {max($load_x0 + ($rows - 2) * $load_step + $load_reach + 0.8, $tail_span + $switch_span + 1.3)}]
+set pitch [expr {max($load_x0 + ($rows - 2) * $load_step + $load_reach + 0.8, $tail_span + $switch_span + 2.0)}]
 set pitch [expr {ceil($pitch * 20) / 20.0}]
 
 # heights, bottom up
