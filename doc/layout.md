@@ -2,16 +2,17 @@
 
 wta_array is drawn by layout/wta_array.tcl, a Magic script that places the
 kit's generated devices and draws every wire itself. The array is ten slices
-side by side at a pitch of 18.6 um: the eight rows of wta_row in the middle
+side by side at a pitch of 13.55 um: the eight rows of wta_row in the middle
 and a dummy slice at each end, so every row has a slice of the same kind on
-both sides. It measures 190.6 x 48.5 um (9247 um2). Only the array is drawn.
+both sides. It measures 140.1 x 40.4 um (5659 um2). Only the array is drawn.
 The other blocks of dapsel_core stay schematic.
 
 ![wta_array as drawn](wta_array.png)
 
 The picture is made by layout/render_png.py from the GDS of `make layout` at
-the commit that added it (`make layout-png`). Metal 3 is purple, metal 2
-orange, metal 1 blue, poly red, diffusion green and the n-well pale green.
+the commit that added it (`make layout-png`). Metal 4 is teal, metal 3
+purple, metal 2 orange, metal 1 blue, poly red, diffusion green and the
+n-well pale green.
 
 ## Slice
 
@@ -26,9 +27,8 @@ Each slice holds one row, bottom to top in these bands.
 | vc strap | Metal 1, 2 um wide, the whole length of the array |
 | Input | nfet_01v8 W = 14, L = 1, nf = 2. Outer diffusions go down into the vc strap, the middle one (out) goes up on metal 2, and the gate bar on metal 1 is the g port |
 | Substrate tie | Second p+ tie strip above the inputs |
-| Landings | Metal 2 pads where the gate taps end, 0.6 um below the bottom shield |
-| Bundle | Eight out tracks and nine shields on metal 3 |
-| PMOS | The preset (pfet_01v8, W = 1, L = 0.15) at the left, then the seven loads (pfet_01v8_lvt, W = 7.5, L = 0.4, one finger) at a 2.25 um step, all in one n-well strip that runs the whole length of the array. Each load has its drain on the left strip and its source on the right. Drains join on a short metal 3 bar inside the slice, which ends at the last load's drain |
+| Bundle | Eight out tracks and nine shields on metal 1, 0.9 um above the tie strip |
+| PMOS | The preset (pfet_01v8, W = 1, L = 0.15) at the left, then the seven loads (pfet_01v8_lvt, W = 7.5, L = 0.4, one finger) at a 1.5 um step, all in one n-well strip that runs the whole length of the array. Each load has its drain on the left strip and its source on the right. Drains join on a short metal 3 bar inside the slice, which ends at the last load's drain |
 | preset_b, vdd | preset_b bus on metal 1 over the preset gates, n+ well tie and the metal 3 vdd rail |
 
 The loads are drawn as single 7.5 um fingers because the models bin by finger
@@ -61,32 +61,49 @@ dummy's preset, and the bus runs on over the dummy's loads. A drop next to
 row 0's preset had put 0.07 fF more preset_b coupling on out0 than on the
 other outputs.
 
-The device sizes are variables at the top of the script, and the script
-checks two limits: the tail and the switch must fit the pitch side by side,
-and a device with more than one finger needs L of 0.26 um or more, because
-below that the generator alternates the gate contacts between top and bottom.
-The wiring has been checked only at the sizes above, so any size change needs
-`signoff run signoff/wta_array.toml --only drc,lvs` again.
+The device sizes are variables at the top of the script, and the slice
+follows them. The loads stand 0.81 um apart strip to strip, and the pitch is
+the wider of the PMOS row (with 0.8 um after the last load for the right
+preset_b joint) and the tail beside its switch (with 0.7 um to spare, so that
+the preset_b via at the right end of the bar clears row 7's switch drain,
+which carries vc). At today's sizes the PMOS row sets it. A device with more
+than one finger needs L of 0.26 um or more, because below that the generator
+alternates the gate contacts between top and bottom, and the script stops on
+it. The wiring has been checked only at the sizes above, so any size change
+needs `signoff run signoff/wta_array.toml --only drc,lvs` again.
 
 ## Tracks and shields
 
-The out tracks are 0.3 um wide on metal 3 with 0.9 um of space, and a grounded
-shield lies between every pair and outside the two outer ones. Tracks and
-shields end 2 um beyond the outermost taps of the rows. The shields close into
-a comb at both ends, and the bottom shield runs on to metal 3 bars at the
-array's ends that drop onto the vss plate.
+The out tracks are 0.14 um wide on metal 1 with 0.6 um of space, and a
+grounded shield of the same width lies between every pair and outside the two
+outer ones. Metal 1 is the thinnest metal, so a track couples less to the
+shields beside it than on metal 3, and the bundle is only 12 um tall. Tracks
+and shields end 1 um beyond the outermost taps of the rows on the right and
+2 um on the left, where the port pads sit. The shields close into a comb at
+both ends, and the bottom shield runs on to metal 1 drops at the array's ends
+that land on the substrate tie strip below, which is stacked onto the vss
+plate.
 
-Every slice has eight metal 2 columns, and each column crosses the whole
-bundle. Column 0 is the row's drain, from the preset's drain down to the
-input's middle diffusion. Columns 1 to 7 come from the gates of loads 0 to 6
-and end on a landing below the bottom shield. A via 2 joins column c of row i
-to out[(i + c) mod 8], so load k of row i takes out[(i + 1 + k) mod 8] and
-every slice has the same pattern. For example, row 2 drains onto out2, and its
-loads take out3 to out7, out0 and out1 in turn. Over the eight slices every out
-net fills each column position once, so every net crosses the same shields and
-tracks the same number of times.
+Every slice has eight columns across the bundle, on metal 2 and metal 4 in
+turn, so no two neighbouring columns are on the same metal. Column 0 is the
+row's drain on metal 2, from the preset's drain down to the input's middle
+diffusion, across the whole bundle. Columns 1 to 7 come from the gates of
+loads 0 to 6 (the odd ones go up to metal 4 through a via stack beside the
+gate) and all end under the bottom track, exactly where a tap onto that track
+ends. A via 1 (with via 2 and via 3 on the metal 4 columns) joins column c of
+row i to out[(i + c) mod 8], so load k of row i takes out[(i + 1 + k) mod 8]
+and every slice has the same pattern. For example, row 2 drains onto out2, and
+its loads take out3 to out7, out0 and out1 in turn. Over the eight slices
+every out net fills each column position once, so it has four columns on each
+metal and crosses the same shields and tracks the same number of times.
 
-The dummy slices have the same devices and columns with no via 2, and every
+No gate column crosses the bottom shield. The fix for LR1 in the design
+review ran every tap to a landing beyond the far shield. A gate column that
+ends under the bottom track has already crossed every track and every other
+shield, like every other gate column, so it keeps what that fix is for, the
+same crossings on every out, without the landings' extra wire.
+
+The dummy slices have the same devices and columns with no taps, and every
 device in them has its gate, source and drain on its own rail (vdd for the
 PMOS, vss for the NMOS), which LVS drops as shorted dummies. A dummy load's
 gate column runs on up to the out bar and joins its drain with a short metal 2
@@ -104,7 +121,7 @@ All 21 ports are labelled in the top cell and carry the schematic's order.
 | vdd | metal 3 | Rail along the top |
 | vss | metal 3 | Plate along the bottom |
 | g0 to g7 | metal 1 | Gate bar of the row's input |
-| out0 to out7 | metal 3 | Left end of each track |
+| out0 to out7 | metal 3 | Pad over the left end of each track, on a via stack to the track |
 | vc | metal 1 | Strap between the inputs and the tails |
 | vb | metal 1 | Bar under the tails' gates |
 | preset_b | metal 1 | Bus over the preset gates (the bar over the switch gates carries no label) |
@@ -112,38 +129,66 @@ All 21 ports are labelled in the top cell and carry the schematic's order.
 ## Extracted capacitance
 
 The array bench sums every capacitor on each net of the extracted netlist
-(capacitance only). These figures are from `signoff run
-signoff/wta_array.toml` at commit 447dfc3, which gives the same values at all
-three corners.
+(capacitance only). These figures are from `signoff extract
+signoff/wta_array.toml wta_array` at commit e1cde3d, summed pair by pair, and
+`signoff run signoff/wta_array.toml` at the same commit printed the same
+spreads at all three corners.
 
 | Net | Least | Greatest | Spread |
 |---|---|---|---|
-| out0 to out7 | 54.53 fF (out3) | 54.70 fF (out0) | 0.17 fF |
-| g0 to g7 | 2.590 fF | 2.591 fF | 0.001 fF |
+| out0 to out7 | 40.12 fF (out7) | 40.25 fF (out2) | 0.13 fF |
+| g0 to g7 | 2.529 fF | 2.529 fF | 0.001 fF |
 
 The split of out3, an inner track, is given below.
 
 | To | Capacitance |
 |---|---|
-| vss, mainly the shields | 29.4 fF |
-| The seven other outputs | 14.3 fF |
+| vss, mainly the shields and the substrate under the columns | 18.7 fF |
+| The seven other outputs | 10.5 fF |
 | vdd | 8.9 fF |
 | g3, vc and preset_b | 2.0 fF |
 
-The nets at the ends of the column pattern carry a little more. Row 0's drain
-column (out0) and row 7's last gate column (out6) each have a dummy's column,
-tied to vdd, beside them where every other column has a tap of the
-neighbouring row. That moves about 0.4 fF from the other outputs to vdd. out0
-also lies next to the landings below the bundle, which adds 0.15 fF to vss.
+Of the 10.5 fF to the other outputs, out1 and out5 take 2.4 fF each, because
+their columns run beside out3's on the same metal two columns away, and the
+others 0.7 to 1.4 fF. The nets whose columns sit next to a dummy slice's
+columns (out0, out1, out5 and out6) carry about 0.2 fF more to vdd and as much
+less to the other outputs.
 
-With metal 1 on every load strip each out had 61.9 fF in the two-finger
-drawing and 61.2 fF with single fingers. Local interconnect on the drain
-strips brings that down to 54.5 fF, below the 59.4 fF of the first drawing, although the PMOS row
-is now 3.75 um taller and the preset's drain strip down to the out bar is as
-much longer. The total is 9.4 fF above
-the 45 fF estimate in the architecture's budget (dapsel architecture,
-Budgets). The decision times in the failure note on the out capacitance were
-taken on the first drawing.
+The bundle came down in these steps, each taken with `signoff extract` at its
+commit.
+
+| Commit | Change | out0 to out7 |
+|---|---|---|
+| a7df6b3 | Metal 3 tracks 0.3 um wide with 0.9 um spaces, landings below the bundle, pitch 18.6 um | 54.53 to 54.70 fF |
+| e4fbf80 | Tracks and shields on metal 4, gate columns ending under the bottom track | 49.69 to 49.89 fF |
+| 7ccf64a | Port pads back at the left end of the tracks | 49.95 to 50.12 fF |
+| b102de9 | Tracks and shields on metal 1, 0.14 um wide | 45.17 to 45.35 fF |
+| db78af9 | Pitch from the devices (13.55 um), spaces 0.75 um | 41.31 to 41.48 fF |
+| ed2c55d | Odd gate columns on metal 3 | 40.73 to 40.87 fF |
+| e81d215 | Spaces 0.6 um | 40.45 to 40.56 fF |
+| 7598454 | Odd gate columns on metal 4 | 40.12 to 40.25 fF |
+
+Wider spaces did not help at any step. Each 0.1 um of space makes the bundle
+1.6 um taller and every column as much longer, and the eight columns of each
+net then gain about as much as the track saves on its shields (failure note
+on the out bundle). The shorter pitch took 27 % off the track length. Cut
+from the flattened array of commit 7598454 and extracted by Magic alone
+(`ext2spice cthresh 0`), each out now has about 13.5 fF in its track and
+shields, 11 fF in its eight columns, 14 fF in the PMOS row and 1.5 fF at the
+input. The PMOS row's share, most of it the 8.9 fF to vdd where the loads'
+drain and gate strips lie beside their source strips, did not change. The
+total is 4.8 fF under the 45 fF estimate in the architecture's budget (dapsel
+architecture, Budgets). The decision times in the failure note on the out
+capacitance were taken on the first drawing.
+
+The decide bench at ff_hot on this array (`signoff sim signoff/dapsel.toml
+decide --corner ff_hot --samples 0`, commit e1cde3d) gave 18.48 ns at a
+common level of 1.0 V and 17.70 ns at 1.29 V, against 19.80 and 18.97 ns on
+the array of commit a7df6b3, so a fF on out is worth about 0.09 ns there. The
+twospot bench at ss_cold (`signoff sim signoff/dapsel.toml twospot --corner
+ss_cold --samples 0`, commit e1cde3d) gave a trough margin
+of 0.083 V against 0.068 V, so the leaner bundle costs the two-spot state
+nothing.
 
 ## Building and checking
 
@@ -154,9 +199,9 @@ taken on the first drawing.
 | `signoff extract signoff/wta_array.toml wta_array` | Writes build/extracted/wta_array.spice with the schematic's port order |
 | `make layout-png` | Remakes doc/wta_array.png (needs $PYTHON_EXE with the klayout module) |
 
-`signoff run signoff/wta_array.toml` at commit 447dfc3 ended SIGNOFF PASS,
-with no DRC error in either deck and "176 devices and 21 ports match". The
-array bench's row_offset_spread was 0.10 mV at tt, 0.15 mV at ss_cold and
-0.00 mV at ff_hot, against 0.5 mV. The planted fault
-tests/faults/tap_track_offset.patch lands every tap one track too far, and
-LVS catches it, as it does the schematic fault tests/faults/row3_self_load.patch.
+`signoff run signoff/wta_array.toml` at commit e1cde3d ended SIGNOFF PASS,
+with no DRC error in either deck and "176 devices and 21 ports match". The array bench's
+row_offset_spread was 0.05 mV at tt, 0.10 mV at ss_cold and 0.00 mV at
+ff_hot, against 0.5 mV. The planted fault tests/faults/tap_track_offset.patch
+lands every tap one track too far, and LVS catches it, as it does the
+schematic fault tests/faults/row3_self_load.patch.
