@@ -18,10 +18,10 @@ set load_l 0.4
 set load_nf 1
 
 # floorplan, um
-set pitch 18.6
 set rows 8
-set track_width 0.3
-set track_space 0.9
+set track_width 0.14
+set track_space 0.6
+set track_end 1.0
 set column_width 0.14
 
 proc grid {value} { return [expr {round($value * 200) / 200.0}] }
@@ -93,6 +93,14 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# via 2 and via 3 on a metal 3 pad of the layer's minimum area
+proc via234 {x y} {
+    via2 $x $y
+    rect m3 [expr {$x - 0.245}] [expr {$y - 0.245}] [expr {$x + 0.245}] [expr {$y + 0.245}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
 proc stack {x y} {
     via1 $x $y
     via2 $x $y
@@ -126,12 +134,22 @@ set switch_finger [expr {double($switch_w) / $switch_nf}]
 set preset_finger [expr {double($preset_w) / $preset_nf}]
 set load_finger [expr {double($load_w) / $load_nf}]
 
+# slice x offsets and pitch
+# The pitch follows the devices, so the bundle is no longer than they need.
+# The loads stand 0.81 um apart strip to strip, load 0 leaves room for the
+# left preset_b joint, and the slice ends 0.8 um after the last load for the
+# right one. Beside the tail and its switch the slice keeps 0.7 um more than
+# they need, so that the right end's preset_b via clears row 7's switch
+# drain, which carries vc.
+set preset_x 1.9
+set preset_reach [expr {$preset_nf * ($preset_l + 0.29) / 2}]
+set load_reach [expr {$load_nf * ($load_l + 0.29) / 2}]
+set load_step [grid [expr {2 * $load_reach + 0.81}]]
+set load_x0 [grid [expr {$preset_x + $preset_reach + 0.9 + $load_reach}]]
 set tail_span [expr {$tail_nf * ($tail_l + 0.29) + 0.6}]
 set switch_span [expr {$switch_nf * ($switch_l + 0.29) + 0.6}]
-if {$tail_span + $switch_span + 1.3 > $pitch} {
-    puts stderr "tail and switch of [expr {$tail_span + $switch_span}] um do not fit the $pitch um pitch"
-    exit 1
-}
+set pitch [expr {max($load_x0 + ($rows - 2) * $load_step + $load_reach + 0.8, $tail_span + $switch_span + 2.0)}]
+set pitch [expr {ceil($pitch * 20) / 20.0}]
 
 # heights, bottom up
 set vss_rail 0.5
@@ -152,8 +170,7 @@ set input_top [expr {$input_y + $input_finger / 2}]
 set g_bottom [expr {$input_top + 0.16}]
 set g_top [expr {$input_top + 0.54}]
 set substrate_tie [grid [expr {$g_top + 0.65}]]
-set landing [grid [expr {$substrate_tie + 0.9}]]
-set bundle_bottom [grid [expr {$landing + 0.6}]]
+set bundle_bottom [grid [expr {$substrate_tie + 0.9}]]
 set line_pitch [expr {$track_width + $track_space}]
 set bundle_top [expr {$bundle_bottom + 2 * $rows * $line_pitch + $track_width}]
 set pmos_top [grid [expr {$bundle_top + 1.05 + max($preset_finger, $load_finger)}]]
@@ -174,10 +191,6 @@ set comb_right [expr {$array_right + 1.6}]
 set core_left $pitch
 set core_right [expr {($rows + 1) * $pitch}]
 
-# slice x offsets
-set preset_x 1.9
-set load_x0 3.95
-set load_step 2.25
 set tail_x [expr {($pitch - $switch_span - 1.0) / 2}]
 set switch_x [expr {$tail_x + ($tail_span + $switch_span) / 2 + 1.0}]
 
@@ -196,7 +209,7 @@ proc slice {x0 row} {
     global input_w input_l input_nf tail_w tail_l tail_nf switch_l switch_nf preset_w preset_l preset_nf load_w load_l load_nf
     global input_finger tail_finger switch_finger preset_finger load_finger
     global tail_y vb_bottom vb_top vt_bottom vt_top switch_y switch_top preset_bar_bottom preset_bar_top
-    global tail_x switch_x vc_bottom vc_top input_y input_top g_bottom g_top substrate_tie landing
+    global tail_x switch_x vc_bottom vc_top input_y input_top g_bottom g_top substrate_tie
     global bundle_bottom bundle_top pmos_top load_y preset_y out_bar vdd_via preset_bus_bottom preset_bus_top
     global well_tie vdd_bottom vss_rail pitch preset_x load_x0 load_step column_width rows
     set dummy [expr {$row < 0}]
@@ -276,6 +289,7 @@ proc slice {x0 row} {
         set lx [lindex $columns $c]
         rect m1 [expr {$lx - $load_half}] [expr {$gate_via - 0.165}] [expr {$lx + $load_half}] [expr {$load_y - $load_finger / 2 - 0.205}]
         via1 $lx $gate_via
+        if {$c % 2} { via234 $lx $gate_via }
         if {$dummy} {
             set drain [lindex [strips $lx $load_l $load_nf] $drain_parity]
             rect m2 [expr {$lx - 0.15}] $gate_via [expr {$lx + 0.15}] $out_bar
@@ -283,19 +297,30 @@ proc slice {x0 row} {
         }
     }
 
-    # taps: every column crosses the bundle, gate taps end on a landing
+    # The drain column crosses the whole bundle. Every gate column ends
+    # under the bottom track, where a tap onto that track would end, so all
+    # columns cross the same tracks and shields whichever track they take.
+    # Odd columns are on metal 4, so neighbouring columns are on different
+    # metals, and every out net has four columns on each.
     set half [expr {$column_width / 2}]
     set input_x [lindex $columns 0]
     set drain_via [expr {$input_top - 0.3}]
+    set column_end [expr {[track_y 0] - 0.16}]
     rect m2 [expr {$input_x - $half}] $drain_via [expr {$input_x + $half}] $out_bar
     for {set c 1} {$c < $rows} {incr c} {
         set cx [lindex $columns $c]
-        rect m2 [expr {$cx - $half}] [expr {$landing - 0.25}] [expr {$cx + $half}] $gate_via
-        rect m2 [expr {$cx - 0.25}] [expr {$landing - 0.25}] [expr {$cx + 0.25}] [expr {$landing + 0.25}]
+        if {$c % 2} {
+            rect m4 [expr {$cx - 0.15}] [expr {$column_end - 0.005}] [expr {$cx + 0.15}] $gate_via
+        } else {
+            rect m2 [expr {$cx - $half}] $column_end [expr {$cx + $half}] $gate_via
+        }
     }
     if {!$dummy} {
         for {set c 0} {$c < $rows} {incr c} {
-            via2 [lindex $columns $c] [track_y [expr {($row + $c) % $rows}]]
+            set cx [lindex $columns $c]
+            set y [track_y [expr {($row + $c) % $rows}]]
+            via1 $cx $y
+            if {$c % 2} { via234 $cx $y }
         }
     }
 
@@ -387,7 +412,7 @@ rect m2 [expr {$comb_left + 0.1}] [expr {$vss_rail - 0.2}] [expr {$comb_right - 
 rect via2 [expr {$comb_left + 0.2}] [expr {$vss_rail - 0.14}] [expr {$comb_right - 0.2}] [expr {$vss_rail + 0.14}]
 tap_strip psd psc $comb_left $comb_right $substrate_tie
 foreach x [list $comb_left [expr {$comb_right - 0.6}]] {
-    rect m3 $x 0 [expr {$x + 0.6}] [expr {$bundle_bottom + 0.3}]
+    rect m3 $x 0 [expr {$x + 0.6}] [expr {$substrate_tie + 0.3}]
     stack [expr {$x + 0.3}] $substrate_tie
 }
 
@@ -418,25 +443,30 @@ foreach {bar_end strap bus_joint} [list \
     rect m1 [expr {$bus_joint - 0.13}] $strap_y [expr {$bus_joint + 0.13}] [expr {$preset_bus_bottom + 0.1}]
 }
 
-# Shields and tracks end 2 um beyond the outermost columns of the rows. The
+# Tracks and shields are on metal 1, which is thinner than the upper metals
+# and couples less to the shields beside it. They end beyond the outermost
+# columns of the rows, 1 um further on the left for the port pads. The
 # shields close into a comb, and only the bottom shield runs on to the vss
 # bars at the array ends, so no ground bar passes near an end row's input.
 set first_column [expr {$core_left + [lindex [strips $preset_x $preset_l $preset_nf] 0]}]
 set last_column [expr {$core_right - $pitch + $load_x0 + ($rows - 2) * $load_step}]
-set track_left [expr {$first_column - 2.0}]
-set track_right [expr {$last_column + 2.0}]
+set track_left [expr {$first_column - $track_end - 1.0}]
+set track_right [expr {$last_column + $track_end}]
 for {set n 0} {$n <= 2 * $rows} {incr n} {
     set y [line_y $n]
     if {$n == 0} {
-        rect m3 $comb_left $y $comb_right [expr {$y + $track_width}]
+        rect m1 $comb_left $y $comb_right [expr {$y + $track_width}]
     } elseif {$n % 2 == 0} {
-        rect m3 [expr {$track_left - 1.0}] $y [expr {$track_right + 1.0}] [expr {$y + $track_width}]
+        rect m1 [expr {$track_left - 1.0}] $y [expr {$track_right + 1.0}] [expr {$y + $track_width}]
     } else {
-        rect m3 $track_left $y $track_right [expr {$y + $track_width}]
+        rect m1 $track_left $y $track_right [expr {$y + $track_width}]
     }
 }
-rect m3 [expr {$track_left - 1.0}] $bundle_bottom [expr {$track_left - 0.4}] $bundle_top
-rect m3 [expr {$track_right + 0.4}] $bundle_bottom [expr {$track_right + 1.0}] $bundle_top
+rect m1 [expr {$track_left - 1.0}] $bundle_bottom [expr {$track_left - 0.4}] $bundle_top
+rect m1 [expr {$track_right + 0.4}] $bundle_bottom [expr {$track_right + 1.0}] $bundle_top
+foreach x [list $comb_left [expr {$comb_right - 0.6}]] {
+    rect m1 [expr {$x + 0.1}] $substrate_tie [expr {$x + 0.5}] [expr {$bundle_bottom + $track_width}]
+}
 
 # preset_b bus, well and vdd
 rect m1 [expr {[lindex $bus_joints 0] - 0.15}] $preset_bus_bottom [expr {[lindex $bus_joints 1] + 0.15}] $preset_bus_top
@@ -463,8 +493,13 @@ for {set i 0} {$i < $rows} {incr i} {
     port_label g$i metal1 [expr {($i + 1) * $pitch + [lindex [strips $preset_x $preset_l $preset_nf] 0]}] [expr {($g_bottom + $g_top) / 2}] $index
     incr index
 }
+# out ports on a metal 3 pad over the left end of each track
+set pad_x [expr {$track_left + 0.4}]
 for {set j 0} {$j < $rows} {incr j} {
-    port_label out$j metal3 [expr {$track_left + 0.3}] [track_y $j] $index
+    set y [track_y $j]
+    stack $pad_x $y
+    rect m3 [expr {$pad_x - 0.245}] [expr {$y - 0.245}] [expr {$pad_x + 0.245}] [expr {$y + 0.245}]
+    port_label out$j metal3 $pad_x $y $index
     incr index
 }
 port_label vc metal1 [expr {$array_right / 2}] [expr {($vc_bottom + $vc_top) / 2}] $index
