@@ -26,9 +26,20 @@ TRIM_VCM = (1.0, 1.29)
 SOURCE_OHMS = 10e3
 SOURCE_FARADS = 50e-15
 
-PRESET_NS = 200
-FRAME_NS = 400
+# A frame starts from the operating point with preset asserted, where every
+# node already sits at its DC value, so a short preset does for it what a long
+# one would. The frame that follows a chip frame keeps the 200 ns preset, from
+# which its bias nodes start as on the chip.
+PRESET_NS = 20
 CHIP_FRAME_NS = 1000
+CHIP_PRESET_NS = 200
+
+# Near a row's threshold the decision takes up to about 75 ns. A frame whose
+# latch has not split by the end of the short window is simulated again with
+# the long one, so no late decision is judged early.
+DECISION_NS = 100
+LATE_DECISION_NS = 200
+SETTLED_SPLIT_V = 0.5
 # The decision is a difference of a few mV riding on a fast common fall, and
 # ngspice's step control follows the fall, not the difference. On one mismatch
 # sample at tt a 5 ns maximum step moved a row's threshold by 0.19 mV and a
@@ -41,6 +52,11 @@ TAU_STEP_NS = 0.1
 UNTRIMMED_BRACKET = (-3.2e-3, 9.6e-3)
 LSB_WIDTH = 3.2e-3
 SECOND_VCM_WIDTH = 0.4e-3
+# A chip frame ahead moves row 0's lead by about 0.06 mV, so the start check
+# searches close to the lead from the operating point and widens out to the
+# untrimmed bracket's reach when it is not there.
+START_WIDTH = 0.4e-3
+START_WIDENINGS = 5
 TAU_LEAD = 1e-3
 TAU_SPLIT_TOP = 0.1
 WIDENINGS = 2
@@ -87,16 +103,33 @@ def clock_pulse(vdd, lead_in):
     if not lead_in:
         return [vdd, 0, PRESET_NS * 1e-9, 1e-9, 1e-9, 1, 2]
     half = CHIP_FRAME_NS / 2
-    return [vdd, 0, half * 1e-9, 1e-9, 1e-9, (half - 1) * 1e-9, (half + PRESET_NS) * 1e-9]
+    return [vdd, 0, half * 1e-9, 1e-9, 1e-9, (half - 1) * 1e-9, (half + CHIP_PRESET_NS) * 1e-9]
+
+
+def frame_ns(lead_in, decision_ns=DECISION_NS):
+    """Length of a frame's record, with or without a chip frame ahead."""
+    if lead_in:
+        return CHIP_FRAME_NS + CHIP_PRESET_NS + decision_ns
+    return PRESET_NS + decision_ns
+
+
+def settled(waves, split=SETTLED_SPLIT_V):
+    """True when one out ends below every other by at least split, so the latch has decided for good."""
+    missing = [f"out{row}" for row in range(ROWS) if f"out{row}" not in waves]
+    if missing:
+        raise ValueError(f"frame has no {', '.join(missing)}")
+    ends = sorted(float(check_waveform(waves[f"out{row}"], f"out{row}")[-1]) for row in range(ROWS))
+    return ends[1] - ends[0] >= split
 
 
 def judge_after_lead_in(time_s, waves, vdd, row):
     """The bench's judgement of the frame that follows a chip frame in the same record."""
     time_s = check_waveform(time_s, "time")
     start = CHIP_FRAME_NS * 1e-9
-    end = start + FRAME_NS * 1e-9
-    if abs(time_s[-1] - end) > 1e-12:
-        raise ValueError(f"record ends at {time_s[-1] * 1e9:.3f} ns, not {end * 1e9:.0f} ns")
+    ends = [frame_ns(True, decision) * 1e-9 for decision in (DECISION_NS, LATE_DECISION_NS)]
+    if min(abs(time_s[-1] - end) for end in ends) > 1e-12:
+        raise ValueError(f"record ends at {time_s[-1] * 1e9:.3f} ns, not at the end of a frame")
+    end = time_s[-1]
     if "preset_b" not in waves:
         raise ValueError("record has no preset_b")
     releases = crossings(time_s, check_waveform(waves["preset_b"], "preset_b"), vdd / 2, +1)
@@ -265,7 +298,26 @@ def split_centre(leads, bright, dim):
     return centre
 
 
-def two_spot_splits(wins_at, leads=None):
+def split_width(offsets):
+    """Width of the first order's bracket from the spread of the untrimmed offsets.
+
+    A pair's split strays from the difference of its leads by the mismatch
+    of the loads that the two rows share, which grows with the spread of the
+    offsets (by up to 6.6 mV on samples whose offsets had a sigma of 1.2 to
+    2.5 mV, in the signoff run at commit a7df6b3). The width is the power of two times the resolution nearest to
+    three sigmas, and never narrower than SPLIT_WIDTH.
+    """
+    if offsets is None or any(offset is None for offset in offsets):
+        return SPLIT_WIDTH
+    if not all(math.isfinite(offset) for offset in offsets):
+        raise ValueError("an untrimmed offset is not finite")
+    spread = 3 * statistics.stdev(offsets)
+    if spread <= SPLIT_WIDTH:
+        return SPLIT_WIDTH
+    return max(SPLIT_WIDTH, SPLIT_RESOLUTION * 2 ** round(math.log2(spread / SPLIT_RESOLUTION)))
+
+
+def two_spot_splits(wins_at, leads=None, width=SPLIT_WIDTH):
     """Least split that the brighter row of each neighbouring pair needs, in both orders.
 
     wins_at(bright, dim, split) runs one frame. The first order of a pair is
@@ -278,8 +330,8 @@ def two_spot_splits(wins_at, leads=None):
     for row in range(ROWS - 1):
         pair = (row, row + 1)
         centre = split_centre(leads, *pair)
-        first = least_winning_lead(lambda split: wins_at(*pair, split), centre - SPLIT_WIDTH / 2,
-                                   centre + SPLIT_WIDTH / 2, resolution=SPLIT_RESOLUTION)
+        first = least_winning_lead(lambda split: wins_at(*pair, split), centre - width / 2,
+                                   centre + width / 2, resolution=SPLIT_RESOLUTION)
         splits[pair] = first
         reverse = pair[::-1]
         centre = -centre if first is None else -first
@@ -375,6 +427,7 @@ class Bench:
             self.spice.command(line)
         self.spice.command(f"source {deck}")
         self.lead_in = False
+        self.records = {}
         self.levels = {f"vsrc{row}": VCAL for row in range(ROWS)}
         self.levels["vcal"] = 0.0
         for row in range(ROWS):
@@ -405,9 +458,25 @@ class Bench:
             self.lead_in = lead_in
 
     def frame(self, inputs, codes, cal=False, step_ns=FRAME_STEP_NS, lead_in=False):
+        # Every frame starts from the same operating point, so a frame with the
+        # same sources gives the same record. The all-equal frame comes up in
+        # every row's untrimmed search and is simulated once.
+        if self.levels is None:
+            raise SimulationError("the session was reset to nominal devices for the noise estimate")
+        key = (tuple(inputs), tuple(codes), cal, step_ns, lead_in)
+        if key in self.records:
+            return self.records[key]
+
         self.set_levels(inputs, codes, cal)
         self.set_clock(lead_in)
-        stop_ns = FRAME_NS + (CHIP_FRAME_NS if lead_in else 0)
+        record = self.transient(frame_ns(lead_in), step_ns)
+        if not settled(record[1]):
+            self.log.write(f"frame undecided {DECISION_NS} ns after release, run again to {LATE_DECISION_NS} ns\n")
+            record = self.transient(frame_ns(lead_in, LATE_DECISION_NS), step_ns)
+        self.records[key] = record
+        return record
+
+    def transient(self, stop_ns, step_ns):
         self.spice.command(f"tran 1n {stop_ns}n 0 {step_ns}n")
         self.frames += 1
         time_s = check_waveform(self.spice.vector("time"), "time")
@@ -431,9 +500,10 @@ class Bench:
             return judge_after_lead_in(time_s, waves, self.vdd, row).correct
         return self.judge(time_s, waves, row).correct
 
-    def lead_search(self, row, vcm, codes, low, high, lead_in=False):
+    def lead_search(self, row, vcm, codes, low, high, lead_in=False, widenings=WIDENINGS):
         start = self.frames
-        lead = least_winning_lead(lambda lead: self.wins_with_lead(row, lead, vcm, codes, lead_in), low, high)
+        lead = least_winning_lead(lambda lead: self.wins_with_lead(row, lead, vcm, codes, lead_in), low, high,
+                                  widenings=widenings)
         found = "none" if lead is None else f"{lead * 1e3:.3f} mV"
         ahead = ", after a chip frame" if lead_in else ""
         self.log.write(f"row {row} at {vcm} V, codes {codes}{ahead}, from {low * 1e3:.3f} to {high * 1e3:.3f} mV: "
@@ -459,10 +529,12 @@ class Bench:
         self.log.write(f"two spot, row {bright} above row {dim} by {split * 1e3:.3f} mV: {state}\n")
         return frame.correct
 
-    def two_spot_splits(self, codes, leads):
+    def two_spot_splits(self, codes, leads, width):
         start = self.frames
-        splits = two_spot_splits(lambda bright, dim, split: self.two_spot_wins(bright, dim, split, codes), leads)
-        self.log.write(f"two-spot splits at codes {codes} in {self.frames - start} frames\n")
+        splits = two_spot_splits(lambda bright, dim, split: self.two_spot_wins(bright, dim, split, codes), leads,
+                                 width)
+        self.log.write(f"two-spot splits at codes {codes}, first order {width * 1e3:.1f} mV wide, "
+                       f"in {self.frames - start} frames\n")
         self.log.flush()
         return splits
 
@@ -630,7 +702,7 @@ def run(bench, report):
     report.figure("two_spot_fraction", spots["correct_fraction"])
     report.maybe("two_spot_trough_v", spots["lowest_loser_v"], "a two-spot frame has no release")
     # centred on the leads at 1.29 V, the level nearest the spot's
-    splits = bench.two_spot_splits(codes, leads)
+    splits = bench.two_spot_splits(codes, leads, split_width(offsets))
     for (bright, dim), split in splits.items():
         report.maybe(f"split_row{bright}_over_row{dim}_mv", None if split is None else split * mv,
                      f"row {bright} did not win above row {dim} inside the widened bracket")
@@ -676,7 +748,8 @@ def measure_start(bench, report, plain):
     if plain is None:
         report.maybe(name, None, "row 0 has no untrimmed lead from the operating point")
         return
-    preceded = bench.lead_search(0, VCAL, [MID_CODE] * ROWS, *UNTRIMMED_BRACKET, lead_in=True)
+    preceded = bench.lead_search(0, VCAL, [MID_CODE] * ROWS, plain - START_WIDTH / 2, plain + START_WIDTH / 2,
+                                 lead_in=True, widenings=START_WIDENINGS)
     error = start_lead_error(plain, preceded)
     report.maybe(name, None if error is None else error * 1e3,
                  "row 0 did not win inside the widened bracket after a chip frame")

@@ -342,6 +342,39 @@ def test_split_centred_on_the_leads_costs_few_frames():
     assert trim.worst(splits.values()) == pytest.approx(1.3e-3, abs=trim.SPLIT_RESOLUTION)
 
 
+@pytest.mark.parametrize("sigma, width", [(0.027e-3, 1.6e-3), (0.6e-3, 1.6e-3), (1.2e-3, 3.2e-3), (2.5e-3, 6.4e-3)])
+def test_split_width_follows_the_offset_spread(sigma, width):
+    offsets = [sigma * value for value in (1, -1, 1, -1, 1, -1, 1, -1)]
+    offsets = [offset * sigma / np.std(offsets, ddof=1) for offset in offsets]
+    assert trim.split_width(offsets) == pytest.approx(width)
+
+
+def test_split_width_without_every_offset_is_the_narrow_one():
+    assert trim.split_width(None) == trim.SPLIT_WIDTH
+    assert trim.split_width([1e-3, None, 0, 0, 0, 0, 0, 0]) == trim.SPLIT_WIDTH
+    with pytest.raises(ValueError):
+        trim.split_width([1e-3, math.inf, 0, 0, 0, 0, 0, 0])
+
+
+@pytest.mark.parametrize("stray", [2.9e-3, -2.9e-3])
+def test_split_far_from_the_leads_in_a_wide_bracket(stray):
+    handicaps = [0.3e-3, 1.1e-3, -0.2e-3, 0.9e-3, 0.0, 0.5e-3, -0.6e-3, 0.4e-3]
+    offsets = offsets_of(handicaps)
+    offsets[(2, 3)] += stray
+    offsets[(3, 2)] -= stray
+    wins_at, calls = pair_offsets(offsets)
+    splits = trim.two_spot_splits(wins_at, leads=handicaps, width=6.4e-3)
+    assert len(calls) == 7 * (6 + 2)
+    assert offsets[(2, 3)] <= splits[(2, 3)] <= offsets[(2, 3)] + trim.SPLIT_RESOLUTION
+    assert offsets[(3, 2)] <= splits[(3, 2)] <= offsets[(3, 2)] + trim.SPLIT_RESOLUTION
+
+    # the narrow bracket finds the same split only after widening
+    wins_at, narrow = pair_offsets(offsets)
+    assert trim.two_spot_splits(wins_at, leads=handicaps) == pytest.approx(splits, abs=trim.SPLIT_RESOLUTION)
+    first_order = [call for call in narrow if call[:2] == (2, 3)]
+    assert len(first_order) > 6
+
+
 def test_split_is_void_when_a_pair_never_wins():
     offsets = offsets_of([0.0] * trim.ROWS)
     offsets[(3, 4)] = 50e-3
