@@ -28,18 +28,19 @@ SOURCE_FARADS = 50e-15
 
 # A frame starts from the operating point with preset asserted, where every
 # node already sits at its DC value, so a short preset does for it what a long
-# one would. The frame that follows a chip frame keeps the 200 ns preset, from
-# which its bias nodes start as on the chip.
+# one would. The frame that follows a chip frame keeps its 200 ns preset,
+# because vc is still creeping back then and the start check measures that.
 PRESET_NS = 20
 CHIP_FRAME_NS = 1000
 CHIP_PRESET_NS = 200
 
-# Near a row's threshold the decision takes up to about 75 ns. A frame whose
-# latch has not split by the end of the short window is simulated again with
-# the long one, so no late decision is judged early.
+# Near a row's threshold the decision takes up to about 80 ns at ff_hot. A
+# frame whose latch has not split by the end of the short window is simulated
+# again with the long one, so no late decision is judged early.
 DECISION_NS = 100
 LATE_DECISION_NS = 200
 SETTLED_SPLIT_V = 0.5
+
 # The decision is a difference of a few mV riding on a fast common fall, and
 # ngspice's step control follows the fall, not the difference. On one mismatch
 # sample at tt a 5 ns maximum step moved a row's threshold by 0.19 mV and a
@@ -303,9 +304,10 @@ def split_width(offsets):
 
     A pair's split strays from the difference of its leads by the mismatch
     of the loads that the two rows share, which grows with the spread of the
-    offsets (by up to 6.6 mV on samples whose offsets had a sigma of 1.2 to
-    2.5 mV, in the signoff run at commit a7df6b3). The width is the power of two times the resolution nearest to
-    three sigmas, and never narrower than SPLIT_WIDTH.
+    offsets. In the signoff run at commit a7df6b3 it strayed by up to 6.6 mV
+    on samples whose offsets had a sigma of 1.2 to 2.5 mV. The width is the
+    power of two times the resolution nearest to three sigmas, and never
+    narrower than SPLIT_WIDTH.
     """
     if offsets is None or any(offset is None for offset in offsets):
         return SPLIT_WIDTH
@@ -460,7 +462,7 @@ class Bench:
     def frame(self, inputs, codes, cal=False, step_ns=FRAME_STEP_NS, lead_in=False):
         # Every frame starts from the same operating point, so a frame with the
         # same sources gives the same record. The all-equal frame comes up in
-        # every row's untrimmed search and is simulated once.
+        # most rows' untrimmed searches and is simulated once.
         if self.levels is None:
             raise SimulationError("the session was reset to nominal devices for the noise estimate")
         key = (tuple(inputs), tuple(codes), cal, step_ns, lead_in)
@@ -471,7 +473,8 @@ class Bench:
         self.set_clock(lead_in)
         record = self.transient(frame_ns(lead_in), step_ns)
         if not settled(record[1]):
-            self.log.write(f"frame undecided {DECISION_NS} ns after release, run again to {LATE_DECISION_NS} ns\n")
+            self.log.write(f"frame {self.frames} undecided {DECISION_NS} ns after release, "
+                           f"run again to {LATE_DECISION_NS} ns\n")
             record = self.transient(frame_ns(lead_in, LATE_DECISION_NS), step_ns)
         self.records[key] = record
         return record

@@ -24,22 +24,38 @@ Every simulation of a run happens in one ngspice session, driven through
 libngspice from Python. The deck is parsed once, so the mismatch draw of the
 sample stays the same for every frame. Between frames only bench sources are
 changed with ``alter``. We checked this by repeating one row's search after 56
-other frames, which gave the same lead to the last digit.
+other frames, which gave the same lead to the last digit. For the same
+reason a frame whose sources match one already simulated in the run gives
+the same record, and it is not simulated again. The frame with every input
+equal comes up this way in most rows' untrimmed searches.
 
-Each frame is one 400 ns transient. The clock is high for 200 ns (preset),
-then falls with a 1 ns edge and the rows have 200 ns to decide. The
+Each frame is one 120 ns transient. The clock is high for 20 ns (preset),
+then falls with a 1 ns edge and the rows have 100 ns to decide. The
 operating point at the start of every frame is taken with preset asserted,
-so every frame starts from the same state. On the chip a frame follows a
-decided frame instead, and with the switched tails the bias nodes (vb with its
-decoupling capacitor, vbdac and vc) need not be where the operating point puts
-them. The start check (item 7 below) measures what that does to a lead.
+so every frame starts from the same state, and a short preset does what a
+long one would because every node is already at its DC value. On the chip a
+frame follows a decided frame instead, and with the switched tails the bias
+nodes (vb with its decoupling capacitor, vbdac and vc) need not be where the
+operating point puts them. The start check (item 7 below) measures what that
+does to a lead.
+
+Close to a row's threshold the latch takes long to decide. With a 150 ns
+window, the latest crossing of any win came 57 ns after release at tt with
+nominal devices and 81 ns at ff_hot (seeds 1 and 2). A frame is therefore
+checked at its end: unless the lowest out is at least 0.5 V below every
+other out, the latch has not decided for good, and the frame is simulated
+again with 200 ns to decide, the window that every frame had before. Both
+transients count as frames, and ``searches.log`` has a line for each such
+frame.
 
 The maximum time step is 2 ns, which is tighter than the 5 to 10 ns that we first
 budgeted frames with. The decision is a difference of a few mV on a fast
 common fall, and ngspice's step control does not see it. On one sample at tt
 a 5 ns step moved a row's threshold by 0.19 mV, a 10 ns step by 0.9 mV, and
-2 ns stayed within 0.01 mV of a 0.2 ns run. A frame costs about 0.4 s of one
-core, so the tighter step is cheap.
+2 ns stayed within 0.01 mV of a 0.2 ns run. The cost of a frame is mostly
+its time points, about 5 ms each at tt, while the operating point adds only
+about 0.06 s. That is why the frame was shortened rather than its step
+widened.
 
 Testbench
 ---------
@@ -107,12 +123,18 @@ that says why.
    Then the two-spot split: for each pair, the least split of the brighter
    row above the dimmer one that wins, found by the same bisection to
    0.1 mV with the searched codes. The first order of a pair (row N above
-   row N+1) is bracketed 1.6 mV wide around the difference of the two rows'
-   leads after trim at 1.29 V, the level nearest the spot's. The reverse
-   order is bracketed 0.4 mV wide around minus the first order's split,
-   because the pair's offset changes sign with the order, and widens up to
-   four times when the bracket does not hold it. About 4 frames a pair in
-   the first order and 2 to 3 in the reverse. ``split_rowA_over_rowB_mv`` is
+   row N+1) is bracketed around the difference of the two rows' leads after
+   trim at 1.29 V, the level nearest the spot's. That difference is a poor
+   guess with mismatch, because the split also depends on the mismatch of
+   the two loads that the pair shares, so the bracket is widened with the
+   spread of the untrimmed offsets. Its width is the power of two times
+   0.1 mV nearest to three times ``offset_sigma_mv``, and never less than
+   1.6 mV (1.6 mV with nominal devices, 3.2 or 6.4 mV on the samples). The
+   reverse order is bracketed 0.4 mV wide around minus the first order's
+   split, because the pair's offset changes sign with the order, and widens
+   up to four times when the bracket does not hold it. This takes 4 to 6
+   frames a pair in the first order unless the bracket misses, and 2 to 3
+   in the reverse. ``split_rowA_over_rowB_mv`` is
    each order's split and ``two_spot_split_mv`` the largest of the 14, the
    figure that a user of a spot sensor reads: a pair of neighbouring
    columns further apart than it is always named right, on that sample.
@@ -121,14 +143,17 @@ that says why.
    figure out, which fails its row.
 7. Start check, row 0's search of item 1 again, with every frame preceded
    in the same transient by one chip frame of the same inputs. The chip frame
-   is 1 us long with preset for its first 500 ns, as in the frame benches,
-   and the bench's own 400 ns frame follows it, so the judged frame starts
-   from the state that a decided frame leaves. Only that second frame is
-   judged, from 1 us to 1.4 us, and a record whose chip frame does not
-   release exactly once fails the run. ``start_lead_error_mv`` is this lead
-   less the lead of item 1 (8 frames of 1.4 us). Both leads lie on the same
-   0.05 mV grid, so a figure of -0.05 to 0.05 mV holds the true difference
-   within 0.1 mV.
+   is 1 us long with preset for its first 500 ns, as in the frame benches.
+   Then come 200 ns of preset and the bench's 100 ns to decide, so the
+   judged frame starts from the state that a decided frame leaves. Only that
+   second frame is judged, from 1 us to the end of the record, and a record
+   whose chip frame does not release exactly once fails the run. The search
+   is bracketed 0.4 mV wide around the lead of item 1 and widens up to five
+   times, which reaches further than the bracket of item 1. It takes 3
+   frames of 1.3 us when the figure comes out between -0.10 and 0.15 mV.
+   ``start_lead_error_mv`` is this lead less the lead of item 1. Both leads
+   lie on the same 0.05 mV grid, so a figure of -0.05 to 0.05 mV holds the
+   true difference within 0.1 mV.
 8. Noise estimate, described below.
 9. ``detectability_mv`` is the largest lead after trim, over every row and
    both common modes, plus three times ``noise_block_uv``.
