@@ -317,6 +317,77 @@ it creeps towards the 0.89 V of the operating point and had reached only
 2 ns of release the tails pull vc down to about 0.34 V from either start,
 and vb and vbdac differ by less than 0.3 mV, so the lead moves by 0.06 mV.
 
+Frame cost
+----------
+
+The trim runs are most of the CPU time of CI, so their frames are budgeted.
+In the ``.ci/run`` of commit a7df6b3, each frame was 400 ns with a 200 ns
+preset, and the sixteen trim runs took 215 to 297 frames and 370 to 586 s of
+CPU. The runs below were made with ``signoff sim signoff/dapsel.toml trim
+--corner C --samples 5``, which runs seeds 1 to 5 and then the corner with
+nominal devices, with the bench of commit 7af2613. Seeds 1 and 2 at ss_cold
+and ff_hot started while the bench differed from it only in comments and in
+the wording of one log line.
+
+===============  =============  ==============  ==========  ===========
+Run              Frames before  CPU before (s)  Frames now  CPU now (s)
+===============  =============  ==============  ==========  ===========
+tt, nominal      215            370.3           199         167.4
+tt, seed 1       272            427.8           251         179.9
+tt, seed 2       271            427.6           246         189.3
+tt, seed 3       286            425.1           260         192.5
+tt, seed 4       292            473.3           273         243.7
+tt, seed 5       269            408.7           243         190.9
+ss_cold, seed 1  262            436.2           247         198.0
+ss_cold, seed 2  286            483.8           281         210.3
+ss_cold, seed 3  274            473.7           250         193.9
+ss_cold, seed 4  289            561.1           275         230.2
+ss_cold, seed 5  280            562.6           262         215.5
+ff_hot, seed 1   262            561.3           243         197.8
+ff_hot, seed 2   270            577.1           249         197.8
+ff_hot, seed 3   284            585.7           260         205.7
+ff_hot, seed 4   297            581.6           276         246.3
+ff_hot, seed 5   262            500.3           246         215.0
+===============  =============  ==============  ==========  ===========
+
+Together the sixteen runs took 131 CPU minutes before and 55 now. CPU time
+also depends on the load of the machine: the bench of commit a7df6b3 took
+279 s with nominal devices at tt in a ``signoff sim`` run here, against the
+370 s of CI, and the bench now took 140 s and 167 s in two such runs.
+
+With nominal devices at tt the frames now go as follows: 57 to the untrimmed
+offsets, 6 to the trim step, 1 to the regeneration frame, 8 to calibration,
+47 and 22 to the leads after trim, 14 to the two spots, 41 to the two-spot
+split and 3 to the start check. A frame from the operating point costs about
+0.6 s of one core at tt, the regeneration frame with its 0.1 ns step about
+6 s and a frame after a chip frame about 3.5 s. None of the sixteen runs had
+a frame that was undecided at 100 ns. With nominal devices at ff_hot, which
+CI does not run, 87 of 276 frames were run again (250 s of CPU), because
+frames close to a tie between identical rows decide slowly there, and the
+calibration frame with every input equal never decides (``rounds`` = 65).
+
+Every figure that the bench prints came out as in the ``.ci/run`` of commit
+a7df6b3, on all sixteen runs, with the following exceptions. Three splits
+print a digit apart on the same bracket point (-1.563 against -1.562 mV at
+tt seed 3, -0.163 against -0.162 and 0.263 against 0.262 mV at ss_cold
+seed 1), and the start check at tt seed 3 prints -0.000 for 0.000 mV,
+because the bracket ends are now computed from other values. At ss_cold
+seed 2, ``offset_row4_mv`` moved by one step of its search, from 2.000 to
+2.050 mV (``offset_sigma_mv`` from 1.413 to 1.415 mV).
+
+At ff_hot seed 2 the split of rows 4 and 5 moved by 0.2 mV in both orders
+(``split_row4_over_row5_mv`` from 2.200 to 2.000 mV, and its reverse from
+-2.100 to -1.900 mV), which is twice the resolution of its search. The
+frame did not cause this. With the 400 ns frame and with the 120 ns frame
+alike, both with the 2 ns step, row 4 lost at 1.9 mV, won at 2.0 mV, lost at
+2.1 mV and won at 2.2 mV. The wider first bracket tried 2.0 mV, where the
+narrow one had tried 2.1 mV. With a 0.2 ns step, both frames lose at
+2.0 mV and win from 2.1 mV on, so the split is 2.1 mV and the old and the
+new figure are each 0.1 mV from it. The 2 ns step, which holds a lead
+within 0.01 mV, does not hold a two-spot split at ff_hot to 0.1 mV, where
+the dimmer bright row dips to 0.36 V. ``two_spot_split_mv`` of that sample
+(3.750 mV, rows 0 and 1) did not move.
+
 Array bench
 -----------
 
@@ -359,3 +430,8 @@ On the extracted array (``signoff run signoff/wta_array.toml`` in the
 ``.ci/run`` of commit 31f8ce8) the spread of the least winning leads was 0.05 to 0.15 mV over
 tt, ss_cold and ff_hot. The out nets read 59.35 to 59.52 fF (spread 0.173
 fF) and every g 2.58 fF (spread 0.001 fF).
+
+The array bench has the trim bench's short frame as well. With ``signoff sim
+signoff/wta_array.toml array --corner tt,ss_cold,ff_hot`` at commit 7af2613,
+every figure equals that of the ``.ci/run`` of commit a7df6b3, in 41, 41 and
+50 frames and 22, 28 and 33 s of CPU against 48 frames and 52 to 63 s.
