@@ -41,7 +41,7 @@ does to a lead.
 
 Close to a row's threshold the latch takes long to decide. With a 150 ns
 window, the latest crossing of any win came 57 ns after release at tt with
-nominal devices and 81 ns at ff_hot (seeds 1 and 2). A frame is therefore
+nominal devices and 81 ns at ff_hot (seed 1 and the start of seed 2). A frame is therefore
 checked at its end: unless the lowest out is at least 0.5 V below every
 other out, the latch has not decided for good, and the frame is simulated
 again with 200 ns to decide, the window that every frame had before. Both
@@ -87,7 +87,8 @@ prints no figure, and every worst that depends on it is left out with a line
 that says why.
 
 1. Untrimmed offsets, codes at 16, seven inputs at 1.15 V and one ahead. The
-   bracket is -3.2 to 9.6 mV (8 frames a row). It reaches further up than
+   bracket is -3.2 to 9.6 mV (8 frames a row, or 7 when the frame with
+   every input equal has been simulated already). It reaches further up than
    down because every row except the favourite needs a positive lead, which
    is the favourite's margin over it.
 2. Trim step, row 0 at code 15 with the others at 16, bracketed from its
