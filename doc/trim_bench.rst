@@ -24,22 +24,38 @@ Every simulation of a run happens in one ngspice session, driven through
 libngspice from Python. The deck is parsed once, so the mismatch draw of the
 sample stays the same for every frame. Between frames only bench sources are
 changed with ``alter``. We checked this by repeating one row's search after 56
-other frames, which gave the same lead to the last digit.
+other frames, which gave the same lead to the last digit. For the same
+reason a frame whose sources match one already simulated in the run gives
+the same record, and it is not simulated again. The frame with every input
+equal comes up this way in most rows' untrimmed searches.
 
-Each frame is one 400 ns transient. The clock is high for 200 ns (preset),
-then falls with a 1 ns edge and the rows have 200 ns to decide. The
+Each frame is one 120 ns transient. The clock is high for 20 ns (preset),
+then falls with a 1 ns edge and the rows have 100 ns to decide. The
 operating point at the start of every frame is taken with preset asserted,
-so every frame starts from the same state. On the chip a frame follows a
-decided frame instead, and with the switched tails the bias nodes (vb with its
-decoupling capacitor, vbdac and vc) need not be where the operating point puts
-them. The start check (item 7 below) measures what that does to a lead.
+so every frame starts from the same state, and a short preset does what a
+long one would because every node is already at its DC value. On the chip a
+frame follows a decided frame instead, and with the switched tails the bias
+nodes (vb with its decoupling capacitor, vbdac and vc) need not be where the
+operating point puts them. The start check (item 7 below) measures what that
+does to a lead.
+
+Close to a row's threshold the latch takes long to decide. With a 150 ns
+window, the latest crossing of any win came 57 ns after release at tt with
+nominal devices and 81 ns at ff_hot (seed 1 and the start of seed 2). A frame is therefore
+checked at its end: unless the lowest out is at least 0.5 V below every
+other out, the latch has not decided for good, and the frame is simulated
+again with 200 ns to decide, the window that every frame had before. Both
+transients count as frames, and ``searches.log`` has a line for each such
+frame.
 
 The maximum time step is 2 ns, which is tighter than the 5 to 10 ns that we first
 budgeted frames with. The decision is a difference of a few mV on a fast
 common fall, and ngspice's step control does not see it. On one sample at tt
 a 5 ns step moved a row's threshold by 0.19 mV, a 10 ns step by 0.9 mV, and
-2 ns stayed within 0.01 mV of a 0.2 ns run. A frame costs about 0.4 s of one
-core, so the tighter step is cheap.
+2 ns stayed within 0.01 mV of a 0.2 ns run. The cost of a frame is mostly
+its time points, about 5 ms each at tt, while the operating point adds only
+about 0.06 s. That is why the frame was shortened rather than its step
+widened.
 
 Testbench
 ---------
@@ -71,7 +87,8 @@ prints no figure, and every worst that depends on it is left out with a line
 that says why.
 
 1. Untrimmed offsets, codes at 16, seven inputs at 1.15 V and one ahead. The
-   bracket is -3.2 to 9.6 mV (8 frames a row). It reaches further up than
+   bracket is -3.2 to 9.6 mV (8 frames a row, or 7 when the frame with
+   every input equal has been simulated already). It reaches further up than
    down because every row except the favourite needs a positive lead, which
    is the favourite's margin over it.
 2. Trim step, row 0 at code 15 with the others at 16, bracketed from its
@@ -107,12 +124,18 @@ that says why.
    Then the two-spot split: for each pair, the least split of the brighter
    row above the dimmer one that wins, found by the same bisection to
    0.1 mV with the searched codes. The first order of a pair (row N above
-   row N+1) is bracketed 1.6 mV wide around the difference of the two rows'
-   leads after trim at 1.29 V, the level nearest the spot's. The reverse
-   order is bracketed 0.4 mV wide around minus the first order's split,
-   because the pair's offset changes sign with the order, and widens up to
-   four times when the bracket does not hold it. About 4 frames a pair in
-   the first order and 2 to 3 in the reverse. ``split_rowA_over_rowB_mv`` is
+   row N+1) is bracketed around the difference of the two rows' leads after
+   trim at 1.29 V, the level nearest the spot's. That difference is a poor
+   guess with mismatch, because the split also depends on the mismatch of
+   the two loads that the pair shares, so the bracket is widened with the
+   spread of the untrimmed offsets. Its width is the power of two times
+   0.1 mV nearest to three times ``offset_sigma_mv``, and never less than
+   1.6 mV (1.6 mV with nominal devices, 3.2 or 6.4 mV on the samples). The
+   reverse order is bracketed 0.4 mV wide around minus the first order's
+   split, because the pair's offset changes sign with the order, and widens
+   up to four times when the bracket does not hold it. This takes 4 to 6
+   frames a pair in the first order unless the bracket misses, and 2 to 3
+   in the reverse. ``split_rowA_over_rowB_mv`` is
    each order's split and ``two_spot_split_mv`` the largest of the 14, the
    figure that a user of a spot sensor reads: a pair of neighbouring
    columns further apart than it is always named right, on that sample.
@@ -121,14 +144,17 @@ that says why.
    figure out, which fails its row.
 7. Start check, row 0's search of item 1 again, with every frame preceded
    in the same transient by one chip frame of the same inputs. The chip frame
-   is 1 us long with preset for its first 500 ns, as in the frame benches,
-   and the bench's own 400 ns frame follows it, so the judged frame starts
-   from the state that a decided frame leaves. Only that second frame is
-   judged, from 1 us to 1.4 us, and a record whose chip frame does not
-   release exactly once fails the run. ``start_lead_error_mv`` is this lead
-   less the lead of item 1 (8 frames of 1.4 us). Both leads lie on the same
-   0.05 mV grid, so a figure of -0.05 to 0.05 mV holds the true difference
-   within 0.1 mV.
+   is 1 us long with preset for its first 500 ns, as in the frame benches.
+   Then come 200 ns of preset and the bench's 100 ns to decide, so the
+   judged frame starts from the state that a decided frame leaves. Only that
+   second frame is judged, from 1 us to the end of the record, and a record
+   whose chip frame does not release exactly once fails the run. The search
+   is bracketed 0.4 mV wide around the lead of item 1 and widens up to five
+   times, which reaches further than the bracket of item 1. It takes 3
+   frames of 1.3 us when the figure comes out between -0.10 and 0.15 mV.
+   ``start_lead_error_mv`` is this lead less the lead of item 1. Both leads
+   lie on the same 0.05 mV grid, so a figure of -0.05 to 0.05 mV holds the
+   true difference within 0.1 mV.
 8. Noise estimate, described below.
 9. ``detectability_mv`` is the largest lead after trim, over every row and
    both common modes, plus three times ``noise_block_uv``.
@@ -292,6 +318,77 @@ it creeps towards the 0.89 V of the operating point and had reached only
 2 ns of release the tails pull vc down to about 0.34 V from either start,
 and vb and vbdac differ by less than 0.3 mV, so the lead moves by 0.06 mV.
 
+Frame cost
+----------
+
+The trim runs are most of the CPU time of CI, so their frames are budgeted.
+In the ``.ci/run`` of commit a7df6b3, each frame was 400 ns with a 200 ns
+preset, and the sixteen trim runs took 215 to 297 frames and 370 to 586 s of
+CPU. The runs below were made with ``signoff sim signoff/dapsel.toml trim
+--corner C --samples 5``, which runs seeds 1 to 5 and then the corner with
+nominal devices, with the bench of commit 7af2613. Seeds 1 and 2 at ss_cold
+and ff_hot started while the bench differed from it only in comments and in
+the wording of one log line.
+
+===============  =============  ==============  ==========  ===========
+Run              Frames before  CPU before (s)  Frames now  CPU now (s)
+===============  =============  ==============  ==========  ===========
+tt, nominal      215            370.3           199         167.4
+tt, seed 1       272            427.8           251         179.9
+tt, seed 2       271            427.6           246         189.3
+tt, seed 3       286            425.1           260         192.5
+tt, seed 4       292            473.3           273         243.7
+tt, seed 5       269            408.7           243         190.9
+ss_cold, seed 1  262            436.2           247         198.0
+ss_cold, seed 2  286            483.8           281         210.3
+ss_cold, seed 3  274            473.7           250         193.9
+ss_cold, seed 4  289            561.1           275         230.2
+ss_cold, seed 5  280            562.6           262         215.5
+ff_hot, seed 1   262            561.3           243         197.8
+ff_hot, seed 2   270            577.1           249         197.8
+ff_hot, seed 3   284            585.7           260         205.7
+ff_hot, seed 4   297            581.6           276         246.3
+ff_hot, seed 5   262            500.3           246         215.0
+===============  =============  ==============  ==========  ===========
+
+Together the sixteen runs took 131 CPU minutes before and 55 now. CPU time
+also depends on the load of the machine: the bench of commit a7df6b3 took
+279 s with nominal devices at tt in a ``signoff sim`` run here, against the
+370 s of CI, and the bench now took 140 s and 167 s in two such runs.
+
+With nominal devices at tt the frames now go as follows: 57 to the untrimmed
+offsets, 6 to the trim step, 1 to the regeneration frame, 8 to calibration,
+47 and 22 to the leads after trim, 14 to the two spots, 41 to the two-spot
+split and 3 to the start check. A frame from the operating point costs about
+0.6 s of one core at tt, the regeneration frame with its 0.1 ns step about
+6 s and a frame after a chip frame about 3.5 s. None of the sixteen runs had
+a frame that was undecided at 100 ns. With nominal devices at ff_hot, which
+CI does not run, 87 of 276 frames were run again (250 s of CPU), because
+frames close to a tie between identical rows decide slowly there, and the
+calibration frame with every input equal never decides (``rounds`` = 65).
+
+Every figure that the bench prints came out as in the ``.ci/run`` of commit
+a7df6b3, on all sixteen runs, with the following exceptions. Three splits
+print a digit apart on the same bracket point (-1.563 against -1.562 mV at
+tt seed 3, -0.163 against -0.162 and 0.263 against 0.262 mV at ss_cold
+seed 1), and the start check at tt seed 3 prints -0.000 for 0.000 mV,
+because the bracket ends are now computed from other values. At ss_cold
+seed 2, ``offset_row4_mv`` moved by one step of its search, from 2.000 to
+2.050 mV (``offset_sigma_mv`` from 1.413 to 1.415 mV).
+
+At ff_hot seed 2 the split of rows 4 and 5 moved by 0.2 mV in both orders
+(``split_row4_over_row5_mv`` from 2.200 to 2.000 mV, and its reverse from
+-2.100 to -1.900 mV), which is twice the resolution of its search. The
+frame did not cause this. With the 400 ns frame and with the 120 ns frame
+alike, both with the 2 ns step, row 4 lost at 1.9 mV, won at 2.0 mV, lost at
+2.1 mV and won at 2.2 mV. The wider first bracket tried 2.0 mV, where the
+narrow one had tried 2.1 mV. With a 0.2 ns step, both frames lose at
+2.0 mV and win from 2.1 mV on, so the split is 2.1 mV and the old and the
+new figure are each 0.1 mV from it. The 2 ns step, which holds a lead
+within 0.01 mV, does not hold a two-spot split at ff_hot to 0.1 mV, where
+the dimmer bright row dips to 0.36 V. ``two_spot_split_mv`` of that sample
+(3.750 mV, rows 0 and 1) did not move.
+
 Array bench
 -----------
 
@@ -334,3 +431,8 @@ On the extracted array (``signoff run signoff/wta_array.toml`` in the
 ``.ci/run`` of commit 31f8ce8) the spread of the least winning leads was 0.05 to 0.15 mV over
 tt, ss_cold and ff_hot. The out nets read 59.35 to 59.52 fF (spread 0.173
 fF) and every g 2.58 fF (spread 0.001 fF).
+
+The array bench has the trim bench's short frame as well. With ``signoff sim
+signoff/wta_array.toml array --corner tt,ss_cold,ff_hot`` at commit 7af2613,
+every figure equals that of the ``.ci/run`` of commit a7df6b3, in 41, 41 and
+50 frames and 22, 28 and 33 s of CPU against 48 frames and 52 to 63 s.
