@@ -86,7 +86,7 @@ crossings-record:
 	@! grep -q "no figures" doc/records/crossings.txt
 
 # Time step check outside CI, kept in doc/records/step-check.txt: the first
-# decide and twospot frames at ss_cold and ff_hot with the decks' 0.25 ns maximum
+# decide and twospot frames at ss_cold and ff_hot with the decks' own maximum
 # step and with 50 ps. ngspice's own analysis time of each run is listed with
 # its figures.
 STEP_CORNERS := ss_cold,ff_hot

@@ -96,7 +96,7 @@ specification row held there (doc/records/crossings.txt). The design notes
 | `make layout` | Draws wta_array with Magic into build/layout/wta_array.gds |
 | `make layout-png` | Remakes doc/wta_array.png from that GDS |
 | `make crossings` | Runs every bench at the corner crossings outside CI (trim and calibrate on two mismatch samples) and keeps the result in doc/records/crossings.txt |
-| `make step-check` | Runs the first decide and twospot frames at ss_cold and ff_hot with the decks' 0.25 ns maximum step and with 50 ps, and keeps both with ngspice's analysis time in doc/records/step-check.txt |
+| `make step-check` | Runs the first decide and twospot frames at ss_cold and ff_hot with the decks' own maximum step (0.25 and 0.33 ns) and with 50 ps, and keeps both with ngspice's analysis time in doc/records/step-check.txt |
 | `make release` | Runs two decide frames around the release of the switched tails on the schematic rows at tt, ss_cold and ff_hot, prints the tail current 2 ns after release against its settled value and the kick on vb, and remakes doc/release.png |
 | `make seqbench`, `make reset` | Runs the sequencer's self-checking testbench around the model, or its reset test, in Icarus |
 | `make flow` | Runs the stock OpenROAD flow on the sequencer (sky130_fd_sc_hd, slow and fast libraries) and prints its violations and worst slacks |

@@ -27,9 +27,10 @@ time points through each decision did not help, because ngspice restarts
 with first-order integration at every breakpoint.
 
 ## Fix
-decide and twospot, whose figures are times and troughs, run with a 0.25 ns
-maximum step, which agrees with 50 ps within 0.02 ns and 1.4 mV at both
-corners (signoff sim of sweeps/step.toml at commit 71afa79 with --at
-max_step=2.5e-10). A 0.33 ns step missed the decision at ff_hot by 0.05 ns
-and 0.5 ns the trough at ss_cold by 6.5 mV. staircase, lead and power keep
-1 ns, since they judge which row wins and an average.
+decide runs with a 0.25 ns maximum step, which agrees with 50 ps within
+0.013 ns at ss_cold and 0.002 ns at ff_hot, and twospot with 0.33 ns, whose
+trough agrees within 2.8 mV at ss_cold and 0.7 mV at ff_hot (signoff sim of
+sweeps/step.toml at commit 71afa79 with --at max_step=2.5e-10,3.3e-10).
+0.33 ns missed the decision at ff_hot by 0.05 ns, and 0.5 ns missed the
+trough at ss_cold by 6.5 mV. staircase, lead and power keep 1 ns, since they
+judge which row wins and an average.
