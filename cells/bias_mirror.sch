@@ -8,6 +8,7 @@ C {iopin.sym} -300 -60 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -20 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 20 0 0 {name=p3 lab=vb}
 C {opin.sym} -300 60 0 0 {name=p4 lab=vbdac}
+C {iopin.sym} -300 100 0 0 {name=p5 lab=vc}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=Md0 W=0.5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l1 lab=vb}
@@ -79,3 +80,13 @@ C {lab_pin.sym} 520 -150 0 1 {name=l40 lab=vdd}
 T {About 16 pF on vb. The tail switches move some
 channel charge into vb at every release, and this
 keeps the kick to a few mV.} 480 -250 0 0 0.3 0.3 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=Mkeep[5:0] W=0.5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 450 0 0 {name=l41 lab=vb}
+C {lab_pin.sym} 20 420 0 1 {name=l42 lab=vc}
+C {lab_pin.sym} 20 480 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 20 450 0 1 {name=l44 lab=vss}
+T {Keeper, six tail units (15 uA) on vc that never switch. With the
+tails off during preset, vc would float up to about vin - V_T and take
+the first ns after release to fall back. The keeper holds it near its
+operating level, so the outputs start to fall at release.} 150 430 0 0 0.3 0.3 {}

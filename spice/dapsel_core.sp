@@ -15,7 +15,7 @@ Xcal7 vdd vss in7 vcal cal g7 cal_switch
 Xarray vdd vss g0 g1 g2 g3 g4 g5 g6 g7 out0 out1 out2 out3 out4 out5 out6 out7 vc iref preset_b wta_array
 
 * bias
-Xbias vdd vss iref vbdac bias_mirror
+Xbias vdd vss iref vbdac vc bias_mirror
 
 * trim sinks, code of row i on trim[5i+4:5i]
 Xdac0 vss out0 vbdac trim0 trim1 trim2 trim3 trim4 trim_dac
