@@ -63,10 +63,12 @@ C {lab_pin.sym} 1620 -180 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1620 -150 0 1 {name=l32 lab=vdd}
 T {1:2 PMOS mirror, 5 uA into the DAC diode, long for matching.} 1030 -250 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=Mdac[15:0] W=1 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
-T {Diode of 16 DAC units,
-0.31 uA per unit for about
-1 mV input-referred LSB.} 1580 230 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=Mdac[13:0] W=1 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+T {Diode of 14 DAC units, 0.36 uA per
+unit. The keeper's current raises the
+input g_m, so the unit is 14 % above
+the old 16-unit diode's to hold the
+trim step near 0.8 to 0.9 mV.} 1580 230 0 0 0.3 0.3 {}
 C {lab_pin.sym} 1580 150 0 0 {name=l33 lab=vbdac}
 C {lab_pin.sym} 1620 120 0 1 {name=l34 lab=vbdac}
 C {lab_pin.sym} 1620 180 0 1 {name=l35 lab=vss}
@@ -81,12 +83,12 @@ T {About 16 pF on vb. The tail switches move some
 channel charge into vb at every release, and this
 keeps the kick to a few mV.} 480 -250 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=Mkeep[5:0] W=0.5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=Mkeep[4:0] W=0.5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 450 0 0 {name=l41 lab=vb}
 C {lab_pin.sym} 20 420 0 1 {name=l42 lab=vc}
 C {lab_pin.sym} 20 480 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 20 450 0 1 {name=l44 lab=vss}
-T {Keeper, six tail units (15 uA) on vc that never switch. With the
+T {Keeper, five tail units (12.5 uA) on vc that never switch. With the
 tails off during preset, vc would float up to about vin - V_T and take
 the first ns after release to fall back. The keeper holds it near its
 operating level, so the outputs start to fall at release.} 150 430 0 0 0.3 0.3 {}

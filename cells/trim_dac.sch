@@ -74,7 +74,7 @@ C {lab_pin.sym} 1220 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l40 lab=vss}
 T {Minimum switches (Ms0 to Ms3).} -20 -200 0 0 0.3 0.3 {}
 T {Double width for 5 uA.} 1180 -200 0 0 0.3 0.3 {}
-T {1, 2, 4, 8 and 16 repeated units of W = 1, L = 4 on vbdac, 0.31 uA each. Single
+T {1, 2, 4, 8 and 16 repeated units of W = 1, L = 4 on vbdac, 0.36 uA each. Single
 wide devices left the 16-to-15 step at 2.9 LSB from narrow-width effects, so
 every bit is built of the same unit. 4 um2 a unit keeps that step within
 0.2 LSB sigma.} -20 180 0 0 0.3 0.3 {}

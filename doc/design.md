@@ -34,9 +34,10 @@ corner a run, extracted array at commit cc8bdbd).
 | Tail, nfet_01v8 | 12 units of W = 0.5, L = 0.5 | 30 uA a row from four diode units at the 10 uA reference (27 uA settled at tt, because the tail sits at about 0.2 V of V_DS). Short units in moderate inversion carry little channel charge, which would kick vb when the switch closes (failure note on the tail switch's kick) |
 | Tail switch, nfet_01v8 | W = 4, L = 0.5 | Between the tail drains and vc, open while preset_b is low, so the tails draw nothing during preset and vb and the sources never move. It drops 15.5 mV at ss_cold and 19.7 mV at ff_hot with 1.0 V inputs (`make release` at commit 7869cec, schematic rows) |
 | vb decoupling, pfet_01v8 | 20 of W = L = 10 | About 16 pF from vb to vdd in bias_mirror. The kick at release is 0.9 to 2.4 mV (`make release`) |
+| vc keeper, nfet_01v8 | 5 tail units of W = 0.5, L = 0.5 in bias_mirror | 12.5 uA on vc that never switches. It holds vc near its operating level through preset, so the outputs start to fall at release (Opening the window at ss_cold) |
 | Loads, pfet_01v8_lvt | W = 7.5, L = 0.4, one finger | Low V_T keeps v* near 1.0 V at ss, -40 C, 1.62 V. W/L = 18.75 holds the two-spot trough up, where one load carries about four times I_B. One finger, because the kit's models bin by finger width and fingers under 7 um regenerate more slowly at ff, 85 C (failure note on the load finger width) |
 | Preset, pfet_01v8 | W = 1, L = 0.15 | Holds out near vdd against the trim sinks only, since the tails are off during preset. A small drain on out and a slow rise at preset help the hold loop |
-| Trim unit, nfet_01v8 | W = 1, L = 4, repeated | One sixteenth of the DAC bias, about 1 mV input-referred at tt. Each bit is made of the same unit so that every step is equal |
+| Trim unit, nfet_01v8 | W = 1, L = 4, repeated | One fourteenth of the 5 uA DAC bias (0.36 uA), about 0.8 to 0.9 mV input-referred. Each bit is made of the same unit so that every step is equal |
 | Slicer | pull-up pfet_01v8 W = 0.42, L = 0.18; pull-down nfet_01v8_lvt W = 0.42, L = 3.5 | Threshold inside the window at every corner. 0.5 um2 of gate on out. The long pull-down slows win's fall at preset for the hold loop |
 | Input switches, LVT | W = 8 each half | 1.84 kOhm worst (ss, -40 C, 1.62 V, 1.0 V input), against a 2 kOhm budget |
 
@@ -178,6 +179,152 @@ The plot shows the common fall of the outputs, the kick on vb (a few mV) and
 vc dropping from its preset level, where only the input devices hold it, to
 its operating level within about 2 ns. The tail current overshoots while vc
 falls and is within 1 % of its settled value 2 ns after release.
+
+## Opening the window at ss_cold
+
+The next stage looked for room in the array itself: a wider slicer window at
+ss_cold, then speed at ff_hot. The figures in this section are schematic
+array runs with 47.5 fF on every out in place of the 13 fF estimate (the
+extracted 54.5 fF plus 13 fF, less the 20 fF that the bundle's redraw is to
+remove), one bench and one corner a run with nominal devices (`signoff sim
+signoff/dapsel.toml BENCH --corner C --samples 0 --schematic`, and
+sweeps/crossings.toml for ff_hot_lowv and ff_cold_highv). Troughs are given
+twice, from the deck and from frame 0 of the same deck rerun with a 0.1 ns
+maximum step, because the deck's 1 ns step reads the trough at ss_cold about
+20 mV high (failure note on the two-spot trough and the step). The finer figure is
+the one that counts.
+
+### What binds each edge
+
+At ss_cold the window runs from V_L + 0.15 V = 0.583 V to the trough less
+0.1 V, 0.623 V, and the slicer's V_M of 0.678 V sits above both.
+
+The top edge is the losing bright row's trough. About 2.5 ns after release
+the two bright rows carry 112 uA each (their share of the 230 uA of tails)
+and each is held up by one load, the one that the other bright out gates,
+at V_SG = 0.96 V. Held symmetric, both rows would settle near 0.66 V, and
+the 3 mV split lifts the loser about 65 mV above that, to 0.723 V. The six
+dark outs fall only 40 mV below their preset level before the trough,
+because nothing but their 5 uA of trim pulls them down, so the other six
+loads of each bright row stay off.
+Every µA of tail adds four to the load that holds the trough, and the
+trim's mid-code 5 uA adds one (current read through 0 V sources in frame 0
+of the twospot deck, 0.05 ns step).
+
+The bottom edge is V_L = 0.433 V, the winner's out at 1.29 V inputs. The
+winner's out sits a few mV under vc, and vc is 1.29 V less the input
+device's V_GS at the losers' current of about 8/7 I_B. A longer or narrower
+input would raise V_GS and lower V_L, but vc is already 0.195 V at 1.0 V
+inputs, which leaves the tails about 0.18 V after the switch. The bottom edge
+does not bind, though: V_M is 0.095 V above it.
+
+The slack at the bottom cannot be used by the slicer. In a DC grid of
+inverters (pull-down nfet_01v8_lvt W = 0.42 to 1.5, L = 1.5 to 7, pull-up
+pfet_01v8 L = 0.15 to 0.2, and short regular-VT pull-downs), every sizing
+with no more than about 2 um2 of gate on out that lowers V_M at ss_cold
+lowers it 2.5 to 4.9 times as much at ff_hot, where the winner slews
+through V_M at 0.094 V/ns. Doubling the pull-down's width, for example,
+gains 31 mV at ss_cold but costs about 0.9 ns of slew and 12 fF of gate on
+out at ff_hot. Wide pull-downs of L = 5 to 7 with a 0.15 um pull-up do
+widen the spread (up to 0.53 V), but with 4 to 10 um2 of gate they add
+30 to 80 fF to out, at about 0.08 ns a fF.
+
+### The decision at ff_hot
+
+The decision at ff_hot falls into four parts, read from the decide deck's
+frame 0 (row 0 5 mV ahead at 1.0 V):
+
+| Part | From and to | As built | Chosen |
+|---|---|---|---|
+| Common fall | release to the winner at v* | 2.73 ns | 2.24 ns |
+| Split | winner at v* to 350 mV below the lowest loser | 10.36 ns | 9.87 ns |
+| Slew | to V_M = 1.12 V | 3.99 ns | 3.74 ns |
+| Slicer | to win at vdd/2 | 0.69 ns | 0.65 ns |
+| Total | | 17.78 ns (17.95 ns at 0.05 ns) | 16.49 ns (16.69 ns at 0.05 ns) |
+
+The first nanosecond of the common fall is lost on vc. With the tails off
+through preset, vc floats up to about vin - V_T (0.677 V at ff_hot), and at
+release the tails must pull it down to 0.28 V before the outs move. As it
+falls it drags every input gate 66 mV down through the input devices' C_gs
+against the 10 kOhm sources, and the gates take a few ns to recover. The
+keeper is five tail units on vc in bias_mirror that never switch (12.5 uA,
+0.023 mW at tt). They hold vc near its operating level through preset, and
+they add their current to the tails while deciding. The keeper moves the
+trough by +2 mV at ss_cold, -2 mV at tt and -6 mV at ff_hot (15 uA keeper,
+0.1 ns step), and leaves the hold loop as it was.
+
+The keeper's current also raises the input g_m at the trim point, and with
+15 uA the trim step fell from 0.85 to 0.70 mV at ss_cold and from 0.90 to
+0.80 mV at tt (trim bench, nominal devices), under the 0.75 mV floor. The
+trim unit is therefore 14 % larger: the DAC diode in bias_mirror has
+fourteen units in place of sixteen for the same 5 uA (0.36 uA a unit), which
+adds 0.7 uA of mid-code sink to every row. A sixth keeper unit would take
+the power over 0.34 mW with it, so the keeper has five.
+
+While preset is held, the keeper's current flows through the inputs and
+the preset devices, split by input level. With equal inputs each out sits
+34 mV below vdd at release at ss_cold (lead deck, 15 uA keeper), but in the
+two-spot frame the two bright outs sit 66 mV below, and a lone bright input
+would take the whole keeper current. Only the rows that are ahead start lower, which helps them, but the
+rows no longer start exactly level.
+
+### Candidates
+
+Decision at ff_hot from the decide deck (vcm 1.0 V), trough at ss_cold at
+the 0.1 ns step with the deck's figure in parentheses, against V_M = 0.678 V.
+Power at tt, where "about" marks a figure computed from the added current
+rather than run. "Not run" marks what a dropped candidate did not get.
+
+| Candidate | Decision, ff_hot | Trough, ss_cold | Margin | Power, tt | Verdict |
+|---|---|---|---|---|---|
+| As built | 17.78 ns | 0.723 V (0.745 V) | 0.045 V | 0.306 mW | baseline |
+| Tails 35 uA (14 units) | 16.12 ns | 0.696 V (0.712 V) | 0.018 V | about 0.340 mW | margin spent, 27 mV for 1.66 ns |
+| Tails 35 uA, loads W = 8.5 | 17.04 ns | 0.718 V | 0.040 V | not run | 22 mV of trough for 0.92 ns |
+| Fixed sink 5 uA a row, switched | 16.03 ns | 0.707 V (0.722 V) | 0.029 V | not run | kicks vbdac (failure note on the switched fixed sink) |
+| Fixed sink 5 uA a row, always on | 17.50 ns | 0.715 V | 0.037 V | about 0.378 mW | little speed, power |
+| Tails 25 uA, fixed sink 10 uA, switched | 15.89 ns | 0.711 V (0.735 V) | 0.033 V | not run | kicks vbdac |
+| Diode sink on out, W = 0.42, L = 12 | 19.99 ns | 0.725 V (0.731 V) | 0.047 V | not run | its conductance slows the split |
+| Keeper 5 uA | 17.13 ns | 0.726 V | 0.048 V | about 0.315 mW | |
+| Keeper 10 uA | 16.88 ns | not run | | about 0.324 mW | |
+| Keeper 15 uA | 16.52 ns | 0.724 V (0.753 V) | 0.046 V | 0.332 mW | trim step 0.70 mV at ss_cold |
+| Keeper 12.5 uA, 14-unit DAC diode (chosen) | 16.49 ns | 0.724 V (0.756 V) | 0.046 V | 0.338 mW | |
+| Keeper 20 uA | 16.29 ns | not run | | about 0.341 mW | over 0.34 mW |
+
+The keeper is the only lever found that buys time without trough: 0.65 ns
+for the first 5 uA (0.009 mW) and 1.49 ns for 20 uA, with less for each
+further µA as vc's preset level approaches its operating one. Tails buy 1.66 ns for 27 mV and
+0.034 mW; wider loads buy trough back at about 23 mV a ns. With the keeper,
+0.1 V of margin at ss_cold needs 54 mV more trough, about 2.3 ns of wider
+loads, and 16 ns then needs about 3 ns from current that the 0.34 mW budget
+does not hold. Neither the 16 ns target nor the trough margin is met, and
+both stay on the pending list with these attempts.
+
+### Where the chosen design stands
+
+Troughs and margins at the 0.1 ns step, deck figures in parentheses. The
+figures at tt, ff_hot and the crossings come from the 15 uA keeper with the
+16-unit diode, the last design run there, except where the chosen one is
+named.
+
+| Target | As built | Chosen | Status |
+|---|---|---|---|
+| Decision at ff_hot, 16 ns or less | 17.78 ns | 16.49 ns | missed |
+| Decision at ff, 85 C, 1.62 V | 16.86 ns | 15.68 ns | |
+| Trough margin at ss_cold, 0.1 V or more | 0.045 V (0.067 V) | 0.046 V (0.079 V), chosen | missed |
+| Trough margin at tt | 0.149 V (0.180 V) | 0.147 V (0.156 V) | met |
+| Trough margin at ff_hot | 0.232 V (0.241 V) | 0.226 V (0.233 V) | met |
+| Trough margin at ff, 85 C, 1.62 V | 0.119 V (0.126 V) | 0.113 V (0.122 V) | met |
+| V_M inside V_L + 0.15 V to trough - 0.1 V, ss_cold | 0.583 to 0.623 V, V_M 0.678 V | 0.579 to 0.624 V, V_M 0.678 V | missed |
+| The same at ff, 85 C, 1.62 V | 0.664 to 0.895 V, V_M 0.876 V | 0.665 to 0.889 V, V_M 0.876 V | met |
+| Hold loop at ff_hot and at ff, -40 C, 1.98 V, 1 ns or more | 1.71 ns, 1.56 ns | 1.72 ns (chosen), 1.57 ns | met |
+| Power at tt, 0.34 mW or less | 0.306 mW | 0.338 mW, chosen | met |
+| Trim step, nominal, tt, ss_cold and ff, 85 C, 1.62 V | 0.90, 0.85 mV, not run | 0.95, 0.85, 0.90 mV, chosen | met |
+| Winner's slicer current at ff_hot, input at V_L (0.51 V) | 0.23 uA | 0.23 uA | met |
+
+The trim bench reads the step to 0.05 mV, so each step figure is good to
+about that. The steps on mismatch samples and the offset sigma over step
+were not run for the chosen design. The window edges use V_L from the
+lead deck at 1.29 V inputs and V_M from a DC sweep of the slicer cell.
 
 ## Two spots after trim
 

@@ -191,8 +191,8 @@ eats the detectability margin. The row is one trim run, so the fault aimed
 at it reruns about 4 CPU minutes.
 
 The fault (tests/faults/dac_diode_half.patch) draws the DAC diode in the
-bias mirror with eight units instead of sixteen. The same 5 uA then sets
-twice the unit current. With nominal devices at tt, lsb_mv was 1.000 mV on
+bias mirror with half its units (eight of sixteen when these figures were
+taken, seven of fourteen now). The same 5 uA then sets twice the unit current. With nominal devices at tt, lsb_mv was 1.000 mV on
 the design (`signoff sim signoff/dapsel.toml trim --corner tt --samples 0
 --out build/signoff/model-nominal`) and 1.900 mV with the patch applied to a
 copy (the same command in that copy, after `make sch`). With nominal devices
