@@ -308,8 +308,8 @@ named.
 
 | Target | As built | Chosen | Status |
 |---|---|---|---|
-| Decision at ff_hot, 16 ns or less | 17.78 ns | 16.49 ns | missed |
-| Decision at ff, 85 C, 1.62 V | 16.86 ns | 15.68 ns | |
+| Decision at ff_hot, 16 ns or less | 17.78 ns (17.95 ns at 0.05 ns) | 16.49 ns (16.69 ns at 0.05 ns), chosen | missed |
+| Decision at ff, 85 C, 1.62 V, 16 ns or less | 16.86 ns | 15.68 ns | met |
 | Trough margin at ss_cold, 0.1 V or more | 0.045 V (0.067 V) | 0.046 V (0.079 V), chosen | missed |
 | Trough margin at tt | 0.149 V (0.180 V) | 0.147 V (0.156 V) | met |
 | Trough margin at ff_hot | 0.232 V (0.241 V) | 0.226 V (0.233 V) | met |
