@@ -317,14 +317,15 @@ From doc/records/calibrations.txt (the model), whose header says:
 
 ## Layout
 
-wta_array is drawn by a Magic Tcl script as ten slices at an 18.6 um pitch,
-the eight rows with a dummy slice at each end, and measures 190.6 x 48.5 um.
-The out tracks run on metal 3 between grounded shields, and every out net
-crosses the same shields and tracks, so the rows see equal capacitance. In
-the .ci/run of commit eaa5ae9, `signoff run signoff/wta_array.toml` ended
-SIGNOFF PASS with no DRC error (the KLayout deck and Magic's full rules) and
-an LVS match of 176 devices. The other blocks are not drawn yet. The layout notes (wta_array
-layout) give the slice, the tracks and the ports.
+wta_array is drawn by a Magic Tcl script as ten slices at a 13.55 um pitch,
+the eight rows with a dummy slice at each end, and measures 140.1 x 40.4 um.
+The out tracks run on metal 1 between grounded shields, and every out net
+crosses the same shields and tracks, so the rows see equal capacitance
+(40.12 to 40.25 fF extracted). `signoff run signoff/wta_array.toml` at
+commit b81c613 ended SIGNOFF PASS with no DRC error (the KLayout deck and
+Magic's full rules) and an LVS match of 176 devices. The other blocks are
+not drawn yet. The layout notes (wta_array layout) give the slice, the
+tracks and the ports.
 
 ![wta_array as drawn](wta_array.png)
 

@@ -42,7 +42,7 @@ corner a run, extracted array at commit cc8bdbd).
 | Input switches, LVT | W = 8 each half | 1.84 kOhm worst (ss, -40 C, 1.62 V, 1.0 V input), against a 2 kOhm budget |
 
 wta_array is drawn (see the layout notes), and every bench simulates its
-extraction, which puts about 59 fF of wiring and shields on every out. The
+extraction, which puts about 40 fF of wiring and shields on every out. The
 rest of dapsel_core keeps estimated wiring as plain capacitance (13 fF on
 every out, 40 fF on vbdac, 30 fF on cal and vcal, see Estimated wiring). The schematic of wta_array carries no wiring
 estimate, because the extraction replaces it and LVS compares against it.
