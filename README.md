@@ -19,73 +19,63 @@ sequencer at start-up, takes out the rows' offsets.
 
 ## Results
 
-The figures below come from `signoff run signoff/dapsel.toml` and `signoff run
-signoff/wta_array.toml` inside `.ci/run` on a clean clone of commit eaa5ae9,
-with an empty HOME. wta_array is drawn (layout/wta_array.tcl, doc/layout.md),
-and every bench simulates its extraction (capacitance only). The other four
-blocks (bias_mirror, trim_dac, cal_switch, slicer) stay schematic with
-estimated wiring, including 13 fF on every out, which is why signoff labels
-every row "on the schematic". The last column says what each figure comes
-from: the extracted array, the real-number model against it, the sequencer's
-RTL in Icarus, or the gate netlist of the OpenROAD flow. Every row of the
+The figures below come from `signoff run signoff/dapsel.toml` at commit
+4dba224 and `signoff run signoff/wta_array.toml` at commit b81c613, whose
+array is the same. wta_array is drawn (layout/wta_array.tcl, doc/layout.md), and every
+bench simulates its extraction (capacitance only). The other four blocks
+(bias_mirror, trim_dac, cal_switch, slicer) stay schematic with estimated
+wiring, including 13 fF on every out, which is why signoff labels every row
+"on the schematic". The last column says what each figure comes from: the
+extracted array, the real-number model against it, the sequencer's RTL in
+Icarus, or the gate netlist of the OpenROAD flow. Every row of the
 specification is measured; what is open stands on signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Range | Status | Netlist |
 |---|---|---|---|---|---|---|---|
-| Staircase of 10 mV from vlow, share of correct frames (typical) | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
-| The same at every corner | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
-| One input 1 mV ahead, share of correct frames | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
-| One input 1 mV ahead, decision time | at most 100 | 37.14 | ns | ff_hot vcm=1.0 | 15.17 to 37.14 | met | extracted array |
-| Calibration rounds, sequencer in the loop | at most 64 | 45 | | ff_hot sample 4 | 22 to 45 | met | extracted array |
-| Lowest code left | at least 1 | 5 | | ff_hot sample 2 | 5 to 11 | met | extracted array |
-| Highest code left | at most 30 | 15 | | tt sample 1 | 15 to 15 | met | extracted array |
-| Detectability after trim (least winning lead plus 3 sigma of the .noise estimate) | at most 3 | 2.004 | mV | ff_hot sample 4 | 1.224 to 2.004 | met | extracted array |
-| Detectability, stretch | at most 1.5 | 2.004 | mV | ff_hot sample 4 | 1.224 to 2.004 | missed (stretch) | extracted array |
-| Model detectability against the transistors | at most 1 | 0.475 | mV | ss_cold sample 2 | 0.012 to 0.475 | met | model against the extracted array |
-| Decision time, 5 mV lead | at most 20 | 19.80 | ns | ff_hot vcm=1.0 | 10.04 to 19.80 | met | extracted array |
-| Decision time, stretch | at most 10 | 19.80 | ns | ff_hot vcm=1.0 | 10.04 to 19.80 | missed (stretch) | extracted array |
-| Power with the reference current, 1 MHz | at most 0.4 | 0.308 | mW | tt | | met | extracted array |
-| Sequencer bench, failed checks | at most 0 | 0 | | no corner | | met | RTL and model, Icarus |
-| Reset test, unknown outputs | at most 0 | 0 | | no corner | | met | RTL, Icarus |
-| Flow violations | at most 0 | 0 | | slow and fast | | met | gate netlist, OpenROAD flow |
-| Flow setup slack | at least 0 | 97.32 | ns | slow | | met | gate netlist, OpenROAD flow |
-| Flow hold slack | at least 0 | 0.15 | ns | fast | | met | gate netlist, OpenROAD flow |
-| Two-spot, nominal devices (project row) | at least 1 | 1 | | tt | 1 to 1 | met | extracted array |
-| Two-spot trough above V_M, nominal devices (project row) | at least 0.1 | 0.068 | V | ss_cold | 0.068 to 0.250 | missed, listed | extracted array |
-| Two-spot, untrimmed mismatch (project row) | at least 1 | 0.889 | | tt sample 1 | 0.889 to 1 | missed, listed | extracted array |
-| Two-spot after trim (project row) | at least 1 | 0.786 | | tt sample 4 | 0.786 to 1 | out of reach, listed | extracted array |
-| Two-spot split after trim, least split that the brighter needs (project row) | at most 3 | 5.45 | mV | tt sample 4 | 1.45 to 5.45 | out of reach, listed | extracted array |
-| Trim step, nominal devices (project row) | 0.75 to 1.3 | 0.9 | mV | tt | | met | extracted array |
-| wta_array: spread of the eight rows' least winning leads, nominal devices | at most 0.5 | 0.15 | mV | ss_cold | 0 to 0.15 | met | extracted array |
-| wta_array: spread of the extracted out[7:0] capacitance (goal) | at most 0.5 | 0.171 | fF | | | met | extracted array |
+| Staircase of 10 mV, share of correct frames (typical) | at least 1 | 1 |  | tt vlow=1.0 | 1 to 1 | met | extracted array |
+| Staircase of 10 mV, share of correct frames | at least 1 | 1 |  | tt vlow=1.0 | 1 to 1 | met | extracted array |
+| One input 1 mV ahead, share of correct frames | at least 1 | 1 |  | tt vcm=1.0 | 1 to 1 | met | extracted array |
+| One input 1 mV ahead, decision time | at most 100 | 32.51 | ns | ff_hot vcm=1.0 | 12.76 to 32.51 | met | extracted array |
+| Calibration rounds, sequencer in the loop | at most 64 | 37 |  | ff_hot sample 2 | 14 to 37 | met | extracted array |
+| Lowest code left | at least 1 | 8 |  | ss_cold sample 5 | 8 to 13 | met | extracted array |
+| Highest code left | at most 30 | 15 |  | tt sample 1 | 15 to 15 | met | extracted array |
+| Detectability after trim | at most 3 | 2.156 | mV | ss_cold sample 1 | 1.379 to 2.156 | met | extracted array |
+| Detectability after trim, stretch | at most 1.5 | 2.156 | mV | ss_cold sample 1 | 1.379 to 2.156 | missed (stretch) | extracted array |
+| Model detectability against the transistors | at most 1 | 0.825 | mV | ss_cold sample 1 | 0 to 0.825 | met | model against the extracted array |
+| Decision time, 5 mV lead | at most 20 | 17.32 | ns | ff_hot vcm=1.0 | 8.536 to 17.32 | met | extracted array |
+| Decision time, 5 mV lead, stretch | at most 10 | 17.32 | ns | ff_hot vcm=1.0 | 8.536 to 17.32 | missed (stretch) | extracted array |
+| Power with the reference current, 1 MHz | at most 0.4 | 0.3392 | mW | tt |  | met | extracted array |
+| Sequencer bench, failed checks | at most 0 | 0 |  | no corner |  | met | RTL and model, Icarus |
+| Reset test, unknown outputs | at most 0 | 0 |  | no corner |  | met | RTL, Icarus |
+| Flow violations | at most 0 | 0 |  | slow and fast |  | met | gate netlist, OpenROAD flow |
+| Flow setup slack | at least 0 | 97.32 | ns | slow |  | met | gate netlist, OpenROAD flow |
+| Flow hold slack | at least 0 | 0.15 | ns | fast |  | met | gate netlist, OpenROAD flow |
+| Two-spot, nominal devices (project row) | at least 1 | 1 |  | tt vdd=1.62 | 1 to 1 | met | extracted array |
+| Two-spot trough above V_M, nominal devices, 1.62 to 1.98 V (project row) | at least 0.1 | 0.05616 | V | ss_cold vdd=1.62 | 0.05616 to 0.2324 | missed, listed | extracted array |
+| Slicer threshold inside the window, nominal devices (project row) | at least 0 | 0.1012 | V | ss_cold vcm=1.29 | 0.1012 to 0.5105 | met | extracted array |
+| Two-spot, untrimmed mismatch (project row) | at least 1 | 0.7778 |  | tt sample 2 | 0.7778 to 1 | missed, listed | extracted array |
+| Two-spot after trim (project row) | at least 1 | 0.929 |  | tt sample 5 | 0.929 to 1 | out of reach, listed | extracted array |
+| Two-spot split after trim, least split that the brighter needs (project row) | at most 3 | 4.6 | mV | ff_hot sample 5 | 1.675 to 4.6 | out of reach, listed | extracted array |
+| Trim step, nominal devices (project row) | 0.75 to 1.3 | 0.95 | mV | tt |  | met | extracted array |
+| wta_array: spread of the eight rows' least winning leads, nominal devices | at most 0.5 | 0.1 | mV | ss_cold | 0 to 0.1 | met | extracted array |
+| wta_array: spread of the extracted out[7:0] capacitance (goal) | at most 0.5 | 0.126 | fF | | | met | extracted array |
 | wta_array: spread of the extracted g[7:0] capacitance (goal) | at most 0.5 | 0.001 | fF | | | met | extracted array |
-
-The two-spot split row was added after that run. Its figure comes from
-`signoff run signoff/dapsel.toml` at commit ae2d130, whose other dapsel rows
-gave the same figures as the table (the trim bench also prints the split at
-ss_cold, 1.73 to 5.05 mV, and ff_hot, 2.30 to 6.50 mV; the datasheet's trim
-summary). In that run both two-spot rows after trim were judged at tt
-alone; they are now judged at all three corners that the trim bench runs,
-where the same run gives 0.786 (tt and ff_hot, sample 4) and 6.50 mV
-(ff_hot sample 4) as their worst figures.
 
 signoff/dapsel.toml ends SIGNOFF OPEN: two_spot_margin, two_spot_mismatch,
 two_spot_trimmed and two_spot_split stand on signoff/pending, the last two
 recorded as out of reach by the records of three attempts at their causes
 (failure note, Two-spot frames after trim), and all three planted faults are caught
-(dac3_on_out4 by staircase_tt, dac_diode_half by trim_step_nominal at 1.9 mV,
-code_wraps_at_zero by the sequencer bench with 50 failed checks). The whole
-.ci/run took 29 min 18 s of wall time and 166 min of CPU time on 8 cores.
+(dac3_on_out4 by staircase_tt, dac_diode_half by trim_step_nominal at 1.95 mV,
+code_wraps_at_zero by the sequencer bench with 50 failed checks).
 
 signoff/wta_array.toml ends SIGNOFF PASS: zero DRC errors (KLayout deck and
 Magic's full rules), LVS match (176 devices, 21 ports), and both planted
 faults caught by LVS. The trim bench prints every row's offset before trim
 (offset_rowN_mv), its least winning lead after trim at 1.0 V and 1.29 V
 (lead_1v00_rowN_mv, lead_1v29_rowN_mv) and the start check
-(start_lead_error_mv). `make crossings` at commit cc8bdbd ran every bench at
-the corner crossings the specification's ranges allow, and every
-specification row held there (doc/records/crossings.txt). The design notes
-(Room to decide) give the margins against the 20 % targets.
+(start_lead_error_mv). `make crossings` at commit 4dba224 ran every bench at
+the corner crossings the specification's ranges allow (doc/records/crossings.txt).
+The design notes (Decision room) give the margins against the 20 % targets.
 
 ## Use
 

@@ -115,34 +115,35 @@ flow's slacks are the worst over its slow and fast libraries. Every row of
 the specification was measured in this run.
 
 <!-- BEGIN generated results: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Worst value at each corner from signoff run signoff/dapsel.toml at commit ae2d130 (verdict SIGNOFF OPEN).
+Worst value at each corner from signoff run signoff/dapsel.toml at commit 4dba224 (verdict SIGNOFF OPEN).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|---|
 | Staircase of 10 mV, share of correct frames (typical) | at least 1 |  | 1 |  |  | met | extracted array |
 | Staircase of 10 mV, share of correct frames | at least 1 |  | 1 | 1 | 1 | met | extracted array |
 | One input 1 mV ahead, share of correct frames | at least 1 |  | 1 | 1 | 1 | met | extracted array |
-| One input 1 mV ahead, decision time | at most 100 | ns | 21.38 | 16.12 | 37.14 | met | extracted array |
-| Calibration rounds, sequencer in the loop | at most 64 |  | 38 | 39 | 45 | met | extracted array |
-| Lowest code left | at least 1 |  | 6 | 6 | 5 | met | extracted array |
+| One input 1 mV ahead, decision time | at most 100 | ns | 18.31 | 13.48 | 32.51 | met | extracted array |
+| Calibration rounds, sequencer in the loop | at most 64 |  | 33 | 30 | 37 | met | extracted array |
+| Lowest code left | at least 1 |  | 9 | 8 | 8 | met | extracted array |
 | Highest code left | at most 30 |  | 15 | 15 | 15 | met | extracted array |
-| Detectability after trim | at most 3 | mV | 1.894 | 1.905 | 2.004 | met | extracted array |
-| Detectability after trim, stretch | at most 1.5 | mV | 1.894 | 1.905 | 2.004 | missed (stretch) | extracted array |
-| Model detectability against the transistors | at most 1 | mV | 0.425 | 0.475 | 0.3 | met | model against the extracted array |
-| Decision time, 5 mV lead | at most 20 | ns | 13.24 | 10.58 | 19.8 | met | extracted array |
-| Decision time, 5 mV lead, stretch | at most 10 | ns | 13.24 | 10.58 | 19.8 | missed (stretch) | extracted array |
-| Power with the reference current, 1 MHz | at most 0.4 | mW | 0.3079 |  |  | met | extracted array |
+| Detectability after trim | at most 3 | mV | 1.85 | 2.156 | 1.981 | met | extracted array |
+| Detectability after trim, stretch | at most 1.5 | mV | 1.85 | 2.156 | 1.981 | missed (stretch) | extracted array |
+| Model detectability against the transistors | at most 1 | mV | 0.45 | 0.825 | 0.325 | met | model against the extracted array |
+| Decision time, 5 mV lead | at most 20 | ns | 11.54 | 9.077 | 17.32 | met | extracted array |
+| Decision time, 5 mV lead, stretch | at most 10 | ns | 11.54 | 9.077 | 17.32 | missed (stretch) | extracted array |
+| Power with the reference current, 1 MHz | at most 0.4 | mW | 0.3392 |  |  | met | extracted array |
 | Sequencer bench, failed checks | at most 0 |  | 0 |  |  | met | RTL and model, Icarus |
 | Reset test, unknown outputs | at most 0 |  | 0 |  |  | met | RTL, Icarus |
 | Flow violations | at most 0 |  | 0 |  |  | met | gate netlist, OpenROAD flow (slow and fast) |
 | Flow setup slack | at least 0 | ns | 97.32 |  |  | met | gate netlist, OpenROAD flow (slow and fast) |
 | Flow hold slack | at least 0 | ns | 0.15 |  |  | met | gate netlist, OpenROAD flow (slow and fast) |
 | Two-spot, nominal devices | at least 1 |  | 1 | 1 | 1 | met | extracted array |
-| Two-spot trough above V_M, nominal devices | at least 0.1 | V | 0.1631 | 0.06795 | 0.2503 | missed, pending | extracted array |
-| Two-spot, untrimmed mismatch | at least 1 |  | 0.8889 |  |  | missed, pending | extracted array |
-| Two-spot after trim | at least 1 |  | 0.786 |  |  | missed, pending | extracted array |
-| Two-spot split after trim, least split that the brighter needs | at most 3 | mV | 5.45 |  |  | missed, pending | extracted array |
-| Trim step, nominal devices | at least 0.75, at most 1.3 | mV | 0.9 |  |  | met | extracted array |
+| Two-spot trough above V_M, nominal devices, 1.62 to 1.98 V | at least 0.1 | V | 0.09187 | 0.05616 | 0.1174 | missed, pending | extracted array |
+| Slicer threshold inside the window, nominal devices | at least 0 | V | 0.2843 | 0.1012 | 0.4676 | met | extracted array |
+| Two-spot, untrimmed mismatch | at least 1 |  | 0.7778 |  |  | missed, pending | extracted array |
+| Two-spot after trim | at least 1 |  | 0.929 | 1 | 0.929 | missed, pending | extracted array |
+| Two-spot split after trim, least split that the brighter needs | at most 3 | mV | 3.6 | 3 | 4.6 | missed, pending | extracted array |
+| Trim step, nominal devices | at least 0.75, at most 1.3 | mV | 0.95 |  |  | met | extracted array |
 <!-- END generated results -->
 
 The detectability is the largest least winning lead after trim, over all
@@ -174,69 +175,69 @@ and 1.29 V, in mV.
 <!-- BEGIN generated offsets: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
 Before trim each figure is a least winning lead over seven equal inputs, so it is biased positive by the largest offset of the seven other rows. For normal offsets that bias is about 1.35 sigma on average, the mean of the largest of seven draws.
 
-**tt** (extracted array, signoff run signoff/dapsel.toml at commit ae2d130)
+**tt** (extracted array, signoff run signoff/dapsel.toml at commit 4dba224)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
-| 0 | 4.25 / 0.95 / 1.10 | 2.10 / 1.35 / 1.25 | 4.05 / 0.57 / 0.78 | 1.05 / 0.23 / 0.12 | 1.35 / 0.50 / 0.60 |
-| 1 | 3.15 / -0.20 / 0.00 | 2.80 / 0.05 / 0.05 | 1.45 / -0.57 / -0.53 | 3.20 / -0.07 / 0.17 | 1.10 / 0.25 / 0.35 |
-| 2 | 1.90 / 0.62 / 0.53 | 4.85 / 0.30 / 0.40 | 3.05 / 0.80 / 0.80 | 4.20 / 0.53 / 0.62 | 1.35 / 0.23 / 0.28 |
-| 3 | 3.65 / 0.47 / 0.53 | 2.35 / 0.00 / 0.00 | 0.95 / 0.93 / 0.82 | 0.75 / 0.93 / 1.02 | 3.45 / 0.15 / 0.35 |
-| 4 | 5.60 / 0.65 / 0.90 | 2.05 / 0.28 / 0.17 | 1.40 / 0.74 / 0.69 | 6.20 / 0.97 / 1.32 | 3.70 / 0.24 / 0.44 |
-| 5 | -1.20 / 0.28 / 0.07 | -0.40 / 1.07 / 0.82 | 2.80 / 0.94 / 0.89 | 2.45 / 0.57 / 0.42 | 1.70 / 0.74 / 0.84 |
-| 6 | 1.80 / 0.35 / 0.15 | 0.90 / 0.74 / 0.59 | -1.10 / 1.47 / 1.27 | 2.55 / 0.30 / 0.40 | 1.80 / 0.74 / 0.69 |
-| 7 | 1.20 / 0.53 / 0.42 | 0.50 / 0.55 / 0.35 | 5.15 / 0.90 / 1.05 | -0.70 / 0.17 / -0.07 | -1.20 / -0.20 / -0.25 |
+| 0 | -0.25 / 0.42 / 0.03 | 4.20 / 0.85 / 1.00 | 5.00 / 0.85 / 0.90 | 3.25 / 0.65 / 0.75 | 3.30 / -0.15 / -0.10 |
+| 1 | 4.45 / -0.17 / 0.03 | -0.10 / 0.65 / 0.40 | 4.85 / 1.05 / 1.05 | 1.95 / 0.85 / 0.80 | -0.85 / 0.70 / 0.30 |
+| 2 | 0.25 / 0.42 / 0.12 | 1.90 / 0.45 / 0.35 | 4.80 / 0.50 / 0.40 | 6.80 / 0.95 / 1.25 | 3.00 / 0.12 / 0.12 |
+| 3 | 2.95 / 1.07 / 0.82 | 4.80 / 0.95 / 1.15 | -3.20 / 0.90 / 0.40 | 2.80 / 0.90 / 0.95 | 1.25 / 1.07 / 0.82 |
+| 4 | 5.80 / 0.82 / 1.12 | 0.75 / 0.70 / 0.55 | 4.45 / -0.38 / -0.17 | 3.40 / 0.03 / 0.28 | 4.80 / 0.61 / 0.71 |
+| 5 | 4.65 / 0.57 / 0.78 | 2.15 / -0.40 / -0.25 | 3.25 / 0.90 / 0.75 | 3.55 / 0.30 / 0.45 | 1.75 / 0.46 / 0.31 |
+| 6 | 1.95 / 0.80 / 0.75 | 0.20 / 0.57 / 0.42 | 4.35 / 0.53 / 0.53 | -1.55 / 0.05 / -0.25 | 3.85 / 0.99 / 0.89 |
+| 7 | 4.80 / 1.07 / 1.07 | 4.70 / 1.20 / 1.40 | 3.20 / 0.55 / 0.45 | 1.75 / 1.05 / 1.10 | 1.00 / 0.61 / 0.36 |
 
-**ss_cold** (extracted array, signoff run signoff/dapsel.toml at commit ae2d130)
-
-| Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
-|---|---|---|---|---|---|
-| 0 | 3.80 / 1.27 / 1.52 | 1.80 / -0.17 / 0.07 | 3.15 / 0.28 / 0.72 | 1.05 / 0.60 / 0.70 | 1.20 / 0.55 / 0.20 |
-| 1 | 2.60 / 0.93 / 0.68 | 2.30 / 0.53 / 0.82 | 0.90 / -0.33 / -0.38 | 2.70 / 0.40 / 0.55 | 0.95 / 0.30 / 0.30 |
-| 2 | 1.65 / -0.20 / -0.15 | 4.25 / 0.23 / 0.53 | 1.85 / 0.38 / 0.53 | 3.30 / -0.05 / 0.15 | 1.15 / 0.47 / 0.28 |
-| 3 | 3.35 / 0.57 / 0.68 | 2.05 / 0.23 / 0.42 | 0.05 / 0.47 / 0.53 | 0.50 / 1.20 / 0.90 | 2.65 / -0.07 / 0.07 |
-| 4 | 4.55 / 0.85 / 1.10 | 2.00 / 0.33 / 0.47 | 0.95 / 0.68 / 0.72 | 4.95 / 0.90 / 1.15 | 2.85 / 0.49 / 0.69 |
-| 5 | -0.90 / 1.45 / 1.15 | -0.25 / 1.32 / 0.88 | 2.15 / 0.88 / 1.02 | 1.90 / 0.20 / -0.35 | 1.70 / 0.28 / -0.07 |
-| 6 | 1.70 / 0.29 / 0.24 | 0.50 / 0.62 / 0.47 | -0.05 / 0.68 / 0.72 | 1.75 / 1.35 / 1.05 | 1.55 / 0.34 / 0.14 |
-| 7 | 0.90 / 0.45 / 0.40 | 0.40 / 0.33 / -0.07 | 3.80 / 0.72 / 0.93 | -0.50 / 1.20 / 0.80 | -1.00 / 0.84 / 0.44 |
-
-**ff_hot** (extracted array, signoff run signoff/dapsel.toml at commit ae2d130)
+**ss_cold** (extracted array, signoff run signoff/dapsel.toml at commit 4dba224)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
-| 0 | 4.50 / 1.15 / 1.25 | 2.35 / 0.62 / 0.57 | 5.00 / 0.70 / 0.80 | 1.05 / 0.65 / 0.65 | 1.40 / 0.30 / 0.25 |
-| 1 | 3.35 / -0.25 / -0.20 | 3.05 / 0.93 / 0.93 | 2.25 / -0.10 / -0.20 | 3.75 / 0.60 / 0.75 | 1.30 / 0.50 / 0.45 |
-| 2 | 2.05 / 0.45 / 0.35 | 5.25 / 0.53 / 0.68 | 4.20 / 0.10 / 0.15 | 4.90 / 0.03 / 0.12 | 1.50 / 0.50 / 0.45 |
-| 3 | 3.70 / 0.35 / 0.35 | 2.65 / 0.07 / 0.12 | 1.75 / 0.90 / 0.80 | 0.80 / 1.00 / 1.00 | 4.00 / 0.90 / 0.95 |
-| 4 | 6.30 / 1.00 / 1.15 | 2.00 / -0.07 / -0.07 | 1.90 / 0.40 / 0.45 | 7.30 / 0.88 / 1.12 | 4.35 / 0.55 / 0.60 |
-| 5 | -1.30 / 0.80 / 0.60 | -0.55 / 0.47 / 0.33 | 3.45 / 0.85 / 0.90 | 2.90 / 1.55 / 1.30 | 1.55 / -0.20 / -0.20 |
-| 6 | 1.80 / 1.12 / 1.02 | 1.25 / 0.40 / 0.30 | -1.85 / 0.50 / 0.45 | 3.25 / 0.06 / 0.01 | 1.95 / 0.30 / 0.30 |
-| 7 | 1.30 / 0.35 / 0.25 | 0.65 / 0.47 / 0.38 | 6.40 / 0.65 / 0.75 | -0.75 / 0.05 / 0.00 | -1.35 / 0.55 / 0.40 |
+| 0 | 0.25 / 0.28 / -0.03 | 3.95 / 0.05 / 0.35 | 3.75 / 0.78 / 1.02 | 2.65 / 0.28 / 0.42 | 2.55 / 0.23 / 0.28 |
+| 1 | 3.30 / 0.57 / 0.47 | -1.00 / 0.50 / 0.35 | 3.75 / 1.07 / 1.23 | 1.45 / 0.78 / 0.72 | -0.50 / 0.72 / 0.57 |
+| 2 | -0.20 / 0.72 / 0.62 | 2.30 / 0.23 / 0.33 | 3.80 / 0.53 / 0.72 | 5.00 / 0.78 / 1.12 | 2.40 / 0.12 / 0.17 |
+| 3 | 2.45 / 0.47 / 0.57 | 3.50 / 0.78 / 1.02 | -2.70 / -0.42 / -0.57 | 2.00 / 0.53 / 0.57 | 0.85 / -0.07 / -0.12 |
+| 4 | 4.10 / 0.97 / 1.07 | 1.90 / 0.76 / 0.66 | 3.45 / 0.25 / 0.35 | 2.65 / -0.10 / 0.15 | 3.95 / 0.78 / 0.97 |
+| 5 | 3.75 / -0.12 / 0.23 | 1.80 / 0.35 / 0.35 | 2.60 / 0.33 / 0.47 | 2.45 / 0.97 / 1.02 | 1.20 / 0.57 / 0.57 |
+| 6 | 1.15 / 0.23 / 0.07 | 1.50 / -0.03 / -0.33 | 3.30 / 0.68 / 0.78 | -1.25 / 0.20 / -0.10 | 3.45 / 0.15 / 0.35 |
+| 7 | 3.60 / 1.52 / 1.68 | 4.55 / 0.95 / 1.20 | 2.50 / 0.78 / 0.88 | 1.40 / 0.78 / 0.88 | 0.60 / 0.47 / 0.42 |
+
+**ff_hot** (extracted array, signoff run signoff/dapsel.toml at commit 4dba224)
+
+| Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|
+| 0 | -0.75 / 1.27 / 1.23 | 4.80 / 0.55 / 0.75 | 6.25 / 0.88 / 0.93 | 4.00 / 0.33 / 0.33 | 3.95 / 0.25 / 0.25 |
+| 1 | 5.65 / 0.88 / 0.93 | 0.80 / 0.05 / 0.00 | 6.05 / 0.93 / 0.97 | 2.40 / 0.57 / 0.53 | -1.10 / 1.10 / 0.65 |
+| 2 | 0.70 / 0.62 / 0.53 | 2.50 / -0.05 / 0.05 | 5.70 / -0.45 / -0.40 | 8.55 / 0.95 / 1.15 | 3.55 / -0.17 / -0.03 |
+| 3 | 3.50 / 1.27 / 1.23 | 6.00 / 0.80 / 0.95 | -3.75 / 0.72 / 0.47 | 3.65 / -0.23 / -0.28 | 1.50 / 0.80 / 0.65 |
+| 4 | 7.60 / 1.12 / 1.27 | 0.85 / 1.00 / 1.00 | 5.50 / 0.90 / 0.90 | 4.15 / 0.30 / 0.35 | 5.60 / 0.72 / 0.78 |
+| 5 | 5.45 / 1.38 / 1.48 | 2.80 / 0.25 / 0.25 | 3.85 / 0.78 / 0.62 | 4.60 / 0.68 / 0.72 | 2.20 / 0.33 / 0.33 |
+| 6 | 2.70 / -0.60 / -0.45 | -0.90 / 0.85 / 0.75 | 5.45 / 0.42 / 0.47 | -1.80 / 0.90 / 0.75 | 4.25 / 0.88 / 0.88 |
+| 7 | 6.05 / 0.82 / 0.97 | 5.20 / 0.80 / 1.00 | 3.75 / 0.82 / 0.78 | 2.00 / 0.68 / 0.57 | 1.30 / 0.23 / 0.07 |
 <!-- END generated offsets -->
 
 The trim bench also gives the figures that set calibration. Their meaning is
 given in the trim bench notes (Trim bench, Figures).
 
 <!-- BEGIN generated trim: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Range over the samples of every corner, trim bench of signoff run signoff/dapsel.toml at commit ae2d130 (extracted array).
+Range over the samples of every corner, trim bench of signoff run signoff/dapsel.toml at commit 4dba224 (extracted array).
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Untrimmed offset sigma | mV | 1.515 to 2.154 | 1.186 to 1.749 | 1.734 to 2.546 |
-| Largest untrimmed offset | mV | 3.7 to 6.2 | 2.85 to 4.95 | 4.35 to 7.3 |
-| Trim step, input-referred | mV | 1 to 1.3 | 0.85 to 1.25 | 0.95 to 1.2 |
-| Regeneration time constant | ns | 2.59 to 3.464 | 1.823 to 2.651 | 4.345 to 5.804 |
-| Common fall, release to trough | ns | 4.089 to 4.7 | 4.546 to 5.294 | 3.762 to 4.171 |
-| Rounds of the search |  | 24 to 35 | 19 to 34 | 26 to 41 |
-| Lowest code left |  | 8 to 12 | 9 to 12 | 7 to 11 |
+| Untrimmed offset sigma | mV | 1.819 to 2.731 | 1.524 to 2.184 | 2.11 to 3.307 |
+| Largest untrimmed offset | mV | 4.8 to 6.8 | 3.8 to 5 | 5.6 to 8.55 |
+| Trim step, input-referred | mV | 1 to 1.3 | 0.9 to 1.15 | 1 to 1.25 |
+| Regeneration time constant | ns | 1.923 to 3.261 | 1.322 to 2.336 | 3.387 to 5.499 |
+| Common fall, release to trough | ns | 3.24 to 3.656 | 3.634 to 4.079 | 3.106 to 3.423 |
+| Rounds of the search |  | 20 to 38 | 17 to 32 | 23 to 45 |
+| Lowest code left |  | 9 to 11 | 10 to 12 | 7 to 10 |
 | Highest code left |  | 15 | 15 | 15 |
-| Largest lead after trim, 1.0 V | mV | 0.744 to 1.469 | 0.837 to 1.45 | 0.9 to 1.55 |
-| Largest lead after trim, 1.29 V | mV | 0.838 to 1.325 | 0.688 to 1.525 | 0.9 to 1.3 |
-| Two-spot split after trim, neighbouring pair near 1.3 V | mV | 1.45 to 5.45 | 1.725 to 5.05 | 2.3 to 6.5 |
-| Block noise, input-referred (estimate) | uV | 140.8 to 158 | 123.6 to 139.1 | 134.8 to 151.2 |
-| Noise with the 10 kOhm sources (estimate) | uV | 189.6 to 212.1 | 170.6 to 191.5 | 179.5 to 201.8 |
-| Noise bandwidth | MHz | 48.5 to 60.3 | 53.7 to 67.3 | 35.5 to 45.2 |
-| Detectability | mV | 1.276 to 1.894 | 1.224 to 1.905 | 1.321 to 2.004 |
+| Largest lead after trim, 1.0 V | mV | 1.05 to 1.2 | 0.775 to 1.525 | 0.925 to 1.375 |
+| Largest lead after trim, 1.29 V | mV | 0.888 to 1.4 | 0.975 to 1.675 | 0.875 to 1.475 |
+| Two-spot split after trim, neighbouring pair near 1.3 V | mV | 2.45 to 3.6 | 1.675 to 3 | 2.775 to 4.6 |
+| Block noise, input-referred (estimate) | uV | 149.9 to 182.5 | 134.7 to 160.5 | 139.7 to 168.8 |
+| Noise with the 10 kOhm sources (estimate) | uV | 202 to 242.9 | 186.1 to 218.8 | 186.7 to 225.3 |
+| Noise bandwidth | MHz | 55.3 to 77.5 | 64 to 85.8 | 38.8 to 56.3 |
+| Detectability | mV | 1.525 to 1.85 | 1.379 to 2.156 | 1.419 to 1.981 |
 <!-- END generated trim -->
 
 ## Decision time against lead
@@ -249,15 +250,15 @@ each lead, and each point is the slowest of its nine frames.
 ![Decision time against lead](datasheet_decision.png)
 
 <!-- BEGIN generated decision: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Decision time in ns from the decide sweep of commit ae2d130 (nominal devices, extracted array).
+Decision time in ns from the decide sweep of commit 8029d0b (nominal devices, extracted array).
 
 | Lead (mV) | tt, 1.00 V | tt, 1.29 V | ss_cold, 1.00 V | ss_cold, 1.29 V | ff_hot, 1.00 V | ff_hot, 1.29 V |
 |---|---|---|---|---|---|---|
-| 1 | 21.38 | 20.52 | 16.12 | 15.17 | 37.14 | 35.84 |
-| 2 | 17.55 | 16.69 | 13.45 | 12.69 | 28.18 | 27.13 |
-| 5 | 13.24 | 12.63 | 10.58 | 10.04 | 19.8 | 18.97 |
-| 10 | 10.71 | 10.01 | 8.825 | 8.323 | 15.04 | 14.35 |
-| 20 | 8.443 | 7.909 | 7.365 | 6.981 | 11.29 | 10.84 |
+| 1 | 18.57 | 17.78 | 13.72 | 12.97 | 32.62 | 31.41 |
+| 2 | 15.26 | 14.54 | 11.53 | 10.88 | 24.81 | 23.87 |
+| 5 | 11.54 | 10.91 | 9.077 | 8.536 | 17.32 | 16.61 |
+| 10 | 9.208 | 8.658 | 7.515 | 7.063 | 13.14 | 12.57 |
+| 20 | 7.229 | 6.759 | 6.192 | 5.807 | 9.809 | 9.323 |
 <!-- END generated decision -->
 
 We do not draw the model's decision time, fall + tau ln(swing / (gain lead)),
@@ -301,16 +302,16 @@ described in the model notes (Real-number model).
 From doc/records/calibrations.txt (the model), whose header says:
 
 > Generated by make calibrations (dapsel/calibrations.py around benches/model_calibrations.sv in Icarus),
-> from the trim bench figures of the .ci/run of commit eaa5ae9 (extracted array, samples 1 to 5).
+> from the trim bench figures of signoff run signoff/dapsel.toml at commit 4dba224.
 
 | Corner | Offsets | Sigma (mV) | Step (mV) | Sigma over step | Calibrations | Median rounds | Most rounds | Above 55 rounds | Above 64 rounds | Code below 3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | RMS of the samples | 1.883 | 1.14 | 1.65 | 5000 | 23 | 54 | 0.00 % | 0.00 % | 0.00 % |
-| tt | worst sample | 2.154 | 1.25 | 1.72 | 5000 | 23 | 64 | 0.06 % | 0.00 % | 0.00 % |
-| ss_cold | RMS of the samples | 1.505 | 1.05 | 1.43 | 5000 | 20 | 51 | 0.00 % | 0.00 % | 0.00 % |
-| ss_cold | worst sample | 1.413 | 0.85 | 1.66 | 5000 | 23 | 63 | 0.02 % | 0.00 % | 0.00 % |
-| ff_hot | RMS of the samples | 2.198 | 1.09 | 2.02 | 5000 | 27 | 65 | 0.42 % | 0.02 % | 0.00 % |
-| ff_hot | worst sample | 2.506 | 1.1 | 2.28 | 5000 | 30 | 65 | 1.28 % | 0.10 % | 0.10 % |
+| tt | RMS of the samples | 2.247 | 1.09 | 2.06 | 5000 | 27 | 65 | 0.52 % | 0.04 % | 0.00 % |
+| tt | worst sample | 2.731 | 1 | 2.73 | 5000 | 34 | 65 | 5.00 % | 1.70 % | 1.32 % |
+| ss_cold | RMS of the samples | 1.788 | 1.02 | 1.75 | 5000 | 23 | 58 | 0.08 % | 0.00 % | 0.00 % |
+| ss_cold | worst sample | 2.184 | 0.95 | 2.3 | 5000 | 30 | 65 | 1.00 % | 0.10 % | 0.06 % |
+| ff_hot | RMS of the samples | 2.754 | 1.09 | 2.53 | 5000 | 32 | 65 | 3.16 % | 0.90 % | 0.62 % |
+| ff_hot | worst sample | 3.307 | 1.05 | 3.15 | 5000 | 39 | 65 | 12.28 % | 4.86 % | 6.14 % |
 
 ![Calibration rounds of the model](datasheet_rounds.png)
 <!-- END generated calibration -->
@@ -338,18 +339,21 @@ metal 1 blue, poly red, diffusion green and the n-well pale green.
 These are the gaps in the run that the results table comes from. The pending
 list in signoff/pending keeps every open row with its reason.
 
-- With nominal devices, the two-spot trough at ss_cold sits only 0.068 V
-  above the slicer threshold against the project's 0.1 V. No frame is lost.
-- With mismatch, the two-spot case loses a frame on four of five untrimmed
-  samples (best 0.889), and after trim on three samples at tt, one at
-  ss_cold and three at ff_hot (best 0.786, at tt and ff_hot on sample 4).
-  The two-spot split after trim runs from 1.45 to 6.50 mV over the corners
-  (trim summary above) against the project's 3 mV. Both are recorded as
-  out of reach on this array: in the two-spot state each bright row is
-  held by the one low-VT load gated by the other bright row's out, whose
-  threshold error the trim at seven equal inputs cannot see alone. Trim
-  units that follow the row, regular-VT loads and a shorter input device
-  were tried (failure note, Two-spot frames after trim).
+- With nominal devices, the two-spot trough sits only 0.056 V above the
+  slicer threshold at ss_cold and 0.092 V at tt with a 1.62 V supply,
+  against the project's 0.1 V. No frame is lost.
+- With mismatch, the two-spot case loses a frame on two of five untrimmed
+  samples (best 0.778), and after trim on one sample at tt and three at
+  ff_hot (best 0.929). The two-spot split after trim runs from 1.68 to
+  4.60 mV over the corners (trim summary above) against the project's 3 mV.
+  Both are recorded as out of reach on this array: in the two-spot state
+  each bright row is held by the one low-VT load gated by the other bright
+  row's out, whose threshold error the trim at seven equal inputs cannot see
+  alone. Trim units that follow the row, regular-VT loads and a shorter
+  input device were tried (failure note, Two-spot frames after trim).
+- The decision at ff_hot, 17.32 ns, meets the specification's 20 ns but not
+  the project's 16 ns, and the untrimmed offset sigma reaches 3.15 trim
+  steps (ff_hot sample 3) against the project's 2.0.
 - Neither stretch goal (detectability of 1.5 mV, decision time of 10 ns) is
   met at any corner.
 - Only wta_array is drawn. The other analog blocks are simulated from their
@@ -368,5 +372,5 @@ CALIBRATIONS leaves the calibration section saying that no record was given.
 For example
 
 ```
-make datasheet DATASHEET_RUN=path/to/build/signoff/dapsel RUN_NAME="the .ci/run of commit eaa5ae9"
+make datasheet DATASHEET_RUN=path/to/build/signoff/dapsel RUN_NAME="the .ci/run of commit 4dba224"
 ```
