@@ -20,11 +20,10 @@ inverter on every out gives win[i].
 
 For example, at ss_cold with inputs at 1.0 V and one row 5 mV ahead, the
 outputs fall from 1.62 V towards v* = 0.99 V and the winner's win crosses
-0.81 V 10.6 ns after release. At ff_hot the loads are far stronger, v* sits at
-1.74 V, and the same decision takes 19.8 ns, most of it in the slow split
+0.81 V 9.1 ns after release. At ff_hot the loads are far stronger, v* sits at
+1.74 V, and the same decision takes 17.3 ns, most of it in the slow split
 near v* and the winner's slew from there to the slicer threshold (`signoff
-sim signoff/dapsel.toml decide --corner ss_cold,ff_hot --samples 0`, one
-corner a run, extracted array at commit cc8bdbd).
+run signoff/dapsel.toml` at commit 4dba224, extracted array).
 
 ## Sizes
 
@@ -34,7 +33,7 @@ corner a run, extracted array at commit cc8bdbd).
 | Tail, nfet_01v8 | 12 units of W = 0.5, L = 0.5 | 30 uA a row from four diode units at the 10 uA reference (27 uA settled at tt, because the tail sits at about 0.2 V of V_DS). Short units in moderate inversion carry little channel charge, which would kick vb when the switch closes (failure note on the tail switch's kick) |
 | Tail switch, nfet_01v8 | W = 4, L = 0.5 | Between the tail drains and vc, open while preset_b is low, so the tails draw nothing during preset and vb and the sources never move. It drops 15.5 mV at ss_cold and 19.7 mV at ff_hot with 1.0 V inputs (`make release` at commit 7869cec, schematic rows) |
 | vb decoupling, pfet_01v8 | 20 of W = L = 10 | About 16 pF from vb to vdd in bias_mirror. The kick at release is 0.9 to 2.4 mV (`make release`) |
-| vc keeper, nfet_01v8 | 5 tail units of W = 0.5, L = 0.5 in bias_mirror | 12.5 uA on vc that never switches. It holds vc near its operating level through preset, so the outputs start to fall at release (Opening the window at ss_cold) |
+| vc keeper, nfet_01v8 | 5 tail units of W = 0.5, L = 0.5 in bias_mirror | 12.5 uA on vc that never switches. It holds vc near its operating level through preset, so the outputs start to fall at release (Decision room) |
 | Loads, pfet_01v8_lvt | W = 7.5, L = 0.4, one finger | Low V_T keeps v* near 1.0 V at ss, -40 C, 1.62 V. W/L = 18.75 holds the two-spot trough up, where one load carries about four times I_B. One finger, because the kit's models bin by finger width and fingers under 7 um regenerate more slowly at ff, 85 C (failure note on the load finger width) |
 | Preset, pfet_01v8 | W = 1, L = 0.15 | Holds out near vdd against the trim sinks only, since the tails are off during preset. A small drain on out and a slow rise at preset help the hold loop |
 | Trim unit, nfet_01v8 | W = 1, L = 4, repeated | One fourteenth of the 5 uA DAC bias (0.36 uA), about 0.8 to 0.9 mV input-referred. Each bit is made of the same unit so that every step is equal |
@@ -49,10 +48,10 @@ estimate, because the extraction replaces it and LVS compares against it.
 
 The tails are the largest users of power. Since they are switched, they
 draw only in the 500 ns after release, so 30 uA a row costs about as much as
-15 uA drawn all the time. The circuit draws 0.308 mW at tt (`signoff sim
-signoff/dapsel.toml power --corner tt --samples 0`, extracted array at commit
-cc8bdbd), against 0.391 mW for the earlier 20 uA tails that ran through
-preset.
+15 uA drawn all the time. The circuit draws 0.339 mW at tt (`signoff run
+signoff/dapsel.toml` at commit 4dba224, extracted array), of which the vc
+keeper takes about 0.023 mW, against 0.391 mW for the earlier 20 uA tails
+that ran through preset.
 
 ## Slicer window
 
@@ -180,19 +179,70 @@ vc dropping from its preset level, where only the input devices hold it, to
 its operating level within about 2 ns. The tail current overshoots while vc
 falls and is within 1 % of its settled value 2 ns after release.
 
-## Opening the window at ss_cold
+## Decision room
+
+The drawn core will add the DAC drains, the slicer gate and real wiring to
+every out, so the decision at ff_hot needed room before it is drawn: 16 ns
+or less, and 18 ns or less from a leaner out bundle alone. The trough, the
+window, the hold loop, the power and the trim step must not pay for it.
+Three things were done, in this order.
+
+### The out bundle
+
+The array's out tracks now run on metal 1, 0.14 um wide with 0.6 um spaces
+to the grounded shields, the gate columns alternate between metal 2 and
+metal 4 and stop under the bottom track, and the pitch follows the devices
+(13.55 um in place of 18.6 um, so the tracks are 27 % shorter). Every out
+carries 40.12 to 40.25 fF of extracted wiring against 54.53 to 54.70 fF
+before, 14.4 fF less, with every out net still crossing the same tracks and
+shields (layout notes, Tracks and shields). The decision at ff_hot came
+down from 19.89 to 18.65 ns (decide bench, vcm 1.0 V, 0.25 ns step, nominal
+devices, commits a7df6b3 and c1048b2 with the decks of b76f86f), about
+0.09 ns a fF, and the trough at ss_cold did not move. That misses the 18 ns
+that the bundle alone was to give by 0.65 ns. Of the 40 fF, about 13.5 fF
+is the track and its shields, 11 fF the eight columns, 14 fF the PMOS row's
+own strips and 1.5 fF the input, and the layout notes give the attempts at
+each (failure note on the out bundle).
+
+### The time step
+
+A check of the decks against a 50 ps maximum step found the 1 ns step too
+coarse: at ss_cold it read the decision 0.18 ns early and the two-spot
+trough 21 mV high (failure note on the coarse time step). decide now runs
+with a 0.25 ns step and twospot with 0.33 ns. `make step-check` runs the
+first frame of both at ss_cold and ff_hot at the deck's step and at 50 ps,
+with ngspice's analysis time of each run (doc/records/step-check.txt).
+
+| Figure, first frame | Design before, 1 ns against 50 ps | Chosen design, deck's step against 50 ps | Analysis time, chosen, deck's step and 50 ps |
+|---|---|---|---|
+| Decision at ss_cold | 10.585 and 10.768 ns | 9.075 and 9.062 ns (0.25 ns step) | 34 and 139 s |
+| Decision at ff_hot | 19.799 and 19.894 ns | 17.322 and 17.337 ns (0.25 ns step) | 39 and 121 s |
+| Trough at ss_cold | 0.746 and 0.725 V | 0.735 and 0.731 V (0.33 ns step) | 30 and 132 s |
+| Trough at ff_hot | 1.373 and 1.354 V | 1.356 and 1.354 V (0.33 ns step) | 18 and 120 s |
+
+The design before was run at commit 71afa79 and the chosen design at
+commit 4dba224 (`make step-check`), both on the extracted array. The deck's
+steps stand for the chosen design, with the decision within 0.015 ns and the
+trough within 3.7 mV of the 50 ps run. The 1 ns step took 9 to 11 s of
+analysis a frame.
+
+Every figure from here on is at the decks' new steps unless it says
+otherwise, which makes every decision about 0.1 ns longer and every trough
+about 20 mV lower than the same design read at 1 ns.
+
+### Opening the window at ss_cold
 
 The next stage looked for room in the array itself: a wider slicer window at
-ss_cold, then speed at ff_hot. The figures in this section are schematic
-array runs with 47.5 fF on every out in place of the 13 fF estimate (the
-extracted 54.5 fF plus 13 fF, less the 20 fF that the bundle's redraw is to
-remove), one bench and one corner a run with nominal devices (`signoff sim
-signoff/dapsel.toml BENCH --corner C --samples 0 --schematic`, and
-sweeps/crossings.toml for ff_hot_lowv and ff_cold_highv). Troughs are given
-twice, from the deck and from frame 0 of the same deck rerun with a 0.1 ns
-maximum step, because the deck's 1 ns step reads the trough at ss_cold about
-20 mV high (failure note on the two-spot trough and the step). The finer figure is
-the one that counts.
+ss_cold, then speed at ff_hot. The candidates were run on the schematic
+array with 47.5 fF on every out in place of the 13 fF estimate (the
+extracted 54.5 fF of the earlier bundle plus 13 fF, less the 20 fF that the
+bundle's redraw was to remove), one bench and one corner a run with nominal
+devices (`signoff sim signoff/dapsel.toml BENCH --corner C --samples 0
+--schematic` at commit a7df6b3 with each candidate's change, and
+sweeps/crossings.toml for ff_hot_lowv and ff_cold_highv). Those decks still
+ran at 1 ns, so troughs are given twice, from the deck and from frame 0 of
+the same deck rerun with a 0.1 ns maximum step (failure note on the two-spot
+trough and the step). The finer figure is the one that counts.
 
 ### What binds each edge
 
@@ -270,25 +320,30 @@ rows no longer start exactly level.
 
 ### Candidates
 
-Decision at ff_hot from the decide deck (vcm 1.0 V), trough at ss_cold at
-the 0.1 ns step with the deck's figure in parentheses, against V_M = 0.678 V.
+These are the trials on the schematic array. Each run is named by its
+candidate (base, T35 and so on), and each is `signoff sim
+signoff/dapsel.toml BENCH --corner C --samples 0 --schematic` at commit
+a7df6b3 with the candidate's change and 47.5 fF on every out. Decision at
+ff_hot from the decide deck (vcm 1.0 V) with its four parts read from frame
+0, trough at ss_cold at the 0.1 ns step with the deck's figure in
+parentheses, against V_M = 0.678 V.
 Power at tt, where "about" marks a figure computed from the added current
 rather than run. "Not run" marks what a dropped candidate did not get.
 
-| Candidate | Decision, ff_hot | Trough, ss_cold | Margin | Power, tt | Verdict |
-|---|---|---|---|---|---|
-| As built | 17.78 ns | 0.723 V (0.745 V) | 0.045 V | 0.306 mW | baseline |
-| Tails 35 uA (14 units) | 16.12 ns | 0.696 V (0.712 V) | 0.018 V | about 0.340 mW | margin spent, 27 mV for 1.66 ns |
-| Tails 35 uA, loads W = 8.5 | 17.04 ns | 0.718 V | 0.040 V | not run | 22 mV of trough for 0.92 ns |
-| Fixed sink 5 uA a row, switched | 16.03 ns | 0.707 V (0.722 V) | 0.029 V | not run | kicks vbdac (failure note on the switched fixed sink) |
-| Fixed sink 5 uA a row, always on | 17.50 ns | 0.715 V | 0.037 V | about 0.378 mW | little speed, power |
-| Tails 25 uA, fixed sink 10 uA, switched | 15.89 ns | 0.711 V (0.735 V) | 0.033 V | not run | kicks vbdac |
-| Diode sink on out, W = 0.42, L = 12 | 19.99 ns | 0.725 V (0.731 V) | 0.047 V | not run | its conductance slows the split |
-| Keeper 5 uA | 17.13 ns | 0.726 V | 0.048 V | about 0.315 mW | |
-| Keeper 10 uA | 16.88 ns | not run | | about 0.324 mW | |
-| Keeper 15 uA | 16.52 ns | 0.724 V (0.753 V) | 0.046 V | 0.332 mW | trim step 0.70 mV at ss_cold |
-| Keeper 12.5 uA, 14-unit DAC diode (chosen) | 16.49 ns | 0.724 V (0.756 V) | 0.046 V | 0.338 mW | |
-| Keeper 20 uA | 16.29 ns | not run | | about 0.341 mW | over 0.34 mW |
+| Candidate | Run | Decision, ff_hot | Fall / split / slew / slicer | Trough, ss_cold | Margin | Power, tt | Verdict |
+|---|---|---|---|---|---|---|---|
+| As built | base | 17.78 ns | 2.73 / 10.36 / 3.99 / 0.69 ns | 0.723 V (0.745 V) | 0.045 V | 0.306 mW | baseline |
+| Tails 35 uA (14 units) | T35 | 16.12 ns | 2.36 / 9.62 / 3.48 / 0.67 ns | 0.696 V (0.712 V) | 0.018 V | about 0.340 mW | margin spent, 27 mV for 1.66 ns |
+| Tails 35 uA, loads W = 8.5 | T35W85 | 17.04 ns | 2.38 / 10.17 / 3.82 / 0.67 ns | 0.718 V | 0.040 V | not run | 22 mV of trough for 0.92 ns |
+| Fixed sink 5 uA a row, switched | F16s | 16.03 ns | 2.01 / 10.21 / 3.09 / 0.72 ns | 0.707 V (0.722 V) | 0.029 V | not run | kicks vbdac (failure note on the switched fixed sink) |
+| Fixed sink 5 uA a row, always on | F16u | 17.50 ns | 2.38 / 10.82 / 3.56 / 0.74 ns | 0.715 V | 0.037 V | about 0.378 mW | little speed, power |
+| Tails 25 uA, fixed sink 10 uA, switched | M1 | 15.89 ns | not readable, the kick distorts the fall | 0.711 V (0.735 V) | 0.033 V | not run | kicks vbdac |
+| Diode sink on out, W = 0.42, L = 12 | D12 | 19.99 ns | 2.49 / 12.62 / 4.15 / 0.74 ns | 0.725 V (0.731 V) | 0.047 V | not run | its conductance slows the split |
+| Keeper 5 uA | K2 | 17.13 ns | 2.43 / 10.08 / 3.92 / 0.70 ns | 0.726 V | 0.048 V | about 0.315 mW |  |
+| Keeper 10 uA | K4 | 16.88 ns | not read | not run |  | about 0.324 mW |  |
+| Keeper 15 uA | R1 | 16.52 ns | 2.22 / 9.86 / 3.78 / 0.65 ns | 0.724 V (0.753 V) | 0.046 V | 0.332 mW | trim step 0.70 mV at ss_cold |
+| Keeper 12.5 uA, 14-unit DAC diode (chosen) | R3 | 16.49 ns | 2.24 / 9.87 / 3.74 / 0.65 ns | 0.724 V (0.756 V) | 0.046 V | 0.338 mW |  |
+| Keeper 20 uA | K8 | 16.29 ns | 2.12 / 9.80 / 3.70 / 0.67 ns | not run |  | about 0.341 mW | over 0.34 mW |
 
 The keeper is the only lever found that buys time without trough: 0.65 ns
 for the first 5 uA (0.009 mW) and 1.49 ns for 20 uA, with less for each
@@ -301,30 +356,46 @@ both stay on the pending list with these attempts.
 
 ### Where the chosen design stands
 
-Troughs and margins at the 0.1 ns step, deck figures in parentheses. The
-figures at tt, ff_hot and the crossings come from the 15 uA keeper with the
-16-unit diode, the last design run there, except where the chosen one is
-named.
+The chosen design is the leaner bundle with the keeper and the 14-unit DAC
+diode. The table compares it on the extracted array with the design before
+this change and with the leaner bundle alone. Figures are from `signoff run
+signoff/dapsel.toml` and `make crossings` at commit 4dba224 (chosen), from
+`signoff sim` of single benches at commits a7df6b3 and c1048b2 with the decks
+of b76f86f (design before, leaner bundle), and from the .ci/run of commit
+a7df6b3 for the design before's trim. The window at ss_cold runs from
+V_L + 0.15 V at 1.29 V inputs to the trough at 1.62 V less 0.1 V, and V_M is
+the spare slicer's.
 
-| Target | As built | Chosen | Status |
-|---|---|---|---|
-| Decision at ff_hot, 16 ns or less | 17.78 ns (17.95 ns at 0.05 ns) | 16.49 ns (16.69 ns at 0.05 ns), chosen | missed |
-| Decision at ff, 85 C, 1.62 V, 16 ns or less | 16.86 ns | 15.68 ns | met |
-| Trough margin at ss_cold, 0.1 V or more | 0.045 V (0.067 V) | 0.046 V (0.079 V), chosen | missed |
-| Trough margin at tt | 0.149 V (0.180 V) | 0.147 V (0.156 V) | met |
-| Trough margin at ff_hot | 0.232 V (0.241 V) | 0.226 V (0.233 V) | met |
-| Trough margin at ff, 85 C, 1.62 V | 0.119 V (0.126 V) | 0.113 V (0.122 V) | met |
-| V_M inside V_L + 0.15 V to trough - 0.1 V, ss_cold | 0.583 to 0.623 V, V_M 0.678 V | 0.579 to 0.624 V, V_M 0.678 V | missed |
-| The same at ff, 85 C, 1.62 V | 0.664 to 0.895 V, V_M 0.876 V | 0.665 to 0.889 V, V_M 0.876 V | met |
-| Hold loop at ff_hot and at ff, -40 C, 1.98 V, 1 ns or more | 1.71 ns, 1.56 ns | 1.72 ns (chosen), 1.57 ns | met |
-| Power at tt, 0.34 mW or less | 0.306 mW | 0.338 mW, chosen | met |
-| Trim step, nominal, tt, ss_cold and ff, 85 C, 1.62 V | 0.90, 0.85 mV, not run | 0.95, 0.85, 0.90 mV, chosen | met |
-| Winner's slicer current at ff_hot, input at V_L (0.51 V) | 0.23 uA | 0.23 uA | met |
+| Figure | Design before | Leaner bundle | Chosen | Target |
+|---|---|---|---|---|
+| Decision at ff_hot, vcm 1.0 V | 19.89 ns | 18.65 ns | 17.32 ns | 16 ns, missed (the specification's 20 ns is met) |
+| Fall / split / slew / slicer at ff_hot | 2.81 / 12.01 / 4.27 / 0.81 ns | 2.66 / 11.14 / 4.06 / 0.80 ns | 2.18 / 10.57 / 3.79 / 0.78 ns | |
+| Decision at ff, 85 C, 1.62 V | not run | not run | 16.49 ns | |
+| Window at ss_cold, V_L + 0.15 V to trough - 0.1 V | not run at this step | V_L not run, trough - 0.1 V = 0.629 V | 0.577 to 0.634 V, V_M 0.678 V above it | V_M inside, missed |
+| Trough above V_M at ss_cold, 1.62 V | 0.047 V (trough of the first frame at 50 ps against the deck's V_M) | 0.051 V | 0.056 V | 0.1 V, missed |
+| Trough above V_M at tt, 1.62 V and 1.8 V | not run at this step | 0.091 V at 1.62 V | 0.092 and 0.153 V | 0.1 V, missed at 1.62 V |
+| Window at ff, 85 C, 1.62 V | not run at this step | not run | 0.657 to 0.893 V, V_M 0.876 V | V_M inside, met |
+| Trough above V_M at ff, 85 C, 1.62 V | not run at this step | not run | 0.117 V | 0.1 V, met |
+| Hold loop at ff_hot and at ff, -40 C, 1.98 V | 1.84 ns and not run | 1.75 ns and not run | 1.72 and 1.57 ns | 1 ns, met |
+| Power at tt | 0.308 mW | not run | 0.339 mW | 0.34 mW, met |
+| Trim step on the samples, ss_cold and ff_hot | 0.85 to 1.25 mV, 0.95 to 1.20 mV | not run | 0.90 to 1.15 mV, 1.00 to 1.25 mV (tt 1.00 to 1.30 mV) | 0.75 to 1.3 mV |
+| Offset sigma over step, worst, ss_cold and ff_hot | 1.66 and 2.28 | not run | 2.30 and 3.15 | no worse than 2.28, missed |
+| Winner's slicer current at ff_hot, 1.3 V inputs | 0.23 uA (schematic) | | 0.23 uA (schematic, 15 uA keeper) | 15 uA, met |
 
-The trim bench reads the step to 0.05 mV, so each step figure is good to
-about that. The steps on mismatch samples and the offset sigma over step
-were not run for the chosen design. The window edges use V_L from the
-lead deck at 1.29 V inputs and V_M from a DC sweep of the slicer cell.
+The offset sigma over the step got worse, and not because of the design
+change. On the redrawn array the same seeds give larger untrimmed row
+offsets than on the earlier one (sigma 1.52 to 3.31 mV over the fifteen
+samples against 1.19 to 2.55 mV). The same trim runs with the keeper's
+drains moved to vss (the keeper's devices keep their draws) gave 3.43
+against 3.31 mV at ff_hot sample 3 and 2.90 against 2.73 mV at tt sample 3,
+so the keeper is not the cause. What the redraw changed in the offsets is not
+found yet. The steps on the samples already reach 1.30 mV, so a larger unit,
+which would lower the ratio, would take them past the 1.3 mV ceiling.
+The larger unit repairs the step at the low-supply crossing. At ff, 85 C,
+1.62 V the two samples of `make crossings` give 0.95 and 1.10 mV (0.90 mV
+nominal), where the design before came to 0.70 mV on other samples, and the
+samples of every crossing stay within 0.90 to 1.15 mV (make crossings at
+commit 4dba224, doc/records/crossings.txt).
 
 ## Two spots after trim
 

@@ -188,7 +188,7 @@ The project row trim_step_nominal holds the trim bench's lsb_mv between 0.75
 and 1.3 mV at tt with nominal devices. Below 0.75 mV the search runs past
 its round budget, and above 1.3 mV the residual after trim, about 1.5 steps,
 eats the detectability margin. The row is one trim run, so the fault aimed
-at it reruns about 4 CPU minutes.
+at it reruns about 3 CPU minutes.
 
 The fault (tests/faults/dac_diode_half.patch) draws the DAC diode in the
 bias mirror with half its units (eight of sixteen when these figures were
