@@ -88,8 +88,10 @@ crossings-record:
 # Time step check outside CI, kept in doc/records/step-check.txt: the first
 # decide and twospot frames at ss_cold and ff_hot with the decks' own maximum
 # step and with 50 ps. ngspice's own analysis time of each run is listed with
-# its figures.
+# its figures. Every run must leave its figures: two benches at two corners
+# and two steps make eight.
 STEP_CORNERS := ss_cold,ff_hot
+STEP_RUNS := 8
 
 .PHONY: step-check
 step-check: build
@@ -103,3 +105,7 @@ step-check: build
 	   done; } > doc/records/step-check.txt
 	@cat doc/records/step-check.txt
 	@! grep -q "no figures\|no analysis time" doc/records/step-check.txt
+	@test "$$(grep -cE '^step_(decide|twospot) .*: correct_fraction' build/step/step.log)" -eq $(STEP_RUNS) || \
+	    { echo "step-check: not every one of the $(STEP_RUNS) runs printed its figures"; exit 1; }
+	@test "$$(ls build/step/runs/spec/step_*/*/run.log | wc -l)" -eq $(STEP_RUNS) || \
+	    { echo "step-check: not $(STEP_RUNS) runs"; exit 1; }

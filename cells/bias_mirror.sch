@@ -68,7 +68,7 @@ T {Diode of 14 DAC units, 0.36 uA per
 unit. The keeper's current raises the
 input g_m, so the unit is 14 % above
 the old 16-unit diode's to hold the
-trim step near 0.8 to 0.9 mV.} 1580 230 0 0 0.3 0.3 {}
+trim step near 0.85 to 0.95 mV.} 1580 230 0 0 0.3 0.3 {}
 C {lab_pin.sym} 1580 150 0 0 {name=l33 lab=vbdac}
 C {lab_pin.sym} 1620 120 0 1 {name=l34 lab=vbdac}
 C {lab_pin.sym} 1620 180 0 1 {name=l35 lab=vss}

@@ -36,7 +36,7 @@ run signoff/dapsel.toml` at commit 4dba224, extracted array).
 | vc keeper, nfet_01v8 | 5 tail units of W = 0.5, L = 0.5 in bias_mirror | 12.5 uA on vc that never switches. It holds vc near its operating level through preset, so the outputs start to fall at release (Decision room) |
 | Loads, pfet_01v8_lvt | W = 7.5, L = 0.4, one finger | Low V_T keeps v* near 1.0 V at ss, -40 C, 1.62 V. W/L = 18.75 holds the two-spot trough up, where one load carries about four times I_B. One finger, because the kit's models bin by finger width and fingers under 7 um regenerate more slowly at ff, 85 C (failure note on the load finger width) |
 | Preset, pfet_01v8 | W = 1, L = 0.15 | Holds out near vdd against the trim sinks only, since the tails are off during preset. A small drain on out and a slow rise at preset help the hold loop |
-| Trim unit, nfet_01v8 | W = 1, L = 4, repeated | One fourteenth of the 5 uA DAC bias (0.36 uA), about 0.8 to 0.9 mV input-referred. Each bit is made of the same unit so that every step is equal |
+| Trim unit, nfet_01v8 | W = 1, L = 4, repeated | One fourteenth of the 5 uA DAC bias (0.36 uA), about 0.85 to 0.95 mV input-referred with nominal devices. Each bit is made of the same unit so that every step is equal |
 | Slicer | pull-up pfet_01v8 W = 0.42, L = 0.18; pull-down nfet_01v8_lvt W = 0.42, L = 3.5 | Threshold inside the window at every corner. 0.5 um2 of gate on out. The long pull-down slows win's fall at preset for the hold loop |
 | Input switches, LVT | W = 8 each half | 1.84 kOhm worst (ss, -40 C, 1.62 V, 1.0 V input), against a 2 kOhm budget |
 
@@ -481,6 +481,11 @@ the edge, 15 um on average up or down from the bundle to its own DAC and
 bundle's 1.2 um pitch between grounded shields that is about 0.2 fF/um (the
 extracted tracks carry 29 fF to vss over about 150 um), so 13 fF, the same on
 every out because the drawn core must keep the out nets matched.
+
+This floorplan was drawn up around the earlier array. The redrawn array is
+140.1 x 40.4 um and its ports sit about 15.5 um inside its left edge, so the
+runs to the DACs are shorter than assumed above, and the 13 fF is kept as it
+is, on the high side, until the core is drawn.
 
 Every figure of the current design in these notes includes this estimate.
 On the design before the switched tails it alone took the decide bench at

@@ -18,11 +18,11 @@ two points near the bottom, and the truncation-error control does not pull
 the step in, because nothing in the circuit is switching then.
 
 ## Fix
-Every trough figure in the design notes' candidate table comes from frame 0
+Every trough figure in the design notes' schematic trials comes from frame 0
 of the deck rerun with a 0.1 ns maximum step to 0.56 µs (about 1 minute of
-one core), beside the deck's own figure. The deck itself still runs at
-1 ns, so CI's trough_margin_v errs high by about 20 mV at ss_cold.
-
-## Status
-Open. A finer step only around each release, for example breakpoints every
-0.1 ns for the first 5 ns of each frame, would hold the CPU time.
+one core), beside the deck's own figure. The decks themselves now run
+twospot at 0.33 ns and decide at 0.25 ns, which `make step-check` holds
+within 5 mV and 0.05 ns of a 50 ps run (failure note on the coarse time
+step). Breakpoints every 0.1 to 0.2 ns around each release were tried first
+and did not hold the decision, because ngspice restarts with first-order
+integration at every breakpoint.
