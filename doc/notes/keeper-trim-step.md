@@ -16,5 +16,5 @@ The DAC diode in bias_mirror has fourteen units in place of sixteen, so
 every trim unit carries 0.36 uA, 14 % more, and the keeper was cut to five
 units (12.5 uA) to stay inside the 0.34 mW budget. The nominal step is
 0.85 mV at ss_cold, 0.95 mV at tt and 0.90 mV at ff, 85 C, 1.62 V, and 0.90
-to 1.30 mV on the fifteen samples of `signoff run signoff/dapsel.toml` at
-commit 4dba224.
+to 1.30 mV on the fifteen samples (`signoff run signoff/dapsel.toml` and
+`make crossings` at commit 4dba224).
