@@ -1,4 +1,4 @@
-"""Draws the generated picture of the array (doc/wta_array.png) from its GDS."""
+"""Draws the generated picture of a drawn cell (doc/CELL.png) from its GDS."""
 
 import sys
 
