@@ -205,3 +205,97 @@ row_offset_spread was 0.05 mV at tt, 0.10 mV at ss_cold and 0.00 mV at
 ff_hot, against 0.5 mV. The planted fault tests/faults/tap_track_offset.patch
 lands every tap one track too far, and LVS catches it, as it does the
 schematic fault tests/faults/row3_self_load.patch.
+
+# slicer layout
+
+The slicer is drawn by layout/slicer.tcl, a short Magic script in the same
+manner as the array's. Each of its two devices is generated into a cell of
+its own (slicer_pullup and slicer_pulldown), so that no GDS name can clash
+with the array's when both are placed in the core. The cell measures 5.59 x
+3.85 um (21.5 um2) and holds exactly the schematic's two devices.
+
+![slicer as drawn](slicer.png)
+
+## Floorplan
+
+From the bottom up, the cell holds a p+ substrate tie strip under the metal 1
+vss rail, the pull-down, the pull-up and an n+ well tie under the metal 1 vdd
+rail. The pull-down (nfet_01v8_lvt, W = 0.42, L = 3.5) lies across most of the
+cell's width with its drain strip on the left and its source strip on the
+right, which drops straight onto the vss rail. The pull-up (pfet_01v8, W =
+0.42, L = 0.18) sits 1.3 um above it, centred on the same gate line, in an
+n-well that spans the whole cell and encloses the well tie. Its source strip
+on the right goes up to the vdd rail.
+
+Out is kept as small as we could make it, because every fF there slows the
+array's decision. The pull-up's gate contact is below it, facing the
+pull-down, and a short poly bridge joins the pull-down's gate to it. The
+pull-down has no gate contact of its own, because the generator runs the
+contact and its metal 1 along the whole 3.5 um gate. A first drawing with
+that contact had 1.62 fF of wiring on out. The out port is the metal 1 pad of
+the pull-up's gate contact, grown to the layer's minimum area.
+
+Win leaves the pull-down's drain on metal 1 to the left, runs up past the end
+of its gate and across to the pull-up's drain strip. It stays 0.5 um from
+the out bridge, so little of win's swing couples back onto out.
+
+## Ports
+
+The four ports are labelled on metal 1 in the top cell, in the schematic's
+order.
+
+| Port | Where |
+|---|---|
+| vdd | Rail over the n+ well tie along the top |
+| vss | Rail over the p+ substrate tie along the bottom |
+| out | Pad of the pull-up's gate contact, in the middle of the cell |
+| win | Strap between the two drains, at the left edge |
+
+## Threshold and capacitance
+
+The extraction of `signoff extract signoff/slicer.toml slicer` at commit
+0d1c46c puts 1.00 fF of wiring on out: 0.65 fF to vss, 0.28 fF to vdd and
+0.08 fF to win. The gate capacitance of the two devices comes from their
+models and is not part of it.
+
+The slicer bench (dapsel/slicer_window.py) sweeps out from 0 to 2 V with win
+loaded by a kit sky130_fd_sc_hd__inv_1, takes V_M where v(win) equals v(out),
+and prints its distance to both edges of the slicer window of that corner
+(design notes, Slicer window). The edges are V_L + 0.15 V with 1.29 V inputs
+and v* - 0.1 V with 1.0 V inputs, from the lead bench on the extracted array
+at commit 4dba224, and the bench holds them in a table by corner. A corner
+that the table lacks fails the bench. The row threshold_window needs the
+lesser distance to be 0 V or more at every corner and in five mismatch
+samples at each.
+
+The nominal figures below come from `signoff sim signoff/slicer.toml
+slicer_window --corner tt,ss_cold,ff_hot --samples 0`, with and without
+`--schematic`, at commit 0d1c46c. The sample figures come from `signoff run
+signoff/slicer.toml` at the same commit, on the extracted cell.
+
+| Corner | Window | V_M, schematic | V_M, extracted | Least distance, extracted | V_M in 5 samples | Worst least distance |
+|---|---|---|---|---|---|---|
+| tt | 0.611 to 1.266 V | 0.8946 V | 0.8960 V | 0.285 V | 0.878 to 0.905 V | 0.267 V (sample 5) |
+| ss_cold | 0.577 to 0.877 V | 0.6755 V | 0.6757 V | 0.099 V | 0.659 to 0.684 V | 0.082 V (sample 5) |
+| ff_hot | 0.655 to 1.629 V | 1.1225 V | 1.1262 V | 0.471 V | 1.109 to 1.135 V | 0.454 V (sample 5) |
+
+The low edge binds at every corner, and most tightly at ss_cold. The
+extracted V_M is 0.2 to 3.7 mV above the schematic's. The schematic gives
+each device nrd and nrs of 0.29 / W squares of source and drain resistance,
+which Magic's extraction leaves out. With those two parameters removed, the
+schematic gives the extracted V_M to the last printed digit at all three
+corners. The wiring capacitance plays no part in a DC sweep.
+
+The mismatch samples of the schematic and of the extracted cell are not
+comparable one by one, because the two netlists name and order the devices
+differently, so a sample number draws other values in each.
+
+## Building and checking the slicer
+
+`make layout` builds build/layout/slicer.gds with the array's, and `make
+layout-png` remakes doc/slicer.png. `signoff run signoff/slicer.toml` at
+commit 0d1c46c ended SIGNOFF PASS, with no DRC error in either deck, "2
+devices and 4 ports match" and the row above met at 0.082 V. The planted
+fault tests/faults/win_strap_on_out.patch draws win's upper run at the
+height of the out pad, so win lands on out and leaves the pull-up's drain
+open, and LVS catches it ("the ports out and win are shorted").
