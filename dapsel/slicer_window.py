@@ -9,9 +9,9 @@ from pathlib import Path
 
 from dapsel import array
 
-# Window edges in V for each corner: V_L + 0.15 V at 1.29 V inputs and
-# v* - 0.1 V at 1.0 V inputs, from the lead bench on the extracted array at
-# commit 4dba224 (signoff run signoff/dapsel.toml).
+# Window edges in V: V_L + 0.15 V and v* - 0.1 V, the higher low edge and
+# the lower high edge of both ends of the input range, from the lead bench
+# on the extracted array (signoff run signoff/dapsel.toml at commit 4dba224).
 WINDOWS = {
     "tt": (0.611, 1.266),
     "ss_cold": (0.577, 0.877),

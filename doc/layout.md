@@ -206,24 +206,24 @@ ff_hot, against 0.5 mV. The planted fault tests/faults/tap_track_offset.patch
 lands every tap one track too far, and LVS catches it, as it does the
 schematic fault tests/faults/row3_self_load.patch.
 
-# slicer layout
+## Slicer
 
 The slicer is drawn by layout/slicer.tcl, a short Magic script in the same
 manner as the array's. Each of its two devices is generated into a cell of
 its own (slicer_pullup and slicer_pulldown), so that no GDS name can clash
 with the array's when both are placed in the core. The cell measures 5.59 x
-3.85 um (21.5 um2) and holds exactly the schematic's two devices.
+3.845 um (21.5 um2) and holds exactly the schematic's two devices.
 
 ![slicer as drawn](slicer.png)
 
-## Floorplan
+### Floorplan
 
-From the bottom up, the cell holds a p+ substrate tie strip under the metal 1
-vss rail, the pull-down, the pull-up and an n+ well tie under the metal 1 vdd
-rail. The pull-down (nfet_01v8_lvt, W = 0.42, L = 3.5) lies across most of the
-cell's width with its drain strip on the left and its source strip on the
-right, which drops straight onto the vss rail. The pull-up (pfet_01v8, W =
-0.42, L = 0.18) sits 1.3 um above it, centred on the same gate line, in an
+From the bottom up, the cell holds a p+ substrate tie strip under the metal
+1 vss rail, the pull-down, the pull-up and an n+ well tie under the metal 1
+vdd rail. The pull-down (nfet_01v8_lvt, W = 0.42, L = 3.5) lies across most
+of the cell's width with its drain strip on the left and its source strip on
+the right, which drops straight onto the vss rail. The pull-up (pfet_01v8, W
+= 0.42, L = 0.18) sits 1.3 um above it, centred on the same gate line, in an
 n-well that spans the whole cell and encloses the well tie. Its source strip
 on the right goes up to the vdd rail.
 
@@ -231,15 +231,15 @@ Out is kept as small as we could make it, because every fF there slows the
 array's decision. The pull-up's gate contact is below it, facing the
 pull-down, and a short poly bridge joins the pull-down's gate to it. The
 pull-down has no gate contact of its own, because the generator runs the
-contact and its metal 1 along the whole 3.5 um gate. A first drawing with
-that contact had 1.62 fF of wiring on out. The out port is the metal 1 pad of
-the pull-up's gate contact, grown to the layer's minimum area.
+contact and its metal 1 along the whole 3.5 um gate, all of which would be
+on out. The out port is the metal 1 pad of the pull-up's gate contact, grown
+to the layer's minimum area.
 
-Win leaves the pull-down's drain on metal 1 to the left, runs up past the end
-of its gate and across to the pull-up's drain strip. It stays 0.5 um from
-the out bridge, so little of win's swing couples back onto out.
+Win leaves the pull-down's drain on metal 1 to the left, runs up past the
+end of its gate and across to the pull-up's drain strip. It crosses no part
+of out.
 
-## Ports
+### Ports
 
 The four ports are labelled on metal 1 in the top cell, in the schematic's
 order.
@@ -251,21 +251,22 @@ order.
 | out | Pad of the pull-up's gate contact, in the middle of the cell |
 | win | Strap between the two drains, at the left edge |
 
-## Threshold and capacitance
+### Threshold and capacitance
 
 The extraction of `signoff extract signoff/slicer.toml slicer` at commit
 0d1c46c puts 1.00 fF of wiring on out: 0.65 fF to vss, 0.28 fF to vdd and
-0.08 fF to win. The gate capacitance of the two devices comes from their
-models and is not part of it.
+0.08 fF to win, which the slicer's gain multiplies. The gate capacitance of
+the two devices comes from their models and is not part of it.
 
 The slicer bench (dapsel/slicer_window.py) sweeps out from 0 to 2 V with win
-loaded by a kit sky130_fd_sc_hd__inv_1, takes V_M where v(win) equals v(out),
-and prints its distance to both edges of the slicer window of that corner
-(design notes, Slicer window). The edges are V_L + 0.15 V with 1.29 V inputs
-and v* - 0.1 V with 1.0 V inputs, from the lead bench on the extracted array
-at commit 4dba224, and the bench holds them in a table by corner. A corner
-that the table lacks fails the bench. The row threshold_window needs the
-lesser distance to be 0 V or more at every corner and in five mismatch
+loaded by a kit sky130_fd_sc_hd__inv_1, takes V_M where v(win) equals
+v(out), and prints its distance to both edges of the slicer window of that
+corner (design notes, Slicer window). The window runs from V_L + 0.15 V to
+v* - 0.1 V, taking the higher low edge and the lower high edge of the two
+ends of the input range. The edges come from the lead bench on the extracted
+array at commit 4dba224, and the bench holds them in a table by corner. A
+corner that the table lacks fails the bench. The row threshold_window needs
+the lesser distance to be 0 V or more at every corner and in five mismatch
 samples at each.
 
 The nominal figures below come from `signoff sim signoff/slicer.toml
@@ -290,7 +291,7 @@ The mismatch samples of the schematic and of the extracted cell are not
 comparable one by one, because the two netlists name and order the devices
 differently, so a sample number draws other values in each.
 
-## Building and checking the slicer
+### Building and checking the slicer
 
 `make layout` builds build/layout/slicer.gds with the array's, and `make
 layout-png` remakes doc/slicer.png. `signoff run signoff/slicer.toml` at
