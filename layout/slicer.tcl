@@ -6,54 +6,13 @@ set pullup_l 0.18
 set pulldown_w 0.42
 set pulldown_l 3.5
 
-proc grid {value} { return [expr {round($value * 200) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-# The generators draw at the origin of the edit cell, so each device gets
-# its own cell, and place puts its gate centre where asked.
-proc device_cell {name kind gate w l args} {
-    global gate_offset
-    load $name
-    set p [sky130::sky130_fd_pr__${kind}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf 1
-    dict set p guard 0
-    foreach {key value} $args { dict set p $key $value }
-    sky130::sky130_fd_pr__${kind}_draw $p
-    select top cell
-    select area $gate
-    set area [select bbox]
-    set gate_offset($name) [list \
-        [magic::i2u [expr {([lindex $area 0] + [lindex $area 2]) / 2}]] \
-        [magic::i2u [expr {([lindex $area 1] + [lindex $area 3]) / 2}]]]
-    select clear
-}
-
-proc place {name x y} {
-    global gate_offset
-    lassign $gate_offset($name) dx dy
-    getcell $name child 0 0 parent [grid [expr {$x - $dx}]]um [grid [expr {$y - $dy}]]um
-}
-
-# Tap strip from diffusion to metal 1, for substrate (psd) or well (nsd) ties.
-proc tap_strip {diffusion contact x1 x2 y} {
-    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect li [expr {$x1 + 0.1}] [expr {$y - 0.17}] [expr {$x2 - 0.1}] [expr {$y + 0.17}]
-    rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
-    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-}
+source [file join [file dirname [info script]] lib draw.tcl]
 
 # The pull-down gets no gate contact, because the generator runs the contact
 # and its metal 1 along the whole 3.5 um gate. Its gate reaches the pull-up's
 # contact in poly.
-device_cell slicer_pullup pfet_01v8 pfet $pullup_w $pullup_l topc 0 botc 1
-device_cell slicer_pulldown nfet_01v8_lvt nfetlvt $pulldown_w $pulldown_l topc 0 botc 0
+device_cell slicer_pullup pfet_01v8 pfet $pullup_w $pullup_l 1 topc 0 botc 1
+device_cell slicer_pulldown nfet_01v8_lvt nfetlvt $pulldown_w $pulldown_l 1 topc 0 botc 0
 load slicer
 
 # Source and drain strips sit half a gate length and 0.145 um of contact
@@ -96,19 +55,9 @@ set joint_y [expr {$pullup_y - 0.6}]
 rect m1 -0.145 [expr {$pullup_y - 0.73}] 0.145 [expr {$pullup_y - 0.42}]
 
 # port labels, in the schematic's order
-proc port_label {name layer x y index} {
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
-    port make $index
-}
-
 port_label vdd metal1 0 $vdd_y 1
 port_label vss metal1 0 $vss_y 2
 port_label out metal1 0 $joint_y 3
 port_label win metal1 $win_x [expr {($pulldown_y + $pullup_y) / 2}] 4
 
-# write out
-select top cell
-writeall force
-gds write slicer.gds
-quit -noprompt
+write_cell slicer

@@ -12,7 +12,7 @@ layout: $(LAYOUT_GDS)
 # files of its generated devices beside its GDS. Magic exits 0 even when the
 # script stops on a Tcl error, so the folder is cleared first and the log and
 # the GDS are tested afterwards.
-$(LAYOUT_DIR)/%.gds: layout/%.tcl mk/layout.mk
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/lib/draw.tcl mk/layout.mk
 	rm -rf $(LAYOUT_DIR)/$* $@
 	mkdir -p $(LAYOUT_DIR)/$*
 	cd $(LAYOUT_DIR)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
