@@ -190,6 +190,125 @@ ss_cold --samples 0`, commit e1cde3d) gave a trough margin
 of 0.083 V against 0.068 V, so the leaner bundle costs the two-spot state
 nothing.
 
+## trim_dac
+
+trim_dac is drawn by layout/trim_dac.tcl in the same way as the array, from
+the kit's nfet generator and wires painted by the script. The 31 units
+(nfet_01v8, W = 1, L = 4) lie in two rows that face each other, and the five
+bit switches stand in the 1.8 um gap between them. The cell measures 81.5 x
+10.2 um (835 um2) and holds 76 devices: 31 units, 5 switches and 40 dummies.
+Only the DAC is drawn here. It is placed beside the array with the rest of
+the core later.
+
+![trim_dac as drawn](trim_dac.png)
+
+### Floorplan
+
+From the bottom up, the cell holds a substrate tie strip, a dummy row of 18
+fingers, the lower unit row, the gap, the upper unit row, a second dummy row
+and a second tie strip. Each unit row has a dummy finger at each end. The
+lower row has 16 units and the upper row 15, so the upper row's diffusion
+ends after its last unit, and one more dummy stands on its own diffusion at
+the right end, in line with the lower row's end dummy. Every dummy has its
+gate, source and drain on vss.
+
+The fingers of a row share their diffusion strips, with the sources on the
+odd strips and the drains on the even ones, so each drain strip serves two
+units. Strip 2c of both rows is drain column c (1 to 8), and the bits take
+whole columns, so every bit's units are contiguous.
+
+| Bit | Columns | Units |
+|---|---|---|
+| 4 | 1 to 4, both rows | 16 |
+| 3 | 5 and 6, both rows | 8 |
+| 2 | 7, both rows | 4 |
+| 1 | 8, lower row | 2 |
+| 0 | 8, upper row | 1 |
+
+Each column joins its two drain strips straight across the gap on local
+interconnect. A metal 1 strap in the lower half of the gap takes the columns
+of one bit to its switch. The straps are two pitches (8.58 um) long for every
+four units, so the wiring of a bit node grows in proportion to its units and
+little is left over for each node. Out runs on metal 1 above the straps over
+their whole length and on to the right edge, so every strap couples to out by
+the same amount per unit. Bit 0 has its own short strap above out, because
+its drain strip comes down from the upper row.
+
+The switches are drawn rotated, with one strip on their strap and the other
+on out. Bits 1 to 4 hang under out with the gate contact on the left, above
+an upper source strip, and bit 0 stands over out in the place the upper row
+leaves free after its last unit. Each gate goes up on metal 2 over a vss
+strip of the upper row to a port at the top edge.
+
+Sources and dummy strips go to the nearer tie strip on metal 1. The tie
+strips are joined by metal 2 at both ends. The unit rows have their gate
+contacts on the sides away from the gap, on local interconnect bars that are
+joined on metal 2 over the first unit (the vbdac port). The dummy rows have
+their gate contacts on the sides of the tie strips, where every vss column
+takes a contact to the bar, and the end fingers of the unit rows are strapped
+to their neighbouring source strips.
+
+### Ports
+
+The ports carry the schematic's order. The bit nodes are labelled n0 to n4
+on their straps and keep those names in the extraction.
+
+| Port | Layer | Where |
+|---|---|---|
+| vss | metal 1 | Lower tie strip (the upper one and the metal 2 ends are the same net) |
+| out | metal 1 | Right end of the out line in the gap |
+| vbdac | metal 2 | Join of the two gate bars at the left end |
+| b0 to b4 | metal 2 | Top edge, above each switch |
+
+### Wiring on out at each code
+
+A code connects out and the bit nodes of its set bits. The DAC bench takes
+the capacitors of the extracted netlist and, for each code, sums those with
+exactly one terminal in that group, every other net being an AC ground. This
+counts the drawn wiring only, because the devices' own junction and gate
+capacitance are in their models in schematic and extraction alike. The
+largest change between neighbouring codes must be 0.3 fF or less, because a
+fF that a code adds to out weighs about 0.3 of a step in the common fall
+(design review, NR4).
+
+These figures are from `signoff run signoff/trim_dac.toml -j 3` at commit
+ccf6d6f.
+
+| Figure | Value |
+|---|---|
+| Wiring of the whole cell | 58.82 fF |
+| Out at code 0, every capacitor on out | 11.55 fF |
+| Code 16 | 11.83 fF |
+| Code 31 | 12.08 fF |
+| Largest change between neighbours | -0.090 fF, first at code 5 to 6 |
+| Change from code 15 to 16 | -0.017 fF |
+
+Of the 11.55 fF on out, 6.72 fF couple to the bit nodes (3.46 fF to n4),
+3.04 fF go to vss, 1.43 fF to vbdac and 0.35 fF to the bit inputs. A bit
+node adds its capacitance to ground and to vbdac and takes back its coupling
+to out, which nearly cancel, so each unit adds about 0.02 fF.
+
+### Current steps
+
+The bench holds out at each corner's v*, the lowest level a losing row
+reaches in the common fall (1.367 V at tt, 0.978 V at ss_cold and 1.731 V at
+ff_hot). vbdac comes from the schematic bias_mirror, fed with 10 uA into vb
+and with vc held at 0.5 V. One operating point is taken for each code in one
+ngspice session, and every step over the mean step, (I31 - I0) / 31, must lie
+within 0.5 to 1.5. A corner that is not in the bench's table fails the run.
+
+The same run gave these figures on five mismatch samples at each corner.
+
+| Corner | Mean step | Step over mean | Largest deviation |
+|---|---|---|---|
+| tt | 0.250 to 0.427 uA | 0.825 to 1.146 | 0.175 (sample 5, code 23 to 24) |
+| ss_cold | 0.218 to 0.397 uA | 0.796 to 1.206 | 0.206 (sample 3, code 15 to 16) |
+| ff_hot | 0.272 to 0.446 uA | 0.845 to 1.110 | 0.155 (sample 5, code 23 to 24) |
+
+The mean step differs by about a factor of two between samples, and the row
+judges every step against its own sample's mean. With nominal devices at tt the
+mean step is 0.351 uA and every step lies within 0.979 to 1.004 of it.
+
 ## Building and checking
 
 | Command | What it does |
@@ -197,7 +316,9 @@ nothing.
 | `make layout` | Runs the script in Magic and writes build/layout/wta_array.gds |
 | `signoff run signoff/wta_array.toml --only drc,lvs,pex` | KLayout's deck and Magic's full rules, LVS against spice/wta_array.sp with the wta_row netlist, and extraction |
 | `signoff extract signoff/wta_array.toml wta_array` | Writes build/extracted/wta_array.spice with the schematic's port order |
-| `make layout-png` | Remakes doc/wta_array.png (needs $PYTHON_EXE with the klayout module) |
+| `make layout-png` | Remakes doc/wta_array.png and doc/trim_dac.png (needs $PYTHON_EXE with the klayout module) |
+| `signoff run signoff/trim_dac.toml` | DRC, LVS and extraction of trim_dac, and the DAC bench at every corner |
+| `signoff sim signoff/trim_dac.toml dac --corner tt` | The DAC bench alone, while designing |
 
 `signoff run signoff/wta_array.toml` at commit e1cde3d ended SIGNOFF PASS,
 with no DRC error in either deck and "176 devices and 21 ports match". The array bench's
@@ -205,3 +326,8 @@ row_offset_spread was 0.05 mV at tt, 0.10 mV at ss_cold and 0.00 mV at
 ff_hot, against 0.5 mV. The planted fault tests/faults/tap_track_offset.patch
 lands every tap one track too far, and LVS catches it, as it does the
 schematic fault tests/faults/row3_self_load.patch.
+
+`signoff run signoff/trim_dac.toml -j 3` at commit ccf6d6f ended SIGNOFF
+PASS, with no DRC error in either deck and "36 devices and 8 ports match".
+The planted fault tests/faults/dac_drain_on_vss.patch ties the first drain
+column of bit 4 to vss, and LVS catches it.
