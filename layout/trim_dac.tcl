@@ -104,11 +104,6 @@ set gate_via_y [expr {$gap_bottom + 1.42}]
 # Drain strips: column c (1 to 8) is strip 2c. Columns 1 to 4 are bit 4,
 # 5 and 6 bit 3, 7 bit 2, and column 8 holds bit 1 in the lower row and
 # bit 0, the last unit of the upper row, above it.
-proc column_bit {c} {
-    if {$c <= 4} { return 4 }
-    if {$c <= 6} { return 3 }
-    return 2
-}
 
 # substrate ties and vss
 tap_strip $left $right $tie_low
@@ -212,12 +207,11 @@ proc switch_at {bit gate_x} {
     if {$bit == 4} {
         set x [expr {$gate_x + 0.54}]
         place trim_dac_switch_wide $x $switch_y 270
-        set strip_x [expr {$x + 0.155}]
     } else {
         set x [expr {$gate_x + 0.33}]
         place trim_dac_switch $x $switch_y 270
-        set strip_x [expr {$x + 0.155}]
     }
+    set strip_x [expr {$x + 0.155}]
     mcon $strip_x $strap_y
     mcon $strip_x $out_y
     gate_column $gate_x $switch_y $gate_via_y
