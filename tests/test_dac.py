@@ -150,24 +150,24 @@ def test_currents_follow_the_code_and_sign():
     assert spice.commands.count("op") == 32
 
 
+def signoff_environment(monkeypatch, folder, netlist, corner):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+
+
 def test_corner_without_out_level_fails(tmp_path, monkeypatch, capsys):
     assert dac.out_level("ss_cold") == pytest.approx(0.978)
     with pytest.raises(ValueError):
         dac.out_level("ff_cold")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "dac_caps.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_CORNER", "ff_cold")
+    signoff_environment(monkeypatch, tmp_path, CASES / "dac_caps.spice", "ff_cold")
     assert dac.main() != 0
     assert "ff_cold" in capsys.readouterr().out
 
 
 def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    signoff_environment(monkeypatch, tmp_path, tmp_path / "absent.spice", "tt")
     assert dac.main() != 0
     assert "capacitance not read" in capsys.readouterr().out
