@@ -36,10 +36,25 @@ proc device_cell {name kind gate w l nf args} {
     select clear
 }
 
-proc place {name x y} {
+# Magic turns a cell clockwise, so the gate offset turns with it.
+proc place {name x y {orientation 0}} {
     global gate_offset
     lassign $gate_offset($name) dx dy
-    getcell $name child 0 0 parent [grid [expr {$x - $dx}]]um [grid [expr {$y - $dy}]]um
+    switch -- $orientation {
+        0 {}
+        90 { lassign [list $dy [expr {-$dx}]] dx dy }
+        180 { lassign [list [expr {-$dx}] [expr {-$dy}]] dx dy }
+        270 { lassign [list [expr {-$dy}] $dx] dx dy }
+        default {
+            puts stderr "$name: orientation $orientation is not 0, 90, 180 or 270"
+            exit 1
+        }
+    }
+    if {$orientation == 0} {
+        getcell $name child 0 0 parent [grid [expr {$x - $dx}]]um [grid [expr {$y - $dy}]]um
+    } else {
+        getcell $name $orientation child 0 0 parent [grid [expr {$x - $dx}]]um [grid [expr {$y - $dy}]]um
+    }
 }
 
 # contacts and vias on a strip or bar, with the metal grown to enclose them
