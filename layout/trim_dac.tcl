@@ -1,4 +1,4 @@
-# trim_dac: 31 current units in two facing rows behind five bit switches
+# trim_dac: 31 current units in two facing rows, five bit switches between them
 
 # device sizes
 set unit_w 1
@@ -8,245 +8,213 @@ set switch_wide_w 0.84
 set switch_l 0.15
 
 # floorplan, um
-set pitch [expr {$unit_l + 0.29}]
-set row_gap 1.8                 ;# facing diffusions, room for two switch levels
-set dummy_pitch 1.78            ;# poly ends of a unit row and its dummy row 0.21 apart
-set tie_offset 1.3
-set end_margin 2.0
+set pitch [expr {$unit_w + 0.27}]
+set diffusion_space 0.3
+set tie_space 0.3
 
-proc grid {value} { return [expr {round($value * 200) / 200.0}] }
+source [file join [file dirname [info script]] lib draw.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc mcon {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc tap_strip {x1 x2 y} {
-    rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect li [expr {$x1 + 0.1}] [expr {$y - 0.17}] [expr {$x2 - 0.1}] [expr {$y + 0.17}]
-    rect m1 [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
-    rect psc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-}
-
-# The generators draw at the origin of the edit cell, so every device kind
-# is a cell of its own, placed by its origin.
-proc device_cell {name w l nf args} {
-    load $name
-    set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 0
-    dict set p viasrc 0
-    dict set p viadrn 0
-    dict set p viagate 0
-    foreach {key value} $args { dict set p $key $value }
-    sky130::sky130_fd_pr__nfet_01v8_draw $p
-}
-
-proc place {name x y {orientation 0}} {
-    getcell $name $orientation child 0 0 parent [grid $x]um [grid $y]um
-}
-
-# devices
-device_cell trim_dac_row_low $unit_w $unit_l 18 topc 0 botc 1
-device_cell trim_dac_row_high $unit_w $unit_l 18 topc 1 botc 0
-device_cell trim_dac_row_short $unit_w $unit_l 16 topc 1 botc 0
-device_cell trim_dac_end $unit_w $unit_l 1 topc 1 botc 0
-device_cell trim_dac_switch $switch_w $switch_l 1 topc 1 botc 0
-device_cell trim_dac_switch_wide $switch_wide_w $switch_l 1 topc 1 botc 0
+# Units are turned by 90 degrees, so the 4 um length runs along y and each
+# unit is a vertical strip with its source and drain contacts at the ends.
+# Only the end units of a row carry a gate contact, beside the strip, and
+# the gates of a row are joined in poly across the 0.27 um gaps.
+device_cell trim_dac_unit nfet_01v8 nfet $unit_w $unit_l 1 topc 0 botc 0 viasrc 0 viadrn 0
+device_cell trim_dac_unit_gate nfet_01v8 nfet $unit_w $unit_l 1 topc 1 botc 0 viasrc 0 viadrn 0
+device_cell trim_dac_switch nfet_01v8 nfet $switch_w $switch_l 1 topc 1 botc 0
+device_cell trim_dac_switch_wide nfet_01v8 nfet $switch_wide_w $switch_l 1 topc 1 botc 0
 load trim_dac
 
-# Strip j of a row lies at x_j = j * pitch. An 18-finger row has strips 0
-# to 18 and its origin on strip 9.
-proc strip {j} {
+# Reaches from a gate centre, along the length: diffusion end and contact
+# centre. Across the width: the gate contact's metal 1 strip and poly end.
+proc diffusion_reach {l} { return [expr {$l / 2.0 + 0.29}] }
+proc contact_reach {l} { return [expr {$l / 2.0 + 0.145}] }
+proc gate_strip {w} { return [expr {$w / 2.0 + 0.275}] }
+proc gate_poly_end {w} { return [expr {$w / 2.0 + 0.44}] }
+
+set unit_reach [diffusion_reach $unit_l]
+set unit_contact [contact_reach $unit_l]
+set switch_reach [diffusion_reach $switch_l]
+set switch_contact [contact_reach $switch_l]
+
+# End dummies stand one poly space from the end unit's gate contact.
+set dummy_step [expr {[gate_poly_end $unit_w] + 0.21 + 0.13 + $unit_w / 2.0}]
+
+# Bits of each column, left to right. The lower row is bit 4 alone, and the
+# upper row has one unit fewer.
+set lower_bits [lrepeat 16 4]
+set upper_bits [concat [lrepeat 8 3] [lrepeat 4 2] 1 1 0]
+
+# Each switch stands in the gap under or over one column of its own bit.
+# The wide switch sits 0.25 um left of its column, so that the n implant
+# Magic draws around it keeps 0.38 um from that of bit 3's switch.
+set switch_column {4 6 3 7 2 8 1 12 0 14}
+set wide_shift -0.25
+
+# A switch couples its bit node to out by about 0.08 fF, and a code that
+# sets the bit loses that coupling from out and from the node alike, so the
+# small bits came out light against bits 3 and 4. The gate lines of bits 0
+# to 2 rise to their own straps, and bits 1 and 2 run on over them for the
+# length given here (um, signed by direction) to make that up.
+set trim_plate {0 0 1 1.0 2 2.0}
+
+proc column {j} {
     global pitch
     return [expr {$j * $pitch}]
 }
 
-# rows, bottom up
-set dummy_low_y 0
-set low_y [expr {$dummy_low_y + $dummy_pitch}]
-set high_y [expr {$low_y + 0.655 + $row_gap + 0.655}]
-set dummy_high_y [expr {$high_y + $dummy_pitch}]
-set tie_low [expr {$dummy_low_y - $tie_offset}]
-set tie_high [expr {$dummy_high_y + $tie_offset}]
-set left [expr {[strip 0] - $end_margin}]
-set right [expr {[strip 18] + $end_margin}]
+# heights, bottom up
+set tie_low 0.25
+set lower_y [expr {$tie_low + 0.25 + $tie_space + $unit_reach}]
+set wide_switch_y [expr {$lower_y + $unit_reach + $diffusion_space + $switch_reach}]
+set out_y [expr {$wide_switch_y + $switch_contact}]
+# Bit 4's drain and the other switches' drains meet on one out line. The
+# others stand 0.45 um above it, which keeps their gate pads 0.19 um off out
+# and their implant clear of the wide switch's.
+set switch_y [expr {$out_y + 0.45}]
+set upper_y [expr {$switch_y + $switch_reach + 0.72 + $unit_reach}]
+set tie_high [expr {$upper_y + $unit_reach + $tie_space + 0.25}]
+set top [expr {$tie_high + 0.25}]
+set lower_drain [expr {$lower_y + $unit_contact}]
+set upper_drain [expr {$upper_y - $unit_contact}]
 
-place trim_dac_row_low [strip 9] $dummy_low_y
-place trim_dac_row_low [strip 9] $low_y
-place trim_dac_row_short [strip 8] $high_y
-place trim_dac_end [expr {[strip 17] + $pitch / 2}] $high_y
-place trim_dac_row_high [strip 9] $dummy_high_y
+# widths
+set lower_last [expr {[llength $lower_bits] - 1}]
+set upper_last [expr {[llength $upper_bits] - 1}]
+set dummy_left [expr {[column 0] - $dummy_step}]
+set dummy_lower_right [expr {[column $lower_last] + $dummy_step}]
+set dummy_upper_right [expr {[column $upper_last] + $dummy_step}]
+set left [expr {$dummy_left - [gate_strip $unit_w] - 0.215}]
+set right [expr {$dummy_lower_right + [gate_strip $unit_w] + 0.215}]
 
-# levels in the gap between the unit rows
-set gap_bottom [expr {$low_y + 0.655}]
-set gap_top [expr {$high_y - 0.655}]
-set strap_y [expr {$gap_bottom + 0.48}]
-set switch_y [expr {$gap_bottom + 0.70}]
-set out_y [expr {$gap_bottom + 0.92}]
-set switch0_y [expr {$gap_bottom + 1.14}]
-set strap0_y [expr {$gap_bottom + 1.36}]
-set gate_via_y [expr {$gap_bottom + 1.42}]
-
-# Drain strips: column c (1 to 8) is strip 2c. Columns 1 to 4 are bit 4,
-# 5 and 6 bit 3, 7 bit 2, and column 8 holds bit 1 in the lower row and
-# bit 0, the last unit of the upper row, above it.
-
-# substrate ties and vss
-tap_strip $left $right $tie_low
-tap_strip $left $right $tie_high
-foreach x [list [expr {$left + 0.4}] [expr {$right - 0.4}]] {
-    via1 $x $tie_low
-    via1 $x $tie_high
-    rect m2 [expr {$x - 0.13}] $tie_low [expr {$x + 0.13}] $tie_high
-}
-
-# Sources and every strip of the dummy rows go to the nearer tie on metal 1.
-# A lower source runs down over the gate bar and its dummy strip, an upper
-# one up over the other.
-proc vss_strip {x from to} {
-    mcon $x $from
-    rect m1 [expr {$x - 0.115}] [expr {min($from, $to) - 0.145}] [expr {$x + 0.115}] [expr {max($from, $to) + 0.145}]
-}
-for {set j 0} {$j <= 18} {incr j} {
-    set x [strip $j]
-    set source [expr {$j % 2 == 1 || $j == 0 || $j == 18}]
-    vss_strip $x [expr {$dummy_low_y + 0.2}] $tie_low
-    vss_strip $x [expr {$dummy_high_y - 0.2}] $tie_high
-    if {$source} {
-        vss_strip $x [expr {$low_y - 0.2}] $tie_low
-        vss_strip $x [expr {$high_y + 0.2}] $tie_high
+# Unit rows, drains towards the gap (side 1 for the lower row). The units
+# have no metal of their own, so each contact gets one mcon.
+proc unit_row {y last side} {
+    global unit_w unit_l unit_contact
+    set source [expr {$y - $side * $unit_contact}]
+    for {set j 0} {$j <= $last} {incr j} {
+        mcon [column $j] [expr {$y + $side * $unit_contact}]
+        mcon [column $j] $source
+        rect m1 [expr {[column $j] - 0.3}] [expr {$source - 0.115}] [expr {[column $j] + 0.3}] [expr {$source + 0.115}]
+        if {$j == 0} {
+            place trim_dac_unit_gate [column $j] $y 270
+        } elseif {$j == $last} {
+            place trim_dac_unit_gate [column $j] $y 90
+        } else {
+            place trim_dac_unit [column $j] $y 90
+        }
+        if {$j < $last} {
+            rect poly [expr {[column $j] + $unit_w / 2.0}] [expr {$y - $unit_l / 2.0}] \
+                [expr {[column [expr {$j + 1}]] - $unit_w / 2.0}] [expr {$y + $unit_l / 2.0}]
+        }
     }
 }
+unit_row $lower_y $lower_last 1
+unit_row $upper_y $upper_last -1
 
-# Gate bars. Every dummy has its gate on vss too, or LVS keeps it: the
-# dummy rows' bars take a contact under each vss column, and the end
-# fingers of the unit rows are strapped to the strips beside them.
-proc gate_bar {x1 x2 y} {
-    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-}
-set gate_offset 0.62
-gate_bar [expr {[strip 0] - 0.085}] [expr {[strip 18] + 0.085}] [expr {$dummy_low_y - $gate_offset}]
-gate_bar [expr {[strip 0] - 0.085}] [expr {[strip 18] + 0.085}] [expr {$dummy_high_y + $gate_offset}]
-for {set j 0} {$j <= 18} {incr j} {
-    mcon [strip $j] [expr {$dummy_low_y - $gate_offset}]
-    mcon [strip $j] [expr {$dummy_high_y + $gate_offset}]
-}
-set low_bar [expr {$low_y - $gate_offset}]
-set high_bar [expr {$high_y + $gate_offset}]
-gate_bar [expr {[strip 1] + 0.145}] [expr {[strip 17] - 0.145}] $low_bar
-gate_bar [expr {[strip 1] + 0.145}] [expr {[strip 16] - 0.145}] $high_bar
-foreach {j y} [list 0 $low_bar 17 $low_bar 0 $high_bar 17 $high_bar] {
-    mcon [expr {[strip $j] + $pitch / 2}] $y
-    rect m1 [expr {[strip $j] - 0.115}] [expr {$y - 0.115}] [expr {[strip [expr {$j + 1}]] + 0.115}] [expr {$y + 0.115}]
-}
+# vbdac joins the gate contacts of the two left end units across the gap
+set vbdac_x [expr {[column 0] - [gate_strip $unit_w]}]
+rect m1 [expr {$vbdac_x - 0.115}] $lower_y [expr {$vbdac_x + 0.115}] $upper_y
 
-# vbdac joins the two unit rows' bars on metal 2 over the first unit
-set vbdac_x [expr {[strip 1] + 1.0}]
-foreach y [list $low_bar $high_bar] {
-    mcon $vbdac_x $y
-    via1 $vbdac_x $y
+# substrate ties
+tap_strip psd psc $left $right $tie_low
+tap_strip psd psc $left $right $tie_high
+
+# Sources onto the ties. The plates stop at the contact centres to clear the
+# gate strips of the end units.
+rect m1 [expr {$left + 0.1}] $tie_low [expr {$right - 0.1}] [expr {$lower_y - $unit_contact}]
+rect m1 [expr {$left + 0.1}] [expr {$upper_y + $unit_contact}] [expr {$right - 0.1}] $tie_high
+
+# End dummies, with their gate contacts outside. A metal 1 plate over each
+# dummy puts its gate, source and drain on vss, or LVS would keep it. The
+# left plates run the full height and join the two ties.
+proc dummy_plate {x side y y1 y2} {
+    global unit_w unit_contact
+    mcon $x [expr {$y - $unit_contact}]
+    mcon $x [expr {$y + $unit_contact}]
+    set outer [expr {$x + $side * ([gate_strip $unit_w] + 0.115)}]
+    set inner [expr {$x - $side * $unit_w / 2.0}]
+    rect m1 [expr {min($outer, $inner)}] $y1 [expr {max($outer, $inner)}] $y2
 }
-rect m2 [expr {$vbdac_x - 0.1}] $low_bar [expr {$vbdac_x + 0.1}] $high_bar
+place trim_dac_unit_gate $dummy_left $lower_y 270
+place trim_dac_unit_gate $dummy_left $upper_y 270
+place trim_dac_unit_gate $dummy_lower_right $lower_y 90
+place trim_dac_unit_gate $dummy_upper_right $upper_y 90
+dummy_plate $dummy_left -1 $lower_y $tie_low $tie_high
+dummy_plate $dummy_left -1 $upper_y $tie_low $tie_high
+dummy_plate $dummy_lower_right 1 $lower_y $tie_low [expr {$lower_y + $unit_reach - 0.03}]
+dummy_plate $dummy_upper_right 1 $upper_y [expr {$upper_y - $unit_reach + 0.03}] $tie_high
 
-# Bit nodes. Every column joins its two drain strips across the gap on local
-# interconnect, and a metal 1 strap takes the columns of one bit to its
-# switch. Each strap is two pitches long for every four units, so each bit
-# node carries wiring in proportion to its units.
-for {set c 1} {$c <= 7} {incr c} {
-    set x [strip [expr {2 * $c}]]
-    rect li [expr {$x - 0.085}] [expr {$gap_bottom - 0.02}] [expr {$x + 0.085}] [expr {$gap_top + 0.02}]
-    mcon $x $strap_y
+# Bit straps on the drain contacts, one for each run of a bit's columns.
+# A strap is a pitch long for every unit, so each bit node carries wiring in
+# proportion to its units.
+proc straps {bits y} {
+    set first 0
+    for {set j 1} {$j <= [llength $bits]} {incr j} {
+        set bit [lindex $bits $first]
+        if {$j < [llength $bits] && [lindex $bits $j] == $bit} {
+            continue
+        }
+        set x1 [expr {[column $first] - 0.3}]
+        set x2 [expr {[column [expr {$j - 1}]] + 0.3}]
+        rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+        box [grid [expr {($x1 + $x2) / 2}]]um [grid $y]um [grid [expr {($x1 + $x2) / 2}]]um [grid $y]um
+        label n$bit c metal1
+        set first $j
+    }
 }
-set x8 [strip 16]
-rect li [expr {$x8 - 0.085}] [expr {$gap_bottom - 0.02}] [expr {$x8 + 0.085}] [expr {$strap_y + 0.085}]
-mcon $x8 $strap_y
-rect li [expr {$x8 - 0.085}] [expr {$strap0_y - 0.085}] [expr {$x8 + 0.085}] [expr {$gap_top + 0.02}]
-mcon $x8 $strap0_y
+straps $lower_bits $lower_drain
+straps $upper_bits $upper_drain
 
-proc strap {bit x1 x2 y} {
-    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-    box [grid [expr {($x1 + $x2) / 2}]]um [grid $y]um [grid [expr {($x1 + $x2) / 2}]]um [grid $y]um
-    label n$bit c metal1
-}
-strap 4 [expr {[strip 1] + 0.1}] [expr {[strip 9] - 0.1}] $strap_y
-strap 3 [expr {[strip 9] + 0.1}] [expr {[strip 13] - 0.1}] $strap_y
-strap 2 [expr {[strip 13] + 0.1}] [expr {[strip 15] - 0.1}] $strap_y
-strap 1 [expr {[strip 15] + 0.1}] [expr {$x8 + 0.145}] $strap_y
-strap 0 [expr {$x8 - 1.2}] [expr {$x8 + 0.86}] $strap0_y
-
-# out runs over every strap to the right end
-rect m1 [expr {[strip 1] + 0.1}] [expr {$out_y - 0.115}] $right [expr {$out_y + 0.115}]
-
-# Switches, rotated so that one strip lands on the strap and the other on
-# out. Bits 1 to 4 hang under out with the gate contact on the left, over
-# a source strip of the upper row. The gate goes up on metal 2.
-proc gate_column {x y_from y_via} {
-    global tie_high
-    rect li [expr {$x - 0.085}] [expr {$y_from - 0.165}] [expr {$x + 0.085}] [expr {$y_via + 0.085}]
-    mcon $x $y_via
-    via1 $x $y_via
-    rect m2 [expr {$x - 0.1}] $y_via [expr {$x + 0.1}] [expr {$tie_high + 0.6}]
+# Switches. Bit 4 stands on the lower strap with its gate contact on the
+# left, and the others hang from the upper straps with theirs on the right.
+# The gates go down to the bottom edge on metal 2, crossing out and n4 but
+# no other bit node.
+proc gate_line {x y} {
+    via1 $x $y
+    rect m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $y
 }
 
-proc switch_at {bit gate_x} {
-    global switch_y out_y strap_y gate_via_y
+set gate_x {}
+foreach {bit j} $switch_column {
+    set x [column $j]
     if {$bit == 4} {
-        set x [expr {$gate_x + 0.54}]
-        place trim_dac_switch_wide $x $switch_y 270
+        set x [expr {$x + $wide_shift}]
+        place trim_dac_switch_wide $x $wide_switch_y 270
+        set source [expr {$wide_switch_y - $switch_contact}]
+        rect m1 [expr {$x - 0.115}] $lower_drain [expr {$x + 0.115}] $source
+        set gx [expr {$x - [gate_strip $switch_wide_w]}]
+        gate_line $gx $wide_switch_y
     } else {
-        set x [expr {$gate_x + 0.33}]
-        place trim_dac_switch $x $switch_y 270
+        place trim_dac_switch $x $switch_y 90
+        set drain [expr {$switch_y - $switch_contact}]
+        set source [expr {$switch_y + $switch_contact}]
+        rect m1 [expr {$x - 0.115}] $source [expr {$x + 0.115}] $upper_drain
+        rect m1 [expr {$x - 0.115}] $out_y [expr {$x + 0.115}] $drain
+        set gx [expr {$x + [gate_strip $switch_w]}]
+        gate_line $gx $switch_y
+        if {[dict exists $trim_plate $bit]} {
+            set length [dict get $trim_plate $bit]
+            rect m2 [expr {$gx - 0.07}] $switch_y [expr {$gx + 0.07}] $upper_drain
+            rect m2 [expr {min($gx, $gx + $length) - 0.07}] [expr {$upper_drain - 0.2}] \
+                [expr {max($gx, $gx + $length) + 0.07}] [expr {$upper_drain + 0.2}]
+        }
     }
-    set strip_x [expr {$x + 0.155}]
-    mcon $strip_x $strap_y
-    mcon $strip_x $out_y
-    gate_column $gate_x $switch_y $gate_via_y
+    dict set gate_x $bit $gx
 }
-switch_at 4 [strip 5]
-switch_at 3 [strip 11]
-switch_at 2 [strip 13]
-switch_at 1 [strip 15]
 
-# Bit 0 stands over out with its gate contact on the right, in the upper
-# row's empty place after its last unit.
-set switch0_x [expr {$x8 + 0.7}]
-place trim_dac_switch $switch0_x $switch0_y 90
-mcon [expr {$switch0_x - 0.155}] $out_y
-mcon [expr {$switch0_x - 0.155}] $strap0_y
-gate_column [expr {$switch0_x + 0.33}] $switch0_y [expr {$gap_top}]
+# out runs only from bit 4's drain to bit 0's
+set out_left [expr {[column [dict get $switch_column 4]] + $wide_shift - $switch_wide_w / 2.0}]
+set out_right [expr {[column [dict get $switch_column 0]] + $switch_w / 2.0}]
+rect m1 $out_left [expr {$out_y - 0.115}] $out_right [expr {$out_y + 0.115}]
 
 # port labels, in the schematic's order
-proc port_label {name layer x y index} {
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
-    port make $index
-}
-
 port_label vss metal1 [expr {($left + $right) / 2}] $tie_low 1
-port_label out metal1 [expr {$right - 0.3}] $out_y 2
-port_label vbdac metal2 $vbdac_x [expr {($low_y + $high_y) / 2}] 3
+port_label out metal1 [expr {$out_right - 0.1}] $out_y 2
+port_label vbdac metal1 $vbdac_x [expr {($lower_y + $upper_y) / 2}] 3
 set index 4
-foreach bit {0 1 2 3 4} x [list [expr {$switch0_x + 0.33}] [strip 15] [strip 13] [strip 11] [strip 5]] {
-    port_label b$bit metal2 $x [expr {$tie_high + 0.45}] $index
+foreach bit {0 1 2 3 4} {
+    port_label b$bit metal2 [dict get $gate_x $bit] 0.2 $index
     incr index
 }
 
-# write out
-select top cell
-writeall force
-gds write trim_dac.gds
-quit -noprompt
+write_cell trim_dac
