@@ -192,61 +192,63 @@ nothing.
 
 ## trim_dac
 
-trim_dac is drawn by layout/trim_dac.tcl in the same way as the array, from
-the kit's nfet generator and wires painted by the script. The 31 units
-(nfet_01v8, W = 1, L = 4) lie in two rows that face each other, and the five
-bit switches stand in the 1.8 um gap between them. The cell measures 81.5 x
-10.2 um (835 um2) and holds 76 devices: 31 units, 5 switches and 40 dummies.
-Only the DAC is drawn here. It is placed beside the array with the rest of
-the core later.
+trim_dac is drawn by layout/trim_dac.tcl with the shared procedures of
+layout/lib/draw.tcl, in the same way as the array. The 31 units (nfet_01v8,
+W = 1, L = 4) are single devices turned by 90 degrees, so each unit is a
+vertical diffusion strip 1 um wide with its source contact at one end, the
+4 um gate in the middle and its drain contact at the other end. The units
+stand side by side at the diffusion pitch of 1.27 um in two rows whose
+drains face each other across a 2.42 um gap, and the five bit switches
+stand together in that gap. The cell measures 24.84 x 13.43 um (333.6 um2)
+and holds 40 devices: 31 units, 5 switches and 4 dummies. Only the DAC is
+drawn here. It is placed beside the array with the rest of the core later.
 
 ![trim_dac as drawn](trim_dac.png)
 
 ### Floorplan
 
-From the bottom up, the cell holds a substrate tie strip, a dummy row of 18
-fingers, the lower unit row, the gap, the upper unit row, a second dummy row
-and a second tie strip. Each unit row has a dummy finger at each end. The
-lower row has 16 units and the upper row 15, so the upper row's diffusion
-ends after its last unit, and one more dummy stands on its own diffusion at
-the right end, in line with the lower row's end dummy. Every dummy has its
-gate, source and drain on vss.
+From the bottom up, the cell holds a substrate tie strip, the lower row of
+16 units, the gap, the upper row of 15 units and a second tie strip. Each
+row has a dummy at each end. The gates of a row are one poly bar, joined
+across the 0.27 um gaps between the strips, and the end units carry the
+row's gate contacts on their outer sides. The dummies stand one poly space
+beyond those contacts with gate contacts of their own on the outside, and a
+metal 1 plate over each dummy ties its gate, source and drain to vss. Every
+source goes to the nearer tie on a metal 1 plate. The two left dummies share
+one plate from tie to tie, which joins the two vss ties, and the gate
+contacts of the two left end units are joined across the gap on metal 1 as
+vbdac.
 
-The fingers of a row share their diffusion strips, with the sources on the
-odd strips and the drains on the even ones, so each drain strip serves two
-units. Strip 2c of both rows is drain column c (1 to 8), and the bits take
-whole columns, so every bit's units are contiguous.
+Every bit takes a run of whole columns, so each bit's units are contiguous,
+and a metal 1 strap along the drain contacts of its run makes the bit node.
+A strap is about one pitch long for each unit, so a bit node carries wiring
+in proportion to its units. Each switch stands in the gap below or above a
+column of its own bit.
 
-| Bit | Columns | Units |
-|---|---|---|
-| 4 | 1 to 4, both rows | 16 |
-| 3 | 5 and 6, both rows | 8 |
-| 2 | 7, both rows | 4 |
-| 1 | 8, lower row | 2 |
-| 0 | 8, upper row | 1 |
+| Bit | Row | Columns | Switch at column |
+|---|---|---|---|
+| 4 | lower | 0 to 15 | 6 (0.25 um to the left) |
+| 3 | upper | 0 to 7 | 7 |
+| 2 | upper | 8 to 11 | 8 |
+| 1 | upper | 12 and 13 | 12 |
+| 0 | upper | 14 | 14 |
 
-Each column joins its two drain strips straight across the gap on local
-interconnect. A metal 1 strap in the lower half of the gap takes the columns
-of one bit to its switch. The straps are two pitches (8.58 um) long for every
-four units, so the wiring of a bit node grows in proportion to its units and
-little is left over for each node. Out runs on metal 1 above the straps over
-their whole length and on to the right edge, so every strap couples to out by
-the same amount per unit. Bit 0 has its own short strap above out, because
-its drain strip comes down from the upper row.
+The switches are turned like the units. Bit 4 stands on the lower strap with
+its gate contact on the left, and the other four hang from the upper straps
+with their gate contacts on the right. All five drains meet on one metal 1
+out line, 11.0 um long, which runs only from bit 4's drain to bit 0's and
+carries the out port at its right end. Nothing else runs beside it. The
+straps stay on the drain contacts, 0.8 um below and 1.45 um above the line.
+Each gate takes a via on its contact and goes down to the bottom edge on
+metal 2, so the gate lines cross out and n4 but no other bit node.
 
-The switches are drawn rotated, with one strip on their strap and the other
-on out. Bits 1 to 4 hang under out with the gate contact on the left, above
-an upper source strip, and bit 0 stands over out in the place the upper row
-leaves free after its last unit. Each gate goes up on metal 2 over a vss
-strip of the upper row to a port at the top edge.
-
-Sources and dummy strips go to the nearer tie strip on metal 1. The tie
-strips are joined by metal 2 at both ends. The unit rows have their gate
-contacts on the sides away from the gap, on local interconnect bars that are
-joined on metal 2 over the first unit (the vbdac port). The dummy rows have
-their gate contacts on the sides of the tie strips, where every vss column
-takes a contact to the bar, and the end fingers of the unit rows are strapped
-to their neighbouring source strips.
+The gate lines of bits 0 to 2 also rise from the via to their own straps,
+and those of bits 1 and 2 run on over the strap on metal 2 for 1 um and
+2 um. These trim plates are there for the change between neighbouring codes
+(next section). A switch couples its bit node to out by about 0.08 fF, and
+a code that sets the bit takes that coupling off twice, once from out and
+once from the node. Without the plates the small bits came out light
+against bit 3 (failure note on the DAC code capacitance).
 
 ### Ports
 
@@ -255,10 +257,10 @@ on their straps and keep those names in the extraction.
 
 | Port | Layer | Where |
 |---|---|---|
-| vss | metal 1 | Lower tie strip (the upper one and the metal 2 ends are the same net) |
-| out | metal 1 | Right end of the out line in the gap |
-| vbdac | metal 2 | Join of the two gate bars at the left end |
-| b0 to b4 | metal 2 | Top edge, above each switch |
+| vss | metal 1 | Lower tie strip (the upper tie is joined by the left dummies' plate) |
+| out | metal 1 | Right end of the out line, on bit 0's switch |
+| vbdac | metal 1 | Join of the two left end units' gate contacts, at the left end of the gap |
+| b0 to b4 | metal 2 | Bottom edge, below each switch's gate contact |
 
 ### Wiring on out at each code
 
@@ -272,21 +274,29 @@ fF that a code adds to out weighs about 0.3 of a step in the common fall
 (design review, NR4).
 
 These figures are from `signoff run signoff/trim_dac.toml -j 3` at commit
-ccf6d6f.
+ddba847.
 
 | Figure | Value |
 |---|---|
-| Wiring of the whole cell | 58.82 fF |
-| Out at code 0, every capacitor on out | 11.55 fF |
-| Code 16 | 11.83 fF |
-| Code 31 | 12.08 fF |
-| Largest change between neighbours | -0.090 fF, first at code 5 to 6 |
-| Change from code 15 to 16 | -0.017 fF |
+| Wiring of the whole cell | 24.79 fF |
+| Out at code 0, every capacitor on out | 1.97 fF |
+| Code 16 | 4.57 fF |
+| Code 31 | 6.87 fF |
+| Largest change between neighbours | +0.246 fF at code 4 to 5 (0 to 1, 8 to 9 and 12 to 13 are the same to 0.001 fF) |
+| Change from code 15 to 16 | -0.185 fF |
 
-Of the 11.55 fF on out, 6.72 fF couple to the bit nodes (3.46 fF to n4),
-3.04 fF go to vss, 1.43 fF to vbdac and 0.35 fF to the bit inputs. A bit
-node adds its capacitance to ground and to vbdac and takes back its coupling
-to out, which nearly cancel, so each unit adds about 0.02 fF.
+Of the 1.97 fF on out, 1.12 fF couple to the bit nodes (0.63 fF to n4, whose
+strap runs under the whole line), 0.46 fF go to vss, 0.37 fF to the bit
+inputs and 0.03 fF to vbdac. The drawing before this one put 11.55 fF on out,
+because its out line ran 77 um beside the bit straps (failure note on the
+DAC out wiring). At about 0.08 ns of decision time a fF, the 9.6 fF saved
+are worth about 0.8 ns.
+
+Since no out wiring runs beside the straps any more, each unit adds its
+strap and contacts to the code, about 0.16 fF on average from code 0 to 31.
+The changes between neighbours lie between -0.185 and +0.246 fF. The
+largest come where bit 0 is set over a multiple of 4, and the lowest at code
+15 to 16, where the four small bits hand over to bit 4.
 
 ### Current steps
 
@@ -301,9 +311,9 @@ The same run gave these figures on five mismatch samples at each corner.
 
 | Corner | Mean step | Step over mean | Largest deviation |
 |---|---|---|---|
-| tt | 0.250 to 0.427 uA | 0.825 to 1.146 | 0.175 (sample 5, code 23 to 24) |
-| ss_cold | 0.218 to 0.397 uA | 0.796 to 1.206 | 0.206 (sample 3, code 15 to 16) |
-| ff_hot | 0.272 to 0.446 uA | 0.845 to 1.110 | 0.155 (sample 5, code 23 to 24) |
+| tt | 0.247 to 0.427 uA | 0.826 to 1.162 | 0.174 (sample 4, code 15 to 16) |
+| ss_cold | 0.214 to 0.396 uA | 0.836 to 1.220 | 0.220 (sample 3, code 15 to 16) |
+| ff_hot | 0.269 to 0.445 uA | 0.822 to 1.125 | 0.178 (sample 4, code 15 to 16) |
 
 The mean step differs by about a factor of two between samples, and the row
 judges every step against its own sample's mean. With nominal devices at tt the
@@ -413,10 +423,11 @@ ff_hot, against 0.5 mV. The planted fault tests/faults/tap_track_offset.patch
 lands every tap one track too far, and LVS catches it, as it does the
 schematic fault tests/faults/row3_self_load.patch.
 
-`signoff run signoff/trim_dac.toml -j 3` at commit ccf6d6f ended SIGNOFF
-PASS, with no DRC error in either deck and "36 devices and 8 ports match".
-The planted fault tests/faults/dac_drain_on_vss.patch ties the first drain
-column of bit 4 to vss, and LVS catches it.
+`signoff run signoff/trim_dac.toml -j 3` at commit ddba847 ended SIGNOFF
+PASS in 11 s of wall time and 25 s of CPU time, with no DRC error in either deck and "36
+devices and 8 ports match". The planted fault tests/faults/dac_drain_on_vss.patch
+carries the link of bit 4's switch on down through the lower row to the
+source contacts, which shorts n4 to vss, and LVS catches it.
 
 `signoff run signoff/slicer.toml` at
 commit 0d1c46c ended SIGNOFF PASS, with no DRC error in either deck, "2
