@@ -37,7 +37,7 @@ Xslicer5 vdd vss out5 win5 slicer
 Xslicer6 vdd vss out6 win6 slicer
 Xslicer7 vdd vss out7 win7 slicer
 
-* estimated wiring
+* estimated wiring; on out only the wire between the drawn cells
 Cwire_vbdac vbdac vss 40f
 Cwire_cal cal vss 30f
 Cwire_vcal vcal vss 30f

@@ -37,13 +37,15 @@ run signoff/dapsel.toml` at commit 4dba224, extracted array).
 | Loads, pfet_01v8_lvt | W = 7.5, L = 0.4, one finger | Low V_T keeps v* near 1.0 V at ss, -40 C, 1.62 V. W/L = 18.75 holds the two-spot trough up, where one load carries about four times I_B. One finger, because the kit's models bin by finger width and fingers under 7 um regenerate more slowly at ff, 85 C (failure note on the load finger width) |
 | Preset, pfet_01v8 | W = 1, L = 0.15 | Holds out near vdd against the trim sinks only, since the tails are off during preset. A small drain on out and a slow rise at preset help the hold loop |
 | Trim unit, nfet_01v8 | W = 1, L = 4, repeated | One fourteenth of the 5 uA DAC bias (0.36 uA), about 0.85 to 0.95 mV input-referred with nominal devices. Each bit is made of the same unit so that every step is equal |
-| Slicer | pull-up pfet_01v8 W = 0.42, L = 0.18; pull-down nfet_01v8_lvt W = 0.42, L = 3.5 | Threshold inside the window at every corner. 0.5 um2 of gate on out. The long pull-down slows win's fall at preset for the hold loop |
+| Slicer | pull-up pfet_01v8 W = 0.42, L = 0.18; pull-down nfet_01v8_lvt W = 0.42, L = 3.5 | Threshold inside the window at every corner. 1.55 um2 of gate on out. The long pull-down slows win's fall at preset for the hold loop |
 | Input switches, LVT | W = 8 each half | 1.84 kOhm worst (ss, -40 C, 1.62 V, 1.0 V input), against a 2 kOhm budget |
 
 wta_array is drawn (see the layout notes), and every bench simulates its
 extraction, which puts about 40 fF of wiring and shields on every out. The
+trim DACs and the slicers are drawn and simulated as extracted as well. The
 rest of dapsel_core keeps estimated wiring as plain capacitance (13 fF on
-every out, 40 fF on vbdac, 30 fF on cal and vcal, see Estimated wiring). The schematic of wta_array carries no wiring
+every out for the wire between the cells, 40 fF on vbdac, 30 fF on cal and
+vcal, see Estimated wiring). The schematic of wta_array carries no wiring
 estimate, because the extraction replaces it and LVS compares against it.
 
 The tails are the largest users of power. Since they are switched, they
@@ -460,32 +462,31 @@ calibrations`.
 
 ## Estimated wiring
 
-The blocks of dapsel_core that are still schematic carry their wiring as
-capacitors to vss in spice/dapsel_core.sp. Inside wta_array the extraction
-replaces these estimates, so the array's own schematic carries none.
+wta_array, trim_dac and slicer are drawn, and every bench simulates their
+extractions, so the wiring inside each of them is no longer estimated. The
+wire between the cells, and the bias and select lines of the blocks that are
+still schematic, are carried as capacitors to vss in spice/dapsel_core.sp.
 
 | Net | Estimate | Wire it stands for |
 |---|---|---|
 | vbdac | 40 fF | Bias line from bias_mirror to the eight trim DACs |
 | cal | 30 fF | Select line of the eight input switches |
 | vcal | 30 fF | Calibration level to the eight input switches |
-| out0 to out7 | 13 fF each | Array's out port to its trim DAC's drains and its slicer's gate |
+| out0 to out7 | 13 fF each | Wire from the array's out port to its trim DAC's out port and on to its slicer's out pin |
 
-The out estimate follows the floorplan of the drawn core, in which the eight
-DACs sit in one compact array with dummies beside the array's left end (one
-DAC to a strip of about 7.5 um over the array's 60.5 um height, about 30 um
-wide) and the slicers sit on its far side. From its port at the left end of
-its track, about 20 um inside the array's edge, each out runs about 20 um to
-the edge, 15 um on average up or down from the bundle to its own DAC and
-30 um along the DAC to its slicer, about 65 um in all. On metal 3 at the
-bundle's 1.2 um pitch between grounded shields that is about 0.2 fF/um (the
-extracted tracks carry 29 fF to vss over about 150 um), so 13 fF, the same on
-every out because the drawn core must keep the out nets matched.
-
-This floorplan was drawn up around the earlier array. The redrawn array is
-140.1 x 40.4 um and its ports sit about 15.5 um inside its left edge, so the
-runs to the DACs are shorter than assumed above, and the 13 fF is kept as it
-is, on the high side, until the core is drawn.
+The drawn trim DAC is 24.8 x 13.4 um and the slicer 5.6 x 3.8 um, so eight
+DACs do not fit in a single column beside the 40.4 um tall array. We expect
+two columns of four DACs beside the array's left end, with each slicer at
+its DAC's out port. From its port at the left end of its track, about
+15.5 um inside the array's edge, each out then runs 15.5 um to the edge, up
+to 27 um up or down to its DAC and up to 25 um across to the far column,
+and the drawn core must give every out the length of the longest run, about
+65 um. On metal 3 at the bundle's pitch between grounded shields that is
+about 0.2 fF/um (the extracted tracks carry 29 fF to vss over about 150 um),
+so the 13 fF of the earlier floorplan stands as it is. The wiring inside the
+cells adds to it on every out: 40.1 to 40.3 fF in the array, 1.97 fF in the
+DAC at code 0 (4.57 fF at code 16, counting the bit nodes that the code
+joins to out) and 1.00 fF in the slicer (layout notes).
 
 Every figure of the current design in these notes includes this estimate.
 On the design before the switched tails it alone took the decide bench at
