@@ -69,27 +69,29 @@ deeper than v*. The dark rows' trim current pulls their outputs down part of
 the way during the fall, which turns on some of the bright rows' other
 loads and keeps v*_2 from falling as far as one load alone would set it.
 
-The figures below are runs with nominal devices on the extracted array at
-commit cc8bdbd: `signoff sim signoff/dapsel.toml lead --corner C --samples
-0` for v* and V_L, the twospot bench for the trough, `make crossings` for
-ff, 85 C, 1.62 V (see doc/records/crossings.txt), and V_M from the slicer
-bench (`signoff sim signoff/dapsel.toml slicer --corner C --samples 0`, a DC
-sweep of one slicer loaded by a kit inverter, which prints vm_v).
+The figures below are runs with nominal devices on the extracted array, trim
+DACs and slicers at commit 3db7012 (`signoff run signoff/dapsel.toml`): the
+lead bench for v* and V_L, its spare slicer for V_M and the twospot bench at
+the corner's own supply for the trough. The row for ff, 85 C, 1.62 V is from
+`make crossings` at commit 4dba224, with the DACs and slicers schematic (see
+doc/records/crossings.txt). The slicer's own configuration (signoff/slicer.toml)
+holds V_M inside the window of each corner on five mismatch samples, with the
+edges of this table.
 
 | Corner | V_M | V_L at 1.0 V | V_L at 1.29 V | v* | Window | Two-spot trough |
 |---|---|---|---|---|---|---|
-| tt | 0.90 V | 0.23 V | 0.47 V | 1.38 V | 0.62 to 1.28 V | 1.06 V |
-| ss_cold | 0.68 V | 0.19 V | 0.43 V | 0.98 V | 0.58 to 0.88 V | 0.75 V |
-| ff_hot | 1.12 V | 0.27 V | 0.51 V | 1.74 V | 0.66 to 1.64 V | 1.37 V |
-| ff, 85 C, 1.62 V | 0.88 V | 0.27 V | 0.51 V | 1.38 V | 0.66 to 1.28 V | 1.01 V |
+| tt | 0.897 V | 0.226 V | 0.461 V | 1.366 V | 0.611 to 1.266 V | 1.048 V |
+| ss_cold | 0.678 V | 0.191 V | 0.427 V | 0.977 V | 0.577 to 0.877 V | 0.733 V |
+| ff_hot | 1.126 V | 0.268 V | 0.505 V | 1.729 V | 0.655 to 1.629 V | 1.355 V |
+| ff, 85 C, 1.62 V | 0.876 V | 0.267 V | 0.507 V | 1.370 V | 0.657 to 1.270 V | 0.993 V |
 
 V_M lies inside the window at every corner and at both ends of the input
 range. At ff, -40 C, 1.98 V the slicer bench gives 0.95 V, inside 0.60 to
 1.43 V.
 
 The two-spot trough must sit 0.1 V above V_M. It does at tt and ff_hot but
-not at ss_cold, where the losing bright row dips to 0.75 V against V_M of
-0.68 V. Its win never reaches vdd/2, because the dip is short, but the
+not at ss_cold, where the losing bright row dips to 0.733 V against V_M of
+0.678 V. Its win never reaches vdd/2, because the dip is short, but the
 margin is missing. V_M cannot go much lower there, because V_L + 0.15 V is
 0.58 V, and an inverter whose V_M falls at ss_cold falls further at ff_hot,
 where the winner slews down to it. Room to decide below gives the attempts, and the
