@@ -186,10 +186,27 @@ def read_report(path):
         raise DatasheetError(f"{path}: {error!r}") from error
 
 
+DRAWN_CELLS = ("wta_array", "trim_dac", "slicer")
+
+
+def extracted(run, cell):
+    path = Path(run) / "netlists" / f"{cell}.spice"
+    if cell != "wta_array" and not path.is_file():
+        return False
+    first = read_text(path).splitlines()[:1]
+    return bool(first) and "extracted" in first[0]
+
+
 def array_netlist(run):
-    """What the run simulated for wta_array."""
-    first = read_text(Path(run) / "netlists" / "wta_array.spice").splitlines()[:1]
-    return "extracted array" if first and "extracted" in first[0] else "schematic"
+    """What the run simulated for the drawn cells."""
+    drawn = [cell for cell in DRAWN_CELLS if extracted(run, cell)]
+    if not drawn:
+        return "schematic"
+    if drawn == ["wta_array"]:
+        return "extracted array"
+    if len(drawn) == len(DRAWN_CELLS):
+        return "extracted cells"
+    return "extracted " + ", ".join(drawn)
 
 
 # Rows whose figure is not a simulation of the array: what made it instead.

@@ -323,6 +323,24 @@ def test_schematic_array_is_named_so(tmp_path):
     assert datasheet.array_netlist(run) == "schematic"
 
 
+def test_drawn_cells_are_named_so(tmp_path):
+    run, _ = run_folder(tmp_path)
+    assert datasheet.array_netlist(run) == "extracted array"
+    (run / "netlists" / "slicer.spice").write_text("* slicer, extracted by Magic\n")
+    assert datasheet.array_netlist(run) == "extracted wta_array, slicer"
+    (run / "netlists" / "trim_dac.spice").write_text("* trim_dac, extracted by Magic\n")
+    assert datasheet.array_netlist(run) == "extracted cells"
+    (run / "netlists" / "trim_dac.spice").write_text("* trim_dac\n")
+    assert datasheet.array_netlist(run) == "extracted wta_array, slicer"
+
+
+def test_missing_array_netlist_fails(tmp_path):
+    run, _ = run_folder(tmp_path)
+    (run / "netlists" / "wta_array.spice").unlink()
+    with pytest.raises(DatasheetError):
+        datasheet.array_netlist(run)
+
+
 def test_whole_datasheet_without_report_fails(tmp_path):
     run, decide = run_folder(tmp_path)
     (run / "report.json").unlink()

@@ -104,14 +104,16 @@ Each figure below is the worst value of its row at that corner, over both
 input levels or all five mismatch samples where the row has them. A row with
 a lower and an upper limit gives its range instead. The status
 is the one that signoff gave the row in the same run. The netlist column says
-what was simulated. "Extracted array" means that wta_array is the capacitance
-extraction of its drawn layout, while bias_mirror, trim_dac, cal_switch and
-slicer are their schematics with estimated wiring. Note that signoff itself
-prints every one of these rows as "on the schematic", because four of the
-five analog blocks are still schematics, so the column is read from the
-run's own wta_array netlist instead. The sequencer bench, the reset test and
-the flow have no process corner, so their figure stands in the tt column; the
-flow's slacks are the worst over its slow and fast libraries. Every row of
+what was simulated. "Extracted cells" means that wta_array, the eight trim
+DACs and the eight slicers are the capacitance extractions of their drawn
+layouts, while bias_mirror and cal_switch are their schematics and
+dapsel_core carries estimated wiring for them and for the wire between the
+drawn cells. Note that signoff itself prints every one of these rows as "on
+the schematic", because two analog blocks are still schematics, so the
+column is read from the run's own netlists instead. The sequencer bench, the
+reset test and the flow have no process corner, so their figure stands in
+the tt column; the flow's slacks are the worst over its slow and fast
+libraries. Every row of
 the specification was measured in this run.
 
 <!-- BEGIN generated results: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
@@ -324,13 +326,23 @@ The out tracks run on metal 1 between grounded shields, and every out net
 crosses the same shields and tracks, so the rows see equal capacitance
 (40.12 to 40.25 fF extracted). `signoff run signoff/wta_array.toml` at
 commit b81c613 ended SIGNOFF PASS with no DRC error (the KLayout deck and
-Magic's full rules) and an LVS match of 176 devices. The other blocks are
-not drawn yet. The layout notes (wta_array layout) give the slice, the
-tracks and the ports.
+Magic's full rules) and an LVS match of 176 devices. The layout notes
+(wta_array layout) give the slice, the tracks and the ports.
+
+trim_dac (24.8 x 13.4 um) holds its 31 units in two facing rows with the
+five bit switches between them, so each bit node is short and out carries
+1.97 fF of wiring at code 0. The wiring that a code joins to out changes by
+0.246 fF at most between neighbouring codes. slicer (5.6 x 3.8 um) puts
+1.00 fF of wiring on out. Both end SIGNOFF PASS in their own configurations
+(`signoff run` at commit 3db7012), and the layout notes describe them.
 
 ![wta_array as drawn](wta_array.png)
 
-The picture comes from `make layout-png`, which renders the GDS of
+![trim_dac as drawn](trim_dac.png)
+
+![slicer as drawn](slicer.png)
+
+The pictures come from `make layout-png`, which renders the GDS of
 `make layout` with layout/render_png.py. Metal 3 is purple, metal 2 orange,
 metal 1 blue, poly red, diffusion green and the n-well pale green.
 
@@ -339,25 +351,27 @@ metal 1 blue, poly red, diffusion green and the n-well pale green.
 These are the gaps in the run that the results table comes from. The pending
 list in signoff/pending keeps every open row with its reason.
 
-- With nominal devices, the two-spot trough sits only 0.056 V above the
-  slicer threshold at ss_cold and 0.092 V at tt with a 1.62 V supply,
+- With nominal devices, the two-spot trough sits only 0.055 V above the
+  slicer threshold at ss_cold and 0.090 V at tt with a 1.62 V supply,
   against the project's 0.1 V. No frame is lost.
 - With mismatch, the two-spot case loses a frame on two of five untrimmed
-  samples (best 0.778), and after trim on one sample at tt and three at
-  ff_hot (best 0.929). The two-spot split after trim runs from 1.68 to
-  4.60 mV over the corners (trim summary above) against the project's 3 mV.
-  Both are recorded as out of reach on this array: in the two-spot state
-  each bright row is held by the one low-VT load gated by the other bright
-  row's out, whose threshold error the trim at seven equal inputs cannot see
-  alone. Trim units that follow the row, regular-VT loads and a shorter
-  input device were tried (failure note, Two-spot frames after trim).
-- The decision at ff_hot, 17.32 ns, meets the specification's 20 ns but not
-  the project's 16 ns, and the untrimmed offset sigma reaches 3.15 trim
-  steps (ff_hot sample 3) against the project's 2.0.
+  samples (best 0.778), and after trim on one sample at tt, one at ss_cold
+  and two at ff_hot (best 0.929). The two-spot split after trim runs from
+  1.98 to 4.60 mV over the corners (trim summary above) against the
+  project's 3 mV. Both are recorded as out of reach on this array: in the
+  two-spot state each bright row is held by the one low-VT load gated by the
+  other bright row's out, whose threshold error the trim at seven equal
+  inputs cannot see alone. Trim units that follow the row, regular-VT loads
+  and a shorter input device were tried (failure note, Two-spot frames after
+  trim).
+- The decision at ff_hot, 17.55 ns, meets the specification's 20 ns but not
+  the project's 16 ns, and the untrimmed offset sigma reaches 3.23 trim
+  steps (ff_hot sample 3) against the project's 2.0. The trim step falls to
+  0.70 mV on one sample at ss_cold, under the project's 0.75 mV.
 - Neither stretch goal (detectability of 1.5 mV, decision time of 10 ns) is
   met at any corner.
-- Only wta_array is drawn. The other analog blocks are simulated from their
-  schematics with estimated wiring.
+- bias_mirror and cal_switch are simulated from their schematics, and the
+  wire between the drawn cells is estimated until the core is drawn whole.
 
 ## Making this datasheet
 
