@@ -401,6 +401,31 @@ nominal), where the design before came to 0.70 mV on other samples, and the
 samples of every crossing stay within 0.90 to 1.15 mV (make crossings at
 commit 4dba224, doc/records/crossings.txt).
 
+### With the trim DACs and slicers drawn
+
+The drawn trim DAC puts 1.97 fF of wiring on out at code 0 and 4.57 fF at
+code 16, counting the bit nodes that the code joins, and the drawn slicer
+1.00 fF, all on top of the 13 fF estimate, which now stands for the wire
+between the cells only (Estimated wiring). `signoff run signoff/dapsel.toml`
+at commit 3db7012 simulates all three extractions. Against the run at
+commit 4dba224 with the DACs and slicers schematic, the decision at ff_hot
+grew from 17.32 to 17.55 ns (fall 2.20, split 10.71, slew 3.80 and slicer
+0.85 ns against 2.18, 10.57, 3.79 and 0.78 ns), so the split paid for the
+capacitance as the arithmetic above expects (about 0.08 ns a fF) and the
+drawn slicer, whose win now carries its own wiring, for the rest. The trough
+margin at ss_cold, 1.62 V went from 0.056 to 0.055 V and the power and the
+window did not move. Because the extracted DAC lists its devices in another
+order, the samples draw other DAC mismatch: detectability after trim now
+runs from 1.21 to 1.91 mV (1.38 to 2.16 mV before), and the step on the
+samples from 0.70 to 1.10 mV, with one sample under the 0.75 mV floor
+(failure note on the trim step with the DAC drawn).
+
+The DAC's first drawing had its 4 um unit lengths along the row and out
+running beside the bit straps for 77 um, which put 11.55 fF on out and took
+the decision at tt from 11.54 to 12.07 ns (`signoff sim signoff/dapsel.toml
+decide --corner tt` at commit 308a870); the redraw with the units across
+the row cut that to 1.97 fF (failure note on the DAC's out wiring).
+
 ## Two spots after trim
 
 A spot across two neighbouring columns puts two rows near 1.3 V and six at
