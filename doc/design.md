@@ -424,7 +424,8 @@ The DAC's first drawing had its 4 um unit lengths along the row and out
 running beside the bit straps for 77 um, which put 11.55 fF on out and took
 the decision at tt from 11.54 to 12.07 ns (`signoff sim signoff/dapsel.toml
 decide --corner tt` at commit 308a870); the redraw with the units across
-the row cut that to 1.97 fF (failure note on the DAC's out wiring).
+the row cut that to 1.97 fF and gives 11.75 ns at tt in the run at commit
+3db7012 (failure note on the DAC's out wiring).
 
 ## Two spots after trim
 
