@@ -117,35 +117,35 @@ libraries. Every row of
 the specification was measured in this run.
 
 <!-- BEGIN generated results: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Worst value at each corner from signoff run signoff/dapsel.toml at commit 4dba224 (verdict SIGNOFF OPEN).
+Worst value at each corner from signoff run signoff/dapsel.toml at commit 3db7012 (verdict SIGNOFF OPEN).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|---|
-| Staircase of 10 mV, share of correct frames (typical) | at least 1 |  | 1 |  |  | met | extracted array |
-| Staircase of 10 mV, share of correct frames | at least 1 |  | 1 | 1 | 1 | met | extracted array |
-| One input 1 mV ahead, share of correct frames | at least 1 |  | 1 | 1 | 1 | met | extracted array |
-| One input 1 mV ahead, decision time | at most 100 | ns | 18.31 | 13.48 | 32.51 | met | extracted array |
-| Calibration rounds, sequencer in the loop | at most 64 |  | 33 | 30 | 37 | met | extracted array |
-| Lowest code left | at least 1 |  | 9 | 8 | 8 | met | extracted array |
-| Highest code left | at most 30 |  | 15 | 15 | 15 | met | extracted array |
-| Detectability after trim | at most 3 | mV | 1.85 | 2.156 | 1.981 | met | extracted array |
-| Detectability after trim, stretch | at most 1.5 | mV | 1.85 | 2.156 | 1.981 | missed (stretch) | extracted array |
-| Model detectability against the transistors | at most 1 | mV | 0.45 | 0.825 | 0.325 | met | model against the extracted array |
-| Decision time, 5 mV lead | at most 20 | ns | 11.54 | 9.077 | 17.32 | met | extracted array |
-| Decision time, 5 mV lead, stretch | at most 10 | ns | 11.54 | 9.077 | 17.32 | missed (stretch) | extracted array |
-| Power with the reference current, 1 MHz | at most 0.4 | mW | 0.3392 |  |  | met | extracted array |
+| Staircase of 10 mV, share of correct frames (typical) | at least 1 |  | 1 |  |  | met | extracted cells |
+| Staircase of 10 mV, share of correct frames | at least 1 |  | 1 | 1 | 1 | met | extracted cells |
+| One input 1 mV ahead, share of correct frames | at least 1 |  | 1 | 1 | 1 | met | extracted cells |
+| One input 1 mV ahead, decision time | at most 100 | ns | 18.72 | 13.77 | 32.86 | met | extracted cells |
+| Calibration rounds, sequencer in the loop | at most 64 |  | 33 | 30 | 39 | met | extracted cells |
+| Lowest code left | at least 1 |  | 8 | 9 | 8 | met | extracted cells |
+| Highest code left | at most 30 |  | 15 | 15 | 15 | met | extracted cells |
+| Detectability after trim | at most 3 | mV | 1.8 | 1.857 | 1.91 | met | extracted cells |
+| Detectability after trim, stretch | at most 1.5 | mV | 1.8 | 1.857 | 1.91 | missed (stretch) | extracted cells |
+| Model detectability against the transistors | at most 1 | mV | 0.55 | 0.65 | 0.575 | met | model against the extracted cells |
+| Decision time, 5 mV lead | at most 20 | ns | 11.75 | 9.321 | 17.55 | met | extracted cells |
+| Decision time, 5 mV lead, stretch | at most 10 | ns | 11.75 | 9.321 | 17.55 | missed (stretch) | extracted cells |
+| Power with the reference current, 1 MHz | at most 0.4 | mW | 0.3393 |  |  | met | extracted cells |
 | Sequencer bench, failed checks | at most 0 |  | 0 |  |  | met | RTL and model, Icarus |
 | Reset test, unknown outputs | at most 0 |  | 0 |  |  | met | RTL, Icarus |
 | Flow violations | at most 0 |  | 0 |  |  | met | gate netlist, OpenROAD flow (slow and fast) |
 | Flow setup slack | at least 0 | ns | 97.32 |  |  | met | gate netlist, OpenROAD flow (slow and fast) |
 | Flow hold slack | at least 0 | ns | 0.15 |  |  | met | gate netlist, OpenROAD flow (slow and fast) |
-| Two-spot, nominal devices | at least 1 |  | 1 | 1 | 1 | met | extracted array |
-| Two-spot trough above V_M, nominal devices, 1.62 to 1.98 V | at least 0.1 | V | 0.09187 | 0.05616 | 0.1174 | missed, pending | extracted array |
-| Slicer threshold inside the window, nominal devices | at least 0 | V | 0.2843 | 0.1012 | 0.4676 | met | extracted array |
-| Two-spot, untrimmed mismatch | at least 1 |  | 0.7778 |  |  | missed, pending | extracted array |
-| Two-spot after trim | at least 1 |  | 0.929 | 1 | 0.929 | missed, pending | extracted array |
-| Two-spot split after trim, least split that the brighter needs | at most 3 | mV | 3.6 | 3 | 4.6 | missed, pending | extracted array |
-| Trim step, nominal devices | at least 0.75, at most 1.3 | mV | 0.95 |  |  | met | extracted array |
+| Two-spot, nominal devices | at least 1 |  | 1 | 1 | 1 | met | extracted cells |
+| Two-spot trough above V_M, nominal devices, 1.62 to 1.98 V | at least 0.1 | V | 0.0902 | 0.05483 | 0.1155 | missed, pending | extracted cells |
+| Slicer threshold inside the window, nominal devices | at least 0 | V | 0.2858 | 0.1017 | 0.4712 | met | extracted cells |
+| Two-spot, untrimmed mismatch | at least 1 |  | 0.7778 |  |  | missed, pending | extracted cells |
+| Two-spot after trim | at least 1 |  | 0.929 | 0.929 | 0.929 | missed, pending | extracted cells |
+| Two-spot split after trim, least split that the brighter needs | at most 3 | mV | 3.4 | 3.05 | 4.6 | missed, pending | extracted cells |
+| Trim step, nominal devices | at least 0.75, at most 1.3 | mV | 1 |  |  | met | extracted cells |
 <!-- END generated results -->
 
 The detectability is the largest least winning lead after trim, over all
@@ -177,69 +177,69 @@ and 1.29 V, in mV.
 <!-- BEGIN generated offsets: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
 Before trim each figure is a least winning lead over seven equal inputs, so it is biased positive by the largest offset of the seven other rows. For normal offsets that bias is about 1.35 sigma on average, the mean of the largest of seven draws.
 
-**tt** (extracted array, signoff run signoff/dapsel.toml at commit 4dba224)
+**tt** (extracted cells, signoff run signoff/dapsel.toml at commit 3db7012)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
-| 0 | -0.25 / 0.42 / 0.03 | 4.20 / 0.85 / 1.00 | 5.00 / 0.85 / 0.90 | 3.25 / 0.65 / 0.75 | 3.30 / -0.15 / -0.10 |
-| 1 | 4.45 / -0.17 / 0.03 | -0.10 / 0.65 / 0.40 | 4.85 / 1.05 / 1.05 | 1.95 / 0.85 / 0.80 | -0.85 / 0.70 / 0.30 |
-| 2 | 0.25 / 0.42 / 0.12 | 1.90 / 0.45 / 0.35 | 4.80 / 0.50 / 0.40 | 6.80 / 0.95 / 1.25 | 3.00 / 0.12 / 0.12 |
-| 3 | 2.95 / 1.07 / 0.82 | 4.80 / 0.95 / 1.15 | -3.20 / 0.90 / 0.40 | 2.80 / 0.90 / 0.95 | 1.25 / 1.07 / 0.82 |
-| 4 | 5.80 / 0.82 / 1.12 | 0.75 / 0.70 / 0.55 | 4.45 / -0.38 / -0.17 | 3.40 / 0.03 / 0.28 | 4.80 / 0.61 / 0.71 |
-| 5 | 4.65 / 0.57 / 0.78 | 2.15 / -0.40 / -0.25 | 3.25 / 0.90 / 0.75 | 3.55 / 0.30 / 0.45 | 1.75 / 0.46 / 0.31 |
-| 6 | 1.95 / 0.80 / 0.75 | 0.20 / 0.57 / 0.42 | 4.35 / 0.53 / 0.53 | -1.55 / 0.05 / -0.25 | 3.85 / 0.99 / 0.89 |
-| 7 | 4.80 / 1.07 / 1.07 | 4.70 / 1.20 / 1.40 | 3.20 / 0.55 / 0.45 | 1.75 / 1.05 / 1.10 | 1.00 / 0.61 / 0.36 |
+| 0 | -0.65 / 0.12 / -0.28 | 4.15 / 0.62 / 0.93 | 5.05 / 0.82 / 0.93 | 3.35 / 0.65 / 0.65 | 3.65 / -0.50 / -0.30 |
+| 1 | 4.35 / -0.03 / 0.17 | 0.00 / -0.33 / -0.38 | 5.05 / 0.93 / 0.93 | 1.85 / 0.70 / 0.60 | -1.20 / 1.10 / 0.70 |
+| 2 | 0.55 / 0.30 / 0.20 | 1.75 / 0.40 / 0.50 | 4.75 / 0.42 / 0.33 | 6.75 / 0.82 / 1.07 | 3.60 / 0.45 / 0.40 |
+| 3 | 2.75 / 0.82 / 0.78 | 4.90 / 0.65 / 0.90 | -2.90 / 0.82 / 0.33 | 2.75 / 1.00 / 0.95 | 1.60 / 1.20 / 1.00 |
+| 4 | 5.80 / 0.96 / 1.26 | 0.70 / 0.61 / 0.66 | 4.30 / -0.28 / -0.12 | 3.20 / -0.09 / 0.06 | 5.00 / 1.02 / 1.07 |
+| 5 | 4.50 / 0.65 / 0.95 | 2.20 / 0.51 / 0.61 | 2.90 / 0.93 / 0.78 | 3.35 / 0.15 / 0.20 | 1.80 / 0.78 / 0.57 |
+| 6 | 1.95 / 1.02 / 1.07 | 0.10 / 0.71 / 0.71 | 4.40 / 0.57 / 0.57 | -1.45 / 0.28 / -0.03 | 4.10 / 1.10 / 1.00 |
+| 7 | 5.25 / 0.85 / 0.85 | 4.95 / 0.76 / 1.06 | 3.35 / 0.38 / 0.28 | 1.60 / 1.10 / 1.10 | 1.40 / 0.97 / 0.68 |
 
-**ss_cold** (extracted array, signoff run signoff/dapsel.toml at commit 4dba224)
-
-| Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
-|---|---|---|---|---|---|
-| 0 | 0.25 / 0.28 / -0.03 | 3.95 / 0.05 / 0.35 | 3.75 / 0.78 / 1.02 | 2.65 / 0.28 / 0.42 | 2.55 / 0.23 / 0.28 |
-| 1 | 3.30 / 0.57 / 0.47 | -1.00 / 0.50 / 0.35 | 3.75 / 1.07 / 1.23 | 1.45 / 0.78 / 0.72 | -0.50 / 0.72 / 0.57 |
-| 2 | -0.20 / 0.72 / 0.62 | 2.30 / 0.23 / 0.33 | 3.80 / 0.53 / 0.72 | 5.00 / 0.78 / 1.12 | 2.40 / 0.12 / 0.17 |
-| 3 | 2.45 / 0.47 / 0.57 | 3.50 / 0.78 / 1.02 | -2.70 / -0.42 / -0.57 | 2.00 / 0.53 / 0.57 | 0.85 / -0.07 / -0.12 |
-| 4 | 4.10 / 0.97 / 1.07 | 1.90 / 0.76 / 0.66 | 3.45 / 0.25 / 0.35 | 2.65 / -0.10 / 0.15 | 3.95 / 0.78 / 0.97 |
-| 5 | 3.75 / -0.12 / 0.23 | 1.80 / 0.35 / 0.35 | 2.60 / 0.33 / 0.47 | 2.45 / 0.97 / 1.02 | 1.20 / 0.57 / 0.57 |
-| 6 | 1.15 / 0.23 / 0.07 | 1.50 / -0.03 / -0.33 | 3.30 / 0.68 / 0.78 | -1.25 / 0.20 / -0.10 | 3.45 / 0.15 / 0.35 |
-| 7 | 3.60 / 1.52 / 1.68 | 4.55 / 0.95 / 1.20 | 2.50 / 0.78 / 0.88 | 1.40 / 0.78 / 0.88 | 0.60 / 0.47 / 0.42 |
-
-**ff_hot** (extracted array, signoff run signoff/dapsel.toml at commit 4dba224)
+**ss_cold** (extracted cells, signoff run signoff/dapsel.toml at commit 3db7012)
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
-| 0 | -0.75 / 1.27 / 1.23 | 4.80 / 0.55 / 0.75 | 6.25 / 0.88 / 0.93 | 4.00 / 0.33 / 0.33 | 3.95 / 0.25 / 0.25 |
-| 1 | 5.65 / 0.88 / 0.93 | 0.80 / 0.05 / 0.00 | 6.05 / 0.93 / 0.97 | 2.40 / 0.57 / 0.53 | -1.10 / 1.10 / 0.65 |
-| 2 | 0.70 / 0.62 / 0.53 | 2.50 / -0.05 / 0.05 | 5.70 / -0.45 / -0.40 | 8.55 / 0.95 / 1.15 | 3.55 / -0.17 / -0.03 |
-| 3 | 3.50 / 1.27 / 1.23 | 6.00 / 0.80 / 0.95 | -3.75 / 0.72 / 0.47 | 3.65 / -0.23 / -0.28 | 1.50 / 0.80 / 0.65 |
-| 4 | 7.60 / 1.12 / 1.27 | 0.85 / 1.00 / 1.00 | 5.50 / 0.90 / 0.90 | 4.15 / 0.30 / 0.35 | 5.60 / 0.72 / 0.78 |
-| 5 | 5.45 / 1.38 / 1.48 | 2.80 / 0.25 / 0.25 | 3.85 / 0.78 / 0.62 | 4.60 / 0.68 / 0.72 | 2.20 / 0.33 / 0.33 |
-| 6 | 2.70 / -0.60 / -0.45 | -0.90 / 0.85 / 0.75 | 5.45 / 0.42 / 0.47 | -1.80 / 0.90 / 0.75 | 4.25 / 0.88 / 0.88 |
-| 7 | 6.05 / 0.82 / 0.97 | 5.20 / 0.80 / 1.00 | 3.75 / 0.82 / 0.78 | 2.00 / 0.68 / 0.57 | 1.30 / 0.23 / 0.07 |
+| 0 | -0.20 / 0.68 / 0.42 | 3.80 / 0.15 / 0.40 | 3.80 / 0.50 / 0.70 | 2.70 / 0.30 / 0.40 | 2.85 / 0.25 / 0.25 |
+| 1 | 3.15 / 1.32 / 1.18 | -0.95 / 0.65 / 0.45 | 3.95 / 0.80 / 0.75 | 1.40 / 0.80 / 0.85 | -0.90 / 1.45 / 1.20 |
+| 2 | 0.15 / 1.05 / 0.85 | 2.10 / 0.15 / 0.20 | 3.80 / 0.55 / 0.55 | 4.95 / 0.70 / 1.05 | 2.95 / 0.55 / 0.50 |
+| 3 | 2.25 / -0.35 / -0.40 | 3.60 / 0.40 / 0.70 | -2.40 / 0.95 / 0.50 | 2.00 / 0.75 / 0.70 | 1.25 / 0.45 / 0.35 |
+| 4 | 4.00 / 0.26 / 0.51 | 1.80 / -0.12 / -0.28 | 3.20 / -0.28 / -0.17 | 2.30 / 0.17 / 0.28 | 4.10 / 1.20 / 1.35 |
+| 5 | 3.60 / 0.42 / 0.72 | 1.75 / 0.70 / 0.75 | 2.35 / 0.65 / 0.65 | 2.25 / 0.95 / 1.05 | 1.25 / -0.15 / -0.25 |
+| 6 | 1.10 / 0.90 / 0.80 | 1.35 / 0.53 / 0.47 | 3.30 / 0.40 / 0.40 | -1.15 / 0.23 / 0.07 | 3.60 / 0.30 / 0.40 |
+| 7 | 4.00 / 0.93 / 1.07 | 4.75 / 0.50 / 0.80 | 2.65 / 0.45 / 0.40 | 1.25 / -0.15 / 0.05 | 1.00 / 0.80 / 0.65 |
+
+**ff_hot** (extracted cells, signoff run signoff/dapsel.toml at commit 3db7012)
+
+| Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
+|---|---|---|---|---|---|
+| 0 | -1.10 / 0.38 / 0.28 | 4.80 / 0.60 / 0.80 | 6.30 / 0.85 / 0.95 | 4.05 / 0.65 / 0.70 | 4.30 / -0.07 / -0.03 |
+| 1 | 5.55 / 0.88 / 0.97 | 0.85 / 0.00 / -0.10 | 6.25 / 0.85 / 0.85 | 2.30 / 0.60 / 0.65 | -1.45 / 1.48 / 1.18 |
+| 2 | 1.00 / -0.12 / -0.28 | 2.45 / 0.05 / 0.15 | 5.70 / -0.45 / -0.40 | 8.50 / 0.97 / 1.23 | 4.10 / 0.10 / 0.05 |
+| 3 | 3.30 / 1.02 / 1.12 | 6.10 / 0.80 / 0.95 | -3.45 / 0.70 / 0.45 | 3.60 / 0.20 / 0.30 | 1.85 / 0.80 / 0.70 |
+| 4 | 7.60 / 1.12 / 1.23 | 0.90 / 1.02 / 1.02 | 5.30 / 0.88 / 0.93 | 3.95 / 0.47 / 0.57 | 5.80 / 1.00 / 1.00 |
+| 5 | 5.35 / 0.12 / 0.33 | 2.85 / 0.20 / 0.25 | 3.50 / 0.80 / 0.70 | 4.35 / 0.70 / 0.80 | 2.25 / 0.50 / 0.35 |
+| 6 | 2.75 / 0.12 / 0.23 | -1.00 / 0.75 / 0.75 | 5.50 / 0.53 / 0.53 | -1.70 / -0.23 / -0.33 | 4.45 / 0.75 / 0.70 |
+| 7 | 6.45 / 0.53 / 0.68 | 5.45 / 0.65 / 0.90 | 3.90 / 0.70 / 0.70 | 1.85 / 1.20 / 1.20 | 1.70 / 0.35 / 0.15 |
 <!-- END generated offsets -->
 
 The trim bench also gives the figures that set calibration. Their meaning is
 given in the trim bench notes (Trim bench, Figures).
 
 <!-- BEGIN generated trim: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Range over the samples of every corner, trim bench of signoff run signoff/dapsel.toml at commit 4dba224 (extracted array).
+Range over the samples of every corner, trim bench of signoff run signoff/dapsel.toml at commit 3db7012 (extracted cells).
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Untrimmed offset sigma | mV | 1.819 to 2.731 | 1.524 to 2.184 | 2.11 to 3.307 |
-| Largest untrimmed offset | mV | 4.8 to 6.8 | 3.8 to 5 | 5.6 to 8.55 |
-| Trim step, input-referred | mV | 1 to 1.3 | 0.9 to 1.15 | 1 to 1.25 |
-| Regeneration time constant | ns | 1.923 to 3.261 | 1.322 to 2.336 | 3.387 to 5.499 |
-| Common fall, release to trough | ns | 3.24 to 3.656 | 3.634 to 4.079 | 3.106 to 3.423 |
-| Rounds of the search |  | 20 to 38 | 17 to 32 | 23 to 45 |
-| Lowest code left |  | 9 to 11 | 10 to 12 | 7 to 10 |
+| Untrimmed offset sigma | mV | 1.984 to 2.646 | 1.653 to 2.091 | 2.271 to 3.225 |
+| Largest untrimmed offset | mV | 4.95 to 6.75 | 3.95 to 4.95 | 5.8 to 8.5 |
+| Trim step, input-referred | mV | 0.8 to 1.1 | 0.7 to 1 | 0.85 to 1.1 |
+| Regeneration time constant | ns | 1.978 to 3.345 | 1.349 to 2.286 | 3.505 to 5.606 |
+| Common fall, release to trough | ns | 3.34 to 3.751 | 3.634 to 4.179 | 3.106 to 3.515 |
+| Rounds of the search |  | 20 to 38 | 19 to 31 | 23 to 44 |
+| Lowest code left |  | 9 to 11 | 9 to 11 | 8 to 10 |
 | Highest code left |  | 15 | 15 | 15 |
-| Largest lead after trim, 1.0 V | mV | 1.05 to 1.2 | 0.775 to 1.525 | 0.925 to 1.375 |
-| Largest lead after trim, 1.29 V | mV | 0.888 to 1.4 | 0.975 to 1.675 | 0.875 to 1.475 |
-| Two-spot split after trim, neighbouring pair near 1.3 V | mV | 2.45 to 3.6 | 1.675 to 3 | 2.775 to 4.6 |
-| Block noise, input-referred (estimate) | uV | 149.9 to 182.5 | 134.7 to 160.5 | 139.7 to 168.8 |
-| Noise with the 10 kOhm sources (estimate) | uV | 202 to 242.9 | 186.1 to 218.8 | 186.7 to 225.3 |
-| Noise bandwidth | MHz | 55.3 to 77.5 | 64 to 85.8 | 38.8 to 56.3 |
-| Detectability | mV | 1.525 to 1.85 | 1.379 to 2.156 | 1.419 to 1.981 |
+| Largest lead after trim, 1.0 V | mV | 0.763 to 1.2 | 0.7 to 1.45 | 0.875 to 1.475 |
+| Largest lead after trim, 1.29 V | mV | 0.925 to 1.262 | 0.75 to 1.35 | 0.95 to 1.225 |
+| Two-spot split after trim, neighbouring pair near 1.3 V | mV | 2.45 to 3.4 | 1.975 to 3.05 | 2.825 to 4.6 |
+| Block noise, input-referred (estimate) | uV | 147.9 to 179.2 | 135.5 to 158 | 138.3 to 166.7 |
+| Noise with the 10 kOhm sources (estimate) | uV | 199.3 to 238.9 | 187.1 to 215.7 | 184.8 to 222.6 |
+| Noise bandwidth | MHz | 53.9 to 75.3 | 64.7 to 83.8 | 38 to 55 |
+| Detectability | mV | 1.394 to 1.8 | 1.207 to 1.857 | 1.411 to 1.91 |
 <!-- END generated trim -->
 
 ## Decision time against lead
@@ -252,15 +252,15 @@ each lead, and each point is the slowest of its nine frames.
 ![Decision time against lead](datasheet_decision.png)
 
 <!-- BEGIN generated decision: written by dapsel/datasheet.py (make datasheet), edits here are lost -->
-Decision time in ns from the decide sweep of commit 8029d0b (nominal devices, extracted array).
+Decision time in ns from the decide sweep of commit 4ff68d7 (nominal devices, extracted cells).
 
 | Lead (mV) | tt, 1.00 V | tt, 1.29 V | ss_cold, 1.00 V | ss_cold, 1.29 V | ff_hot, 1.00 V | ff_hot, 1.29 V |
 |---|---|---|---|---|---|---|
-| 1 | 18.57 | 17.78 | 13.72 | 12.97 | 32.62 | 31.41 |
-| 2 | 15.26 | 14.54 | 11.53 | 10.88 | 24.81 | 23.87 |
-| 5 | 11.54 | 10.91 | 9.077 | 8.536 | 17.32 | 16.61 |
-| 10 | 9.208 | 8.658 | 7.515 | 7.063 | 13.14 | 12.57 |
-| 20 | 7.229 | 6.759 | 6.192 | 5.807 | 9.809 | 9.323 |
+| 1 | 18.87 | 18.09 | 14.05 | 13.31 | 33.06 | 31.84 |
+| 2 | 15.52 | 14.79 | 11.82 | 11.17 | 25.12 | 24.18 |
+| 5 | 11.75 | 11.12 | 9.321 | 8.792 | 17.55 | 16.84 |
+| 10 | 9.359 | 8.85 | 7.732 | 7.289 | 13.32 | 12.71 |
+| 20 | 7.343 | 6.885 | 6.388 | 6.005 | 9.925 | 9.424 |
 <!-- END generated decision -->
 
 We do not draw the model's decision time, fall + tau ln(swing / (gain lead)),
