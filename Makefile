@@ -73,7 +73,7 @@ crossings: build
 # The record is written from the logs of the last crossings run.
 crossings-record:
 	@mkdir -p doc/records
-	@{ echo "# Written by make crossings (sweeps/crossings.toml) at commit $$(git rev-parse --short HEAD) with the netlists of signoff/dapsel.toml, wta_array extracted."; \
+	@{ echo "# Written by make crossings (sweeps/crossings.toml) at commit $$(git rev-parse --short HEAD) with the netlists of signoff/dapsel.toml, wta_array, trim_dac and slicer extracted."; \
 	   echo "# Frame benches with nominal devices; trim and calibrate on two mismatch samples, then every row over all crossings."; \
 	   for corner in $(CROSSING_CORNERS); do \
 	     for bench in $(CROSSING_BENCHES) $(CROSSING_SAMPLED); do \
@@ -98,7 +98,7 @@ step-check: build
 	@mkdir -p build/step doc/records
 	signoff sim sweeps/step.toml step_decide step_twospot --corner $(STEP_CORNERS) --samples 0 \
 	    -j $(JOBS) --out build/step/runs > build/step/step.log 2>&1 || true
-	@{ echo "# Written by make step-check (sweeps/step.toml) at commit $$(git rev-parse --short HEAD) with the netlists of signoff/dapsel.toml, wta_array extracted."; \
+	@{ echo "# Written by make step-check (sweeps/step.toml) at commit $$(git rev-parse --short HEAD) with the netlists of signoff/dapsel.toml, wta_array, trim_dac and slicer extracted."; \
 	   grep -E "^step_(decide|twospot) " build/step/step.log || echo "step: no figures"; \
 	   for log in build/step/runs/spec/step_*/*/run.log; do \
 	     echo "$$(basename $$(dirname $$log)) $$(basename $$(dirname $$(dirname $$log))): $$(grep -h 'Total analysis time' $$log || echo 'no analysis time')"; \

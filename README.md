@@ -80,7 +80,7 @@ SIGNOFF PASS, each with zero DRC errors, an LVS match (36 devices and 8 ports,
 2 devices and 4 ports) and its planted fault caught by LVS. The trim bench prints every row's offset before trim
 (offset_rowN_mv), its least winning lead after trim at 1.0 V and 1.29 V
 (lead_1v00_rowN_mv, lead_1v29_rowN_mv) and the start check
-(start_lead_error_mv). `make crossings` at commit 4dba224 ran every bench at
+(start_lead_error_mv). `make crossings` at commit 2a19122 ran every bench at
 the corner crossings the specification's ranges allow (doc/records/crossings.txt).
 The design notes (Decision room) give the margins against the 20 % targets.
 

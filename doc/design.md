@@ -73,7 +73,7 @@ The figures below are runs with nominal devices on the extracted array, trim
 DACs and slicers at commit 3db7012 (`signoff run signoff/dapsel.toml`): the
 lead bench for v* and V_L, its spare slicer for V_M and the twospot bench at
 the corner's own supply for the trough. The row for ff, 85 C, 1.62 V is from
-`make crossings` at commit 4dba224, with the DACs and slicers schematic (see
+`make crossings` at commit 2a19122, with the same cells extracted (see
 doc/records/crossings.txt). The slicer's own configuration (signoff/slicer.toml)
 holds V_M inside the window of each corner on five mismatch samples, with the
 edges of this table.
@@ -83,7 +83,7 @@ edges of this table.
 | tt | 0.897 V | 0.226 V | 0.461 V | 1.366 V | 0.611 to 1.266 V | 1.048 V |
 | ss_cold | 0.678 V | 0.191 V | 0.427 V | 0.977 V | 0.577 to 0.877 V | 0.733 V |
 | ff_hot | 1.126 V | 0.268 V | 0.505 V | 1.729 V | 0.655 to 1.629 V | 1.355 V |
-| ff, 85 C, 1.62 V | 0.876 V | 0.267 V | 0.507 V | 1.370 V | 0.657 to 1.270 V | 0.993 V |
+| ff, 85 C, 1.62 V | 0.878 V | 0.267 V | 0.507 V | 1.370 V | 0.657 to 1.270 V | 0.993 V |
 
 V_M lies inside the window at every corner and at both ends of the input
 range. At ff, -40 C, 1.98 V the slicer bench gives 0.95 V, inside 0.60 to
