@@ -418,7 +418,11 @@ window did not move. Because the extracted DAC lists its devices in another
 order, the samples draw other DAC mismatch: detectability after trim now
 runs from 1.21 to 1.91 mV (1.38 to 2.16 mV before), and the step on the
 samples from 0.70 to 1.10 mV, with one sample under the 0.75 mV floor
-(failure note on the trim step with the DAC drawn).
+(failure note on the trim step with the DAC drawn). At the crossings (`make
+crossings` at commit 2a19122) the decision at ff, 85 C, 1.62 V is 16.74 ns
+(16.49 ns before), the hold loop at ff, -40 C, 1.98 V 1.64 ns (1.57 ns), the
+trough margin at ff, 85 C, 1.62 V 0.116 V (0.117 V), and the trim step 0.90
+to 0.95 mV nominal and 0.95 to 1.10 mV on the crossings' two samples.
 
 The DAC's first drawing had its 4 um unit lengths along the row and out
 running beside the bit straps for 77 um, which put 11.55 fF on out and took
