@@ -415,7 +415,7 @@ capacitance as the arithmetic above expects (about 0.08 ns a fF) and the
 drawn slicer, whose win now carries its own wiring, for the rest. The trough
 margin at ss_cold, 1.62 V went from 0.056 to 0.055 V and the power and the
 window did not move. Because the extracted DAC lists its devices in another
-order, the samples draw other DAC mismatch: detectability after trim now
+order, the samples draw other mismatch on the same seeds: detectability after trim now
 runs from 1.21 to 1.91 mV (1.38 to 2.16 mV before), and the step on the
 samples from 0.70 to 1.10 mV, with one sample under the 0.75 mV floor
 (failure note on the trim step with the DAC drawn). At the crossings (`make

@@ -315,8 +315,11 @@ The same run gave these figures on five mismatch samples at each corner.
 | ss_cold | 0.214 to 0.396 uA | 0.836 to 1.220 | 0.220 (sample 3, code 15 to 16) |
 | ff_hot | 0.269 to 0.445 uA | 0.822 to 1.125 | 0.178 (sample 4, code 15 to 16) |
 
-The mean step differs by about a factor of two between samples, and the row
-judges every step against its own sample's mean. With nominal devices at tt the
+The mean step differs by up to a factor of two between samples and corners,
+and the row judges every step against its own sample's mean. The units'
+average cannot move that much, so the spread comes from vbdac, which
+bias_mirror sets through devices of 0.25 um2 (failure note on the trim step
+with the DAC drawn). With nominal devices at tt the
 mean step is 0.351 uA and every step lies within 0.979 to 1.004 of it.
 
 ## Slicer
